@@ -1,0 +1,48 @@
+# ormer-bridge: layouts, schematics and sign-off of every configuration.
+
+export PYTHONPATH := $(CURDIR)
+VENV_PYTHON = build/venv/bin/python
+PYTHON ?= $(if $(wildcard $(VENV_PYTHON)),$(VENV_PYTHON),python3)
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DESIGN_SG13G2 = design/sg13g2/primitives.toml
+CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
+
+.PHONY: all venv layout netlists rings signoff test clean
+
+all: layout netlists signoff
+
+# The project runs from its own tree (PYTHONPATH), so the venv holds only the packages
+# that pyproject.toml names; a patched copy of the tree then runs its own code.
+venv: build/venv/.done
+
+build/venv/.done: pyproject.toml
+	python3 -m venv --system-site-packages build/venv
+	$(VENV_PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
+
+netlists:
+	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_SG13G2) build
+
+layout:
+	$(PYTHON) -m ormer_bridge.build tcl $(DESIGN_SG13G2) build
+	mkdir -p build/mag build/gds
+	set -e; for cell in $$($(PYTHON) -m ormer_bridge.build cells $(DESIGN_SG13G2)); do \
+	  rm -f build/gds/$$cell.gds; \
+	  (cd build/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl \
+	    > $$cell.log 2>&1 < /dev/null) || { tail -20 build/mag/$$cell.log; exit 1; }; \
+	  test -s build/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; tail -20 build/mag/$$cell.log; exit 1; }; \
+	done
+
+rings: layout netlists
+	$(PYTHON) -m ormer_bridge.build rings $(DESIGN_SG13G2) build
+
+signoff: layout netlists
+	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
+
+test: venv
+	$(MAKE) rings
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan went through one round of review before any design work began. The round was made of three readings, each hunting one kind of failure: ordinary operation, limits with errors and mode changes, and budgets. Only a fault that could be shown with a failing case was reported. The readings worked from the plan's schematic-level deck (an ideal inductor with a series resistance), short ngspice runs, operating points and hand calculations. No layout, extraction or sign-off was run, so every figure in the findings comes from schematic runs or hand calculations. No limit was eased by any of the fixes.
+
+The fixes are written into the plan, "ormer-bridge architecture". Where the covering test arrives with a later part, the table names that part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With L_F at 8 nH the inductor current peaks near VDD/(4·L_F·f), about 15 to 17 mA at slow_hot, into a C_clk of about 3.5 pF. The inductor alone needs at least 63 ps to bring clk from 0.97 V down to 0.63 V, where Mp3 starts to conduct, so at tt clk never reached 10 % and duty was 58 %, and at slow_hot clk toggled at a third of the input rate.
+     - high
+     - Each helper gets a bypass device whose strength bounds the dead time, and leg 2 is sized for the peak inductor current. The K and helper study uses rise, fall, duty and overshoot at slow_hot, fast_cold and ss at −40 °C as pass marks before it minimises power.
+     - The steady bench at schematic level at those three corners, for both arrangements and K from 0.25 to 4, with a count of clk edges per input edge. It comes with the K and helper study and is not built yet.
+   * - DR-2
+     - Raising stop turned Mns on 140 to 310 ps before Mph was off, while clk_in kept running. When stop arrived with clk low, the next input edge pulled clk back to 1.21 V through Mp1 (about 240 mA against 100 mA in Mns), which failed gating_recross at 2 of 4 phases at tt and at 5 of 8 at ss.
+     - high
+     - A park gate in front of S1, supplied from vdd and driven by the buffered stop, holds the chain in the half-cycle with clk low. Stopping parks the chain first and then turns the header off. Restart turns the header on and unparks on the same edge, which R2-1 below revisits.
+     - The gating bench with stop at 8 phases or more at every corner, counting crossings from the first entry below 0.2·VDD. It comes with the driver's layout and is not built yet.
+   * - DR-3
+     - With Mns cut to a tenth (25 µm), settle stayed between 0.6 and 0.95 ns at every phase and no recrossing appeared, because L_F, leg 2 and Mn1 also drain clk. A fault entry in signoff names exactly one row, so a fault that must fail "gating_settle or gating_recross" cannot be written.
+     - high
+     - mns_tenth gets one fault entry for each row it is shown to fail. The gating bench must contain the stop transient after vg collapses, when Mn1 loses its gate drive and the energy left in C_G and L_F drives clk, because that case sizes Mns. If no case catches the tenth without weakening the design, the fault stays listed as a miss with its analysis.
+     - The mns_tenth fault run of the gating bench over 8 phases at every corner, beside the full-size run. It comes with the driver's layout and is not built yet. The fault is listed in signoff/pending as fault:mns_tenth.
+   * - DR-4
+     - Magic's extresist crashed (exit 139) on a TopMetal2 wire cell without MOS devices. The first model used R at 2 GHz, 1.4 to 1.9 times the DC value that Magic reports, so r_ratio could never fall inside 0.8 to 1.2, and Magic's TopMetal2 sheet resistance also moves with the extraction style (11, 15 and 7 mΩ/sq).
+     - high
+     - The model's series R is R_dc in the corner's own extraction style, scaled with temperature in simulation. An R-L ladder that reduces to R_dc at DC carries the AC excess and is compared once with the analytic skin effect. Magic's R route must work on the spiral cell, and if it cannot, spiral_r stays pending with the reason while R from the drawn polygons stands in. The bench reads ``$SIGNOFF_NETLIST``.
+     - The spiral_model bench at all three primitives corners, with unit cases at 0.79 and 1.21, a frequency or corner mismatch and a crashed extraction, each of which must fail. It comes with the spiral part and is not built yet.
+   * - DR-5
+     - The plan's run counts (6 corners by 3 benches, 30 mismatch samples, the saving deck and two fault runs at every corner, each rebuilt and re-extracted) add up to about 330 CPU-minutes. That cannot finish in 60 minutes on 2 cores.
+     - high
+     - A clock_driver sign-off gets 100 CPU-minutes of simulation, faults included. Benches start from a stored steady state (node voltages and inductor current) and run a fixed number of cycles. The load uses fewer and larger sinks at the same capacitance, and the composed netlist merges parallel fingers.
+     - The time of every configuration, printed by ``.ci/run`` at every landing from the first part on.
+   * - DR-6
+     - The first reference reused the driver's leg 1, which has a fan-out of about 1.7. It drew 17.7 mA where a true FO4 chain drew 9.1 mA, so the sign of the saving depended on the choice of reference.
+     - medium
+     - reference_chain is a true FO4 chain on the same extracted load, its last stage counting the load and the wiring, and no binding row applies to it. The saving against a chain with the driver's own leg 1 is recorded as a separate figure.
+     - The saving bench with both references, and the FO4 reference compared once with 4/3·C_clk·VDD²·f. It comes with the driver's layout and is not built yet.
+   * - DR-7
+     - Against the first reference, equation (1) of "A 4 GHz Non-Resonant Clock Driver With Inductor-Assisted Energy Return to Power Grid" (Section IV) came to 0.41 to 0.62 of the simulated power, across the lower bound of 0.5.
+     - medium
+     - C_clk is all charge into the clock net per cycle over VDD (load, drains and wiring), and the ratio is formed against the true FO4 reference. The deck gave 0.89 there.
+     - hand_ratio printed at schematic level before layout, and unit cases at 0.49 and 0.51. It comes with the hand model and the K and helper study and is not built yet.
+   * - DR-8
+     - With C_F only on vdd, every edge current passed through Mph (1.17 Ω at slow_hot). The average drop was 12 mV, but vg dipped 58 mV at the edges and the rise grew from 47 to 56 ps. Mph cannot simply grow, because it already leaks 34 µA at fast_hot.
+     - medium
+     - A local decap C_G on vg carries the edge currents. Leg 1 and the chain are sized with Mph, C_G and the grid model in place.
+     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet.
+   * - DR-9
+     - The kit's KLayout LVS deck gives inductor2 a third terminal for the substrate, reads the last net of the instance as that terminal, and compares w, s and d within 5 %. A two-pin instance (``X int clk inductor2``) would make clk the substrate.
+     - medium
+     - The pi model is a three-pin subcircuit (LA, LB, SUB) whose shunt capacitors return to SUB, the schematic passes vss to SUB, and w, s and d are written the way the deck measures them. Where signoff reads the device differently, a 'tool:' row says so and the KLayout run stands in.
+     - run_lvs.py on the spiral cell and on the driver, and an ngspice operating point of the rendered schematic with the model included. It comes with the spiral part and the driver's layout and is not built yet.
+   * - DR-10
+     - A shield_segment patch that drops a strip from the generator's list also lowered the count the check expected, so the check passed. Deleting the whole ring around Mns left LVS and extraction clean, and a check that tests only the rings it finds passes as well.
+     - medium
+     - The geometric check takes its expectations from the design file and the schematic, never from the drawing. It computes the strip count with its own formula and requires every MOS region of the schematic's device list to sit inside one closed ring of the right type, with contacts at the ring's pitch. One fault deletes a whole ring.
+     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check with its cases and the shield_segment fault come with the spiral part, and the guard_ring_deleted fault with a later part that draws Mns. Those are not built yet.
+   * - DR-11
+     - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
+     - medium
+     - stop must be high whenever clk_in is static. It defaults high at power-up, and the release-2 gater keeps that contract.
+     - A contract bench with clk_in frozen at each level and stop low, printing the supply current, and a power-up bench. It comes with the driver's layout and is not built yet. It is listed in signoff/pending as study:contract.
+   * - DR-12
+     - When stop landed in the energy-return phase, vg rose to 1.57 V on a 1.32 V supply. Signoff does not judge voltages across devices, and the specification has no row for it.
+     - medium
+     - The peaks of vg and int from stop to restart are printed and recorded. Every inner node is kept at or below 1.1·VDD as a design target.
+     - The gating and restart benches, printing gating.inner_peak_frac and restart.inner_peak_frac. They come with the driver's layout and are not built yet.
+   * - DR-13
+     - A light grid model (0.05 Ω, 100 pH) against 50 pF of C_F lifted the load to 1.109·VDD at fast_cold, while 0.1 Ω gave 1.049·VDD. The overshoot margin therefore depends on the grid model.
+     - medium
+     - Every bench states the grid model's values with their reasoning, and the crossings run sweeps them once.
+     - The crossings run. It is not built yet and is listed in signoff/pending as study:crossings.
+
+Cases from the second reading
+-----------------------------
+
+A second reading of the plan and the specification gave four more cases, found by reading alone with nothing simulated. Each was read against the plan as written, and all four hold. Their fixes are rules for the parts they touch, to be followed when those parts are built.
+
+R2-1 holds because the plan (Stopping and restarting) turns Mph on and releases the chain on the same edge, and the restart bench bounds only the overshoot. R2-2 holds because neither the port table nor the release-2 gater gives stop a phase to clk_in, and the park gate is a plain gate. R2-3 holds because the plan (The spiral and its model) ties the strips to a vss ring outside the winding without cutting it, and the geometric check looks only for loops formed by strips. R2-4 holds because the overshoot_restart row spans stop through restart while the restart bench stops once, at one phase and one length, and the gating bench sweeps the phases without printing the load voltage.
+
+The second reading gave no severities. Those below follow the scale of the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - After a long stop, vg, gp and the chain nodes sit near 0 V. When the chain is released as Mph turns on, Mp1 (1150 µm) conducts while gp lags vg and pulls clk up with vg, and S2 starts from the wrong level, so the load sees a pulse that clk_in never sent, followed by partial pulses. The restart row limits only the overshoot, so every row passes.
+     - high
+     - Restart turns Mph on first and holds park and Mns until vg is up, then releases both after a short, bounded delay. The restart bench fails on any false or partial pulse on clk.
+     - Not built yet. Listed in signoff/pending as review:restart_false_pulse.
+   * - R2-2
+     - Because stop has no defined phase to clk_in, a stop that falls 40 ps before clk_in falls lets the park gate pass a 40 ps runt. A stop that rises just after clk_in has risen, while clk is still low, lets the edge already inside the chain raise clk before park cuts it short, which gives two recrossings against a limit of none.
+     - high
+     - The park gate is latched so that it changes only while clk_in is low, and the gater must change stop in that phase with a stated setup time. The gating and restart benches sweep that window and fail any short pulse.
+     - Not built yet. Listed in signoff/pending as review:stop_phase.
+   * - R2-3
+     - Drawn closed, the shield's vss ring is a shorted turn around the winding. At 2 GHz a ring of about 1 nH and 15 Ω, coupled at 0.4 to the 8 nH spiral, reflects about 8 Ω into the spiral's 12.5 Ω and lowers L, so Q falls from 8 to about 5. DRC, LVS, the spiral rows and the driver rows all pass, because L comes from a formula and R from the winding alone.
+     - high
+     - The vss ring is cut by a gap. The geometric check rejects every closed conductor loop around or under the winding on every metal layer, guard rings included, not only loops formed by strips.
+     - Not built yet. Listed in signoff/pending as review:shield_ring_loop.
+   * - R2-4
+     - With 8 nH, L_F carries about 19 mA into clk just after clk rises (1.2 V × 500 ps / (4 × 8 nH)). If park cuts the pulse there, Mp1 turns off while Mn1 waits for a bypass, because Mp3's gate is the high clk, and clk climbs about 6 mV/ps into 3 pF, past 1.1·VDD in about 20 ps. A restart bench that stops at a harmless phase still passes.
+     - high
+     - The restart bench sweeps every allowed stop phase and several stop lengths, from the shortest allowed, and prints the highest load voltage from stop rising to steady clocking. The port table states the minimum stop length.
+     - Not built yet. Listed in signoff/pending as review:restart_stop_phases.

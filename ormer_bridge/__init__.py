@@ -1,0 +1,1 @@
+"""Layout primitives and blocks for an inductor-assisted clock driver."""

@@ -1,0 +1,1 @@
+"""Layout generators: a Magic Tcl writer and one module for each primitive."""

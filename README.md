@@ -1,0 +1,82 @@
+# ormer-bridge
+
+ormer-bridge is a Python library of layout primitives for the IHP SG13G2 process and the
+analog blocks we build from them. The first block is a local clock driver that returns part
+of the clock-load energy to the supply through an on-chip spiral inductor. Its last two
+inverter stages form a full bridge: leg 2 drives an internal node, leg 1 drives the clock
+node, and the spiral sits between them, so the inductor current pulls the clock down and
+pushes charge back into the supply on each falling edge. The scheme is the non-resonant
+driver of "A 4 GHz Non-Resonant Clock Driver With Inductor-Assisted Energy Return to Power
+Grid" (Sections III and IV). Release 2 adds a ring-oscillator clock source with a gater, and
+release 3 moves both to SKY130.
+
+Every cell is generated from one design file per block and kit (`design/sg13g2/*.toml`).
+Python writes Magic Tcl for the layout and Jinja2 renders the schematic and bench decks from
+the same sizes, so layout, schematic and benches cannot drift apart. Transistors are placed
+with Magic's sg13g2 device generator and wired by our code; no kit standard cell is used.
+
+## Primitives
+
+| Cell | What it draws | Status |
+|---|---|---|
+| inverter | multi-finger inverter, fingers in groups along an output strap, each device group in its own guard ring | drawn |
+| guard_ring_n, guard_ring_p | closed p+ substrate ring (NMOS) and closed n+ well ring (PMOS), contacts at a fixed pitch | drawn |
+| header_array | wide PMOS switch array; the same generator in NMOS gives the shorting switch | not drawn yet |
+| decap_array | cap_cmim array with strapped plates | not drawn yet |
+| sink_array | sink inverters on a clock mesh, each loaded by four times its input | not drawn yet |
+| spiral | octagonal TopMetal2 spiral with a patterned ground shield | not drawn yet |
+
+The inverter's sign-off cells are `inverter` at leg 2's starting size (125/290 um, L = 0.13
+um, five groups) and `inverter_unit` at 1/2.3 um, so the generator is shown at both ends of
+its range. In each group the drains are collected by Metal3 straps and joined on Metal4,
+which also carries the output strap; the gates are joined on Metal2, so input and output run
+on separate metals. Sources drop on Metal2 to the outer side of their ring, which a via row
+ties to the Metal3 rail (vss below, vdd above).
+
+Every MOS region of a cell must sit inside one closed ring of the right type with contacts
+at the design file's pitch. `make rings` checks this on the GDS with KLayout, taking what to
+expect from the schematic and the design file rather than from the drawing, because
+extraction cannot see a missing ring.
+
+## Use
+
+Two commands do all set-up on a fresh clone:
+
+    make          # build every layout and schematic, then sign off every configuration
+    make test     # set up the Python environment, run the ring check and the tests
+
+`make layout`, `make netlists` and `make rings` run single stages. Outputs go to `build/`
+(Tcl in `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in
+`build/cells`).
+
+## Tools
+
+The project needs these on PATH, as the `chip` machine image provides them: Magic, Netgen,
+KLayout (with its Python module), ngspice, GNU make, Python 3.11 with venv, and `signoff`,
+the project's sign-off command. `PDK_ROOT` must hold `ihp-sg13g2`. The Python packages are
+the ones `pyproject.toml` names (numpy, scipy, jinja2, and pytest for the tests); `make
+venv` installs them into `build/venv` from PyPI.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges a configuration: DRC with the kit's KLayout deck, LVS
+with Magic and Netgen, extraction, and the specification rows over corners. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands in
+`signoff/pending`, the one list of what is not met or not built yet. Each configuration
+includes its locked limits, `signoff/NAME.limits.toml`, which are copies of the
+specification's and never change.
+
+| Configuration | Cells | Release |
+|---|---|---|
+| primitives | inverter, inverter_unit, guard_ring_n, guard_ring_p (the rest as they are drawn) | 1 |
+| clock_driver | clock_driver, reference_chain, matched_chain, sink_load | 1 |
+| oscillator | ring_oscillator, gater | 2 |
+| primitives_sky130, clock_driver_sky130, oscillator_sky130 | the same on SKY130 | 3 |
+
+`.ci/run` is what CI runs: it sets up, runs `make test`, signs off every configuration with
+its time, and prints `signoff/pending`.
+
+## Documents
+
+`doc/design_review.rst` holds the findings of the plan's review, with the fix and the test
+or run that covers each.
