@@ -64,10 +64,12 @@ def check_rings(design, names, out):
     failed = 0
     pitch = design["guard_ring"]["contact_pitch"]
     for name in names:
-        if design["cells"][name]["generator"] == "guard_ring":
-            continue
-        result = ring_check.check(Path(out, "gds", f"{name}.gds"), name,
-                                  Path(out, "cells", f"{name}.spice"), pitch)
+        spec = design["cells"][name]
+        gds = Path(out, "gds", f"{name}.gds")
+        if spec["generator"] == "guard_ring":
+            result = ring_check.check_ring_alone(gds, name, spec["kind"], pitch)
+        else:
+            result = ring_check.check(gds, name, Path(out, "cells", f"{name}.spice"), pitch)
         print("\n".join(result.lines))
         failed += not result.ok
     return 1 if failed else 0

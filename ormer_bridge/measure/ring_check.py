@@ -3,8 +3,8 @@
 The schematic gives the number of NMOS and PMOS gate fingers, and the flattened
 cell must hold exactly that many gate regions of each type. Every gate must lie
 in the hole of a closed ring of its own type (a p+ substrate ring for NMOS, an
-n+ well ring for PMOS), and the contacts of each such ring are ordered along the
-ring's inner edge and checked against the contact pitch.
+n+ well ring for PMOS). The contacts of each such ring are ordered along their
+row around the hole, and no step along that row may exceed the contact pitch.
 """
 
 import argparse
@@ -61,7 +61,7 @@ class Result:
 class Instance:
     line_number: int
     target: str
-    multiplier: int
+    multiplier: int | None
 
 
 # Schematic
@@ -98,7 +98,7 @@ def logical_lines(text):
 
 
 def parse_device(number, tokens):
-    """Return a finger count for a MOS line, an Instance for a subcircuit call, or None."""
+    """Return (type, fingers) for a MOS line, an Instance for a subcircuit call, or None."""
     positional = []
     parameters = {}
     for token in tokens:
@@ -195,7 +195,9 @@ def expected_fingers(subcircuits, name, stack=()):
             if entry.target not in subcircuits:
                 continue
             if entry.multiplier is None:
-                raise InputError(f"schematic line {entry.line_number}: unreadable m of {entry.target}")
+                raise InputError(
+                    f"schematic line {entry.line_number}: unreadable m of {entry.target}"
+                )
             inner = expected_fingers(subcircuits, entry.target, stack + (name,))
             for kind in totals:
                 totals[kind] += inner[kind] * entry.multiplier
@@ -264,7 +266,8 @@ def distance_to_contour(edges, point):
         dx = (second.x - first.x) / length
         dy = (second.y - first.y) / length
         along = min(max((point[0] - first.x) * dx + (point[1] - first.y) * dy, 0.0), length)
-        best = min(best, math.hypot(point[0] - first.x - along * dx, point[1] - first.y - along * dy))
+        across = math.hypot(point[0] - first.x - along * dx, point[1] - first.y - along * dy)
+        best = min(best, across)
     return best
 
 
@@ -280,7 +283,9 @@ def position_along(edges, total, point):
         dy = (second.y - first.y) / length
         along = (point[0] - first.x) * dx + (point[1] - first.y) * dy
         clamped = min(max(along, 0.0), length)
-        distance = math.hypot(point[0] - first.x - clamped * dx, point[1] - first.y - clamped * dy)
+        distance = math.hypot(
+            point[0] - first.x - clamped * dx, point[1] - first.y - clamped * dy
+        )
         if best is None or distance < best[0]:
             best = (distance, index, clamped)
 
@@ -330,9 +335,10 @@ def check_loop(layout, ring, hole_index, contacts, pitch_dbu, tolerance_dbu, rin
             if distances[hole_index] <= min(distances) + tolerance_dbu:
                 members.append(centre)
 
-    corner = hole.bbox()
-    where = f"{ring_name} around {micron_point(layout, (corner.left, corner.bottom))}" \
-        f"-{micron_point(layout, (corner.right, corner.top))}"
+    box = hole.bbox()
+    lower_left = micron_point(layout, (box.left, box.bottom))
+    upper_right = micron_point(layout, (box.right, box.top))
+    where = f"{ring_name} around {lower_left}-{upper_right}"
     if not members:
         return [f"{where} carries no contacts"]
 
@@ -350,7 +356,8 @@ def check_loop(layout, ring, hole_index, contacts, pitch_dbu, tolerance_dbu, rin
     if len(members) < needed:
         problems.append(
             f"{where} carries {len(members)} contacts, at least {math.ceil(needed)} needed for "
-            f"{centre_line * layout.dbu:.3f} um of centre line at {pitch_dbu * layout.dbu:.3f} um pitch"
+            f"{centre_line * layout.dbu:.3f} um of centre line at "
+            f"{pitch_dbu * layout.dbu:.3f} um pitch"
         )
 
     # Largest gap along the contact row
@@ -370,8 +377,8 @@ def check_loop(layout, ring, hole_index, contacts, pitch_dbu, tolerance_dbu, rin
         limit = pitch_dbu + tolerance_dbu
         if gap > limit:
             problems.append(
-                f"{where} has a contact gap of {gap * layout.dbu:.3f} um along its contact row between "
-                f"{micron_point(layout, before)} and {micron_point(layout, after)}, "
+                f"{where} has a contact gap of {gap * layout.dbu:.3f} um along its contact row "
+                f"between {micron_point(layout, before)} and {micron_point(layout, after)}, "
                 f"limit {limit * layout.dbu:.3f} um"
             )
     return problems
@@ -462,10 +469,12 @@ def check_layout(layout, cell, expected, pitch_um):
 
 def check(gds_path, cell_name, schematic_path, pitch_um):
     try:
-        if not pitch_um > 0:
-            raise InputError(f"contact pitch {pitch_um} um is not positive")
+        if not 0 < pitch_um < math.inf:
+            raise InputError(f"contact pitch {pitch_um} um is not a positive length")
         expected = schematic_fingers(schematic_path, cell_name)
         layout, cell = load_cell(gds_path, cell_name)
+        if round(pitch_um / layout.dbu) < 1:
+            raise InputError(f"contact pitch {pitch_um} um is below the database unit")
     except InputError as error:
         lines = [f"input error: {error}", f"ring_check {cell_name}: FAIL (1 problem)"]
         return Result(False, lines, input_error=True)
@@ -487,17 +496,70 @@ def check(gds_path, cell_name, schematic_path, pitch_um):
     return Result(not problems, lines)
 
 
+def check_ring_alone(gds_path, cell_name, kind, pitch_um):
+    """A ring drawn around an empty box: exactly one closed ring of the kind, at the pitch.
+
+    kind is "n" for the p+ substrate ring around NMOS and "p" for the n+ well ring
+    around PMOS, as the design file names them.
+    """
+    try:
+        if kind not in ("n", "p"):
+            raise InputError(f"ring kind '{kind}' is not n or p")
+        if not 0 < pitch_um < math.inf:
+            raise InputError(f"contact pitch {pitch_um} um is not a positive length")
+        layout, cell = load_cell(gds_path, cell_name)
+    except InputError as error:
+        lines = [f"input error: {error}", f"ring_check {cell_name}: FAIL (1 problem)"]
+        return Result(False, lines, input_error=True)
+
+    device = "nmos" if kind == "n" else "pmos"
+    problems = []
+    required = {"Activ", "Cont"} | ({"pSD"} if kind == "n" else {"NWell"})
+    regions = layer_regions(layout, cell, required, problems)
+    activ, gatpoly, nwell, psd = (regions[name] for name in ("Activ", "GatPoly", "NWell", "pSD"))
+    if not (gatpoly & activ).is_empty():
+        problems.append("the cell holds a gate, but a ring alone was expected")
+    rings = {"nmos": ((activ & psd) - nwell).merged(), "pmos": ((activ & nwell) - psd).merged()}
+    closed = [(polygon, index) for polygon in rings[device].each()
+              for index in range(polygon.holes())]
+    if len(closed) != 1:
+        problems.append(f"{len(closed)} closed {RING_NAMES[device]}s found, one expected")
+    other = rings["pmos" if device == "nmos" else "nmos"]
+    if not other.is_empty():
+        problems.append(f"the cell also holds {RING_NAMES['pmos' if device == 'nmos' else 'nmos']} diffusion")
+    if len(closed) == 1:
+        polygon, index = closed[0]
+        inside = regions["Cont"].merged().inside(kdb.Region(polygon))
+        centres = [box_centre(contact.bbox()) for contact in inside.each()]
+        problems += check_loop(layout, polygon, index, centres, round(pitch_um / layout.dbu),
+                               round(PITCH_TOLERANCE_UM / layout.dbu), RING_NAMES[device])
+
+    lines = [f"{cell_name}: one closed {RING_NAMES[device]} expected around an empty box"]
+    lines += problems
+    if problems:
+        noun = "problem" if len(problems) == 1 else "problems"
+        lines.append(f"ring_check {cell_name}: FAIL ({len(problems)} {noun})")
+    else:
+        lines.append(f"ring_check {cell_name}: PASS")
+    return Result(not problems, lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="ring_check", description="Check the guard rings of a GDS cell against its schematic."
     )
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--schematic", required=True)
+    expectation = parser.add_mutually_exclusive_group(required=True)
+    expectation.add_argument("--schematic")
+    expectation.add_argument("--alone", choices=["n", "p"], help="a ring of this kind alone")
     parser.add_argument("--pitch", required=True, type=float, help="contact pitch in um")
     arguments = parser.parse_args(argv)
 
-    result = check(arguments.gds, arguments.cell, arguments.schematic, arguments.pitch)
+    if arguments.alone:
+        result = check_ring_alone(arguments.gds, arguments.cell, arguments.alone, arguments.pitch)
+    else:
+        result = check(arguments.gds, arguments.cell, arguments.schematic, arguments.pitch)
     for line in result.lines:
         print(line)
     if result.input_error:

@@ -140,8 +140,7 @@ XMN0 d g s b sg13_lv_nmos w=2u l=0.13u ng={nmos_per_leg}
 .ends nleg
 
 .subckt {cell} a y vdd vss
-X0 y a vss vss nleg m={nmos_legs}
-XMP0 y a vdd vdd sg13_lv_pmos
+{legs}XMP0 y a vdd vdd sg13_lv_pmos
 + w=3.0u l=130n ng={pmos_fingers} m=1
 XC0 y vss cap_cmim w=5u l=5u
 .ends {cell}
@@ -149,8 +148,9 @@ XC0 y vss cap_cmim w=5u l=5u
 
 
 def schematic(path, cell_name="ringtest", nmos_per_leg=2, nmos_legs=2, pmos_fingers=3):
+    legs = "".join(f"X{leg} y a vss vss nleg\n" for leg in range(nmos_legs))
     path.write_text(SCHEMATIC.format(cell=cell_name, nmos_per_leg=nmos_per_leg,
-                                     nmos_legs=nmos_legs, pmos_fingers=pmos_fingers))
+                                     legs=legs, pmos_fingers=pmos_fingers))
     return path
 
 
