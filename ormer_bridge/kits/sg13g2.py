@@ -55,7 +55,8 @@ RULES = {
     "Mn.a": 0.20,    # Metal2 to Metal5 width
     "Mn.b": 0.21,    # Metal2 to Metal5 space
     "Mn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n-1)
-    "Mn.e": 0.24,    # Metal(n) space next to a line wider than 0.39
+    "Mn.e": 0.24,    # Metal(n) space next to a line wider than Mn.e.width
+    "Mn.e.width": 0.39,
     "V1.a": 0.19,    # Via1 width
     "V1.c1": 0.05,   # Metal1 endcap enclosure of Via1
     "Vn.a": 0.19,    # Via(n) width

@@ -7,6 +7,7 @@ growing the box it surrounds, so contacts sit at exactly the pitch all the way r
 from .cell import Box, Cell, SizeError, to_nm
 
 KINDS = ("n", "p")
+WELL_MARGIN = 300       # NWell beyond an n+ ring (NW.e needs 0.24)
 
 
 def ring_geometry(kit, inner, width_nm, pitch_nm):
@@ -65,8 +66,9 @@ def draw_ring(cell, kit, kind, inner, width_nm, pitch_nm):
             cell.paint(contact, Box(x - half, y - half, x + half, y + half))
 
     if kind == "p":
-        margin = to_nm(kit.RULES["NW.e"], grid) + 60
-        cell.paint(kit.NWELL, outer.grown(margin))
+        if WELL_MARGIN < to_nm(kit.RULES["NW.e"], grid):
+            raise SizeError("the NWell margin around an n+ ring is below NW.e")
+        cell.paint(kit.NWELL, outer.grown(WELL_MARGIN))
     return grown, outer
 
 

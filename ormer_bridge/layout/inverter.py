@@ -10,16 +10,31 @@ the Metal3 rail (vss at the bottom, vdd at the top).
 
 from .cell import Box, Cell, SizeError, to_nm
 from .fet import fet_size, place_fet
-from .guard_ring import draw_ring, ring_geometry
+from .guard_ring import WELL_MARGIN, draw_ring, ring_geometry
 
 STRAP_METALS = ("metal4", "metal5")
 COLUMN_SPACE = 600      # between the rings of neighbouring groups
 WELL_GAP = 600          # NMOS ring to NWell edge (NW.f needs 0.24)
-WELL_MARGIN = 300       # NWell beyond the n+ ring (NW.e needs 0.24)
 RAIL_CLEARANCE = 100    # source Metal2 and rails stop this far outside a device box
 BUS_HEIGHT = 500
 RISER_WIDTH = 300       # under 0.39 um so that Mn.e does not apply at the gate bar
 RISER_PITCH = 600
+
+
+def check_spacings(kit):
+    """The fixed spacings above must hold the kit's rules."""
+    grid = round(kit.GRID * 1000)
+    rule = {name: to_nm(value, grid) for name, value in kit.RULES.items()}
+    needs = [("COLUMN_SPACE", COLUMN_SPACE, max(rule["Act.b"] + 2 * rule["pSD.c1"], rule["M1.e"])),
+             ("WELL_GAP", WELL_GAP, max(rule["NW.f"], rule["NW.d"])),
+             ("WELL_MARGIN", WELL_MARGIN, rule["NW.e"]),
+             ("RISER_PITCH", RISER_PITCH - RISER_WIDTH, rule["Mn.e"])]
+    for name, value, least in needs:
+        if value < least:
+            raise SizeError(f"{name} of {value / 1000} um does not hold the kit's rule "
+                            f"({least / 1000} um)")
+    if RISER_WIDTH >= rule["Mn.e.width"]:
+        raise SizeError("gate risers must stay narrower than the kit's wide-metal width (Mn.e)")
 
 
 def split_fingers(kind, total_width, finger_width, groups):
@@ -39,6 +54,7 @@ def split_fingers(kind, total_width, finger_width, groups):
 def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
                   pmos_finger_width, groups, strap_metal, ring_width, contact_pitch, device_gap):
     grid = round(kit.GRID * 1000)
+    check_spacings(kit)
     if strap_metal not in STRAP_METALS:
         raise SizeError(f"strap metal '{strap_metal}' is not one of {STRAP_METALS}")
     length = to_nm(length, grid, "length")
