@@ -33,6 +33,7 @@ layout:
 	    > $$cell.log 2>&1 < /dev/null) || { tail -20 build/mag/$$cell.log; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; tail -20 build/mag/$$cell.log; exit 1; }; \
 	done
+	$(PYTHON) -m ormer_bridge.build marks $(DESIGN_SG13G2) build
 
 rings: layout netlists
 	$(PYTHON) -m ormer_bridge.build rings $(DESIGN_SG13G2) build

@@ -2,6 +2,7 @@
 
     python3 -m ormer_bridge.build tcl DESIGN OUT       writes OUT/tcl/CELL.tcl
     python3 -m ormer_bridge.build netlists DESIGN OUT  writes OUT/cells/CELL.spice
+    python3 -m ormer_bridge.build marks DESIGN OUT     draws what Magic cannot on OUT/gds/CELL.gds
     python3 -m ormer_bridge.build rings DESIGN OUT     ring check of every cell with MOS
 """
 
@@ -16,6 +17,8 @@ from .kits import KitError
 from .layout.cell import SizeError
 from .layout.guard_ring import guard_ring_cell
 from .layout.inverter import inverter_cell, split_fingers
+from .layout.marks import add_marks
+from .layout.spiral import deck_parameters, spiral_cell, spiral_geometry
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("ormer_bridge", "templates"),
@@ -32,6 +35,8 @@ def make_layout(design, name):
                              device_gap=ring["device_gap"], **spec)
     if generator == "guard_ring":
         return guard_ring_cell(kit, name, width=ring["width"], pitch=ring["contact_pitch"], **spec)
+    if generator == "spiral":
+        return spiral_cell(kit, name, **spec)
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 
@@ -55,6 +60,11 @@ def make_schematic(design, name):
     if generator == "guard_ring":
         return TEMPLATES.get_template("guard_ring.spice.j2").render(
             name=name, kind=spec["kind"], port=spec["port"])
+    if generator == "spiral":
+        sizes = {key: value for key, value in spec.items() if key != "generator"}
+        deck = {key: f"{value:g}" for key, value in
+                deck_parameters(spiral_geometry(kit, **sizes)).items()}
+        return TEMPLATES.get_template("spiral.spice.j2").render(name=name, deck=deck, **sizes)
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 
@@ -66,6 +76,8 @@ def check_rings(design, names, out):
     for name in names:
         spec = design["cells"][name]
         gds = Path(out, "gds", f"{name}.gds")
+        if spec["generator"] == "spiral":
+            continue
         if spec["generator"] == "guard_ring":
             result = ring_check.check_ring_alone(gds, name, spec["kind"], pitch)
         else:
@@ -77,7 +89,7 @@ def check_rings(design, names, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.build")
-    parser.add_argument("what", choices=["tcl", "netlists", "cells", "rings"])
+    parser.add_argument("what", choices=["tcl", "netlists", "cells", "marks", "rings"])
     parser.add_argument("design")
     parser.add_argument("out", nargs="?", default="build")
     parser.add_argument("--cell", action="append", help="only these cells")
@@ -93,6 +105,13 @@ def main(argv=None):
             return 0
         if args.what == "rings":
             return check_rings(design, names, args.out)
+        if args.what == "marks":
+            for name in names:
+                cell = make_layout(design, name)
+                if getattr(cell, "marks", None):
+                    add_marks(Path(args.out, "gds", f"{name}.gds"), name, design["kit_module"],
+                              cell.marks)
+            return 0
         for name in names:
             if args.what == "tcl":
                 path = Path(args.out, "tcl", f"{name}.tcl")

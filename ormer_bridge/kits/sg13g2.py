@@ -17,6 +17,11 @@ PTAP_CONTACT = "psc"
 NTAP_DIFF = "nsd"
 NTAP_CONTACT = "nsc"
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+TOP_METAL1 = "metal6"
+TOP_METAL2 = "metal7"
+TOP_VIA2 = "via6"
+INDUCTOR_MARK = "inductor"   # writes IND, the no-RC marker and every no-fill layer
+PWELL_BLOCK = "pblock"
 VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
         ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4"}
 
@@ -26,6 +31,9 @@ GDS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "IND": (27, 0), "IND.pin": (27, 2), "IND.text": (27, 25), "TEXT": (63, 0),
+    "PWell.block": (46, 21),
 }
 
 # Device generator names and models
@@ -62,7 +70,31 @@ RULES = {
     "Vn.a": 0.19,    # Via(n) width
     "Vn.b": 0.22,    # Via(n) space
     "Vn.c1": 0.05,   # Metal(n) endcap enclosure of Via(n)
+    "TM1.a": 1.64,   # TopMetal1 width
+    "TM1.b": 1.64,   # TopMetal1 space
+    "TM2.a": 2.00,   # TopMetal2 width
+    "TM2.b": 2.00,   # TopMetal2 space
+    "TV2.a": 0.90,   # TopVia2 width
+    "TV2.b": 1.06,   # TopVia2 space
+    "TV2.c": 0.50,   # TopMetal1 enclosure of TopVia2
+    "TV2.d": 0.50,   # TopMetal2 enclosure of TopVia2
+    "PWB.f": 0.24,   # PWell:block space to P+Activ
 }
+
+# Figures the spiral model uses. Sheet resistance (ohm/sq) and via resistance (ohm) are
+# those of the kit's Magic extraction styles, which the extraction of each corner uses;
+# temperature coefficients and thicknesses (um) are from "SG13G2 Process Specification",
+# sections 2.13 and 2.16.
+SHEET_RESISTANCE = {
+    "TopMetal2": {"typical": 0.011, "wcs": 0.015, "bcs": 0.007},
+    "TopMetal1": {"typical": 0.018, "wcs": 0.021, "bcs": 0.015},
+}
+TC1 = {"TopMetal2": 3.8e-3, "TopMetal1": 3.7e-3}
+VIA_RESISTANCE = {"TopVia2": {"typical": 1.1, "wcs": 2.2, "bcs": 0.5}}
+TNOM = 27.0
+THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0,
+             "ILD_M1_M2": 0.54, "ILD_Mx": 0.54, "ILD_M5_TM1": 0.85, "ILD_TM1_TM2": 2.8}
+MAGIC_STYLES = {"typical": "ngspice()", "wcs": "ngspice(hrhc)", "bcs": "ngspice(lrlc)"}
 
 # Low-voltage MOS channel width range of the kit's models, in um
 MOS_WIDTH_MIN = 0.15

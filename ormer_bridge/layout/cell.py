@@ -91,6 +91,23 @@ class Cell:
         self.lines += [self._box(box), f"paint {layer}"]
         self._grow_bbox(box)
 
+    def polygon(self, layer, points):
+        """Paint a polygon given as (x, y) points in nm; Magic splits it into tiles."""
+        grid = round(self.kit.GRID * 1000)
+        if len(points) < 3:
+            raise SizeError(f"{self.name}: a {layer} polygon needs three points")
+        for x, y in points:
+            if x % grid or y % grid:
+                raise SizeError(f"{self.name}: polygon point ({um(x)}, {um(y)}) um is off the kit grid")
+        words = " ".join(f"{um(x)}um {um(y)}um" for x, y in points)
+        self.lines.append(f"polygon {layer} {words}")
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        self._grow_bbox(Box(min(xs), min(ys), max(xs), max(ys)))
+
+    def label(self, name, layer, box):
+        """A text label that is not a port."""
+        self.lines += [self._box(box), f"label {name} c {layer}"]
+
     def port(self, name, layer, box, direction="inout"):
         # Magic numbers ports in the order they are made; keep the schematic's order.
         index = len(self.ports) + 1

@@ -1,0 +1,229 @@
+"""Octagonal spiral on TopMetal2 with a TopMetal1 underpass and a patterned ground shield.
+
+Turn k (0 outermost) fills the band between two regular octagons whose flat-to-flat sizes
+are d_out - 2k(w + s) and that less 2w. The turns are cut by a horizontal band of height
+w + s on the east side, and 45 degree jogs in that band step each turn to the next one
+inward, so every edge is horizontal, vertical or diagonal with its vertices on the grid.
+The outer end leaves east on TopMetal2 (LA); the inner end drops through TopVia2 to a
+TopMetal1 underpass that leaves east under the turns (LB).
+
+The shield is a comb of Metal1 strips in four quadrants, each strip perpendicular to the
+winding above it, all tied to a vss ring outside the winding. The ring sits on p+
+substrate diffusion with contacts, and it is cut at its south-west corner so that neither
+the ring nor its diffusion is a shorted turn around the spiral.
+"""
+
+import math
+from dataclasses import dataclass
+
+from .cell import Box, Cell, SizeError, to_nm
+
+SHIELD_STRIP_WIDTH = 1000
+SHIELD_STRIP_PITCH = 2000
+SHIELD_SLOT = 1000          # strip end to the diagonal between quadrants
+RING_WIDTH = 2000
+RING_GAP = 3000             # the cut at the south-west corner
+RING_CORNER_CLEAR = 4000    # strips stay this far from the ring's corners
+CONTACT_PITCH = 360
+PIN_LENGTH = 2000
+
+
+@dataclass(frozen=True)
+class Spiral:
+    turns: int
+    width: int
+    space: int
+    d_out: int
+    underpass_width: int
+    keepout: int
+    winding: tuple          # TopMetal2 polygons, each a tuple of points
+    lead_a: Box             # TopMetal2 from the outer turn to the east edge
+    underpass: Box          # TopMetal1 from the inner end to the east edge
+    via: Box                # TopVia2 region at the inner end
+    ring_inner: int         # half size of the shield ring's inner edge
+    outer: Box              # IND: the ring's outer edge
+    centre_length: int      # TopMetal2 centre line, outer lead to inner via, jogs included
+    jog_squares: float      # squares added by the jogs beyond their centre-line length
+
+    @property
+    def d_in(self):
+        return self.d_out - 2 * self.turns * self.width - 2 * (self.turns - 1) * self.space
+
+
+def octagon(half, grid):
+    """Regular octagon with flat-to-flat size 2*half, corners cut on the grid."""
+    cut = int(round(half * (2 - math.sqrt(2)) / grid)) * grid
+    a = half - cut
+    return [(half, -a), (half, a), (a, half), (-a, half), (-half, a), (-half, -a),
+            (-a, -half), (a, -half)]
+
+
+def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout):
+    grid = round(kit.GRID * 1000)
+    w = to_nm(width, grid, "spiral width")
+    s = to_nm(space, grid, "spiral space")
+    d = to_nm(d_out, grid, "outer diameter")
+    wu = to_nm(underpass_width, grid, "underpass width")
+    keep = to_nm(keepout, grid, "keep-out")
+    rule = {name: to_nm(value, grid) for name, value in kit.RULES.items()}
+    if turns < 1 or int(turns) != turns:
+        raise SizeError(f"spiral: turn count {turns} must be a whole number of at least 1")
+    # A jog is a 45 degree parallelogram, so its width and the space between jogs are
+    # the drawn ones over sqrt(2).
+    if w * math.sqrt(0.5) < rule["TM2.a"]:
+        raise SizeError(f"spiral: width {width} um leaves jogs under TM2.a; use at least 2.83 um")
+    if s * math.sqrt(0.5) < rule["TM2.b"]:
+        raise SizeError(f"spiral: space {space} um leaves jogs under TM2.b; use at least 2.83 um")
+    if wu < rule["TM1.a"]:
+        raise SizeError(f"spiral: underpass width {underpass_width} um is below TM1.a")
+    via_size = rule["TV2.a"] + 2 * max(rule["TV2.c"], rule["TV2.d"])
+    if min(w, wu) < via_size:
+        raise SizeError(f"spiral: width and underpass width must hold a TopVia2 with its "
+                        f"enclosures ({via_size / 1000} um)")
+    pitch = w + s
+    half = d // 2
+    if d % (2 * grid):
+        raise SizeError("spiral: outer diameter must be an even number of grid steps")
+    inner_half = half - (turns - 1) * pitch - w
+    band = (-(pitch // 2 // grid) * grid, 0)
+    band = (band[0], band[0] + pitch)
+    # the inner turn's east side must hold the band and the via below it
+    inner_side = inner_half - int(round(inner_half * (2 - math.sqrt(2)) / grid)) * grid
+    if inner_side < band[1] + s or -inner_side > band[0] - wu - s:
+        raise SizeError(f"spiral: inner diameter {2 * inner_half / 1000} um is too small for "
+                        f"{turns} turns of {width} um at {space} um space")
+
+    winding = []
+    length = 0.0
+    for turn in range(turns):
+        outer = octagon(half - turn * pitch, grid)
+        inner = octagon(half - turn * pitch - w, grid)
+        for side in range(1, 8):
+            winding.append((outer[side], outer[(side + 1) % 8], inner[(side + 1) % 8], inner[side]))
+        # east side, split by the band
+        (xo, yo_low), (_, yo_high) = outer[0], outer[1]
+        (xi, yi_low), (_, yi_high) = inner[0], inner[1]
+        winding.append(((xo, yo_low), (xo, band[0]), (xi, band[0]), (xi, yi_low)))
+        winding.append(((xo, band[1]), (xo, yo_high), (xi, yi_high), (xi, band[1])))
+        centre = (half - turn * pitch) - w / 2
+        length += 16 * (math.sqrt(2) - 1) * centre - pitch
+        if turn < turns - 1:
+            winding.append(((xo, band[0]), (xo - pitch, band[1]), (xi - pitch, band[1]),
+                            (xi, band[0])))
+            length += pitch * math.sqrt(2)
+
+    ring_inner = half + keep
+    edge = ring_inner + RING_WIDTH
+    lead_a = Box(half - w, band[1], edge, band[1] + w)
+    x_inner = half - (turns - 1) * pitch
+    underpass = Box(x_inner - w, band[0] - wu, edge, band[0])
+    margin = max(rule["TV2.c"], rule["TV2.d"])
+    via = Box(x_inner - w + margin, band[0] - wu + margin, x_inner - margin, band[0] - margin)
+    length += (edge - (half - w / 2))          # outer lead
+    # a jog's squares: sqrt(2) * pitch long over w / sqrt(2) wide
+    jog_squares = (turns - 1) * (2 * pitch / w - math.sqrt(2) * pitch / w)
+    return Spiral(turns, w, s, d, wu, keep, tuple(winding), lead_a, underpass, via,
+                  ring_inner, Box(-edge, -edge, edge, edge), int(round(length)), jog_squares)
+
+
+def shield_strips(ring_inner, strip_width=SHIELD_STRIP_WIDTH, pitch=SHIELD_STRIP_PITCH,
+                  slot=SHIELD_SLOT, corner_clear=RING_CORNER_CLEAR):
+    """Metal1 strips of the four quadrants, as (quadrant, Box); north strips run north-south."""
+    strips = []
+    reach = (ring_inner - corner_clear - strip_width // 2) // pitch
+    for index in range(-reach, reach + 1):
+        centre = index * pitch
+        low, high = centre - strip_width // 2, centre + strip_width // 2
+        start = abs(centre) + strip_width // 2 + slot
+        strips.append(("north", Box(low, start, high, ring_inner)))
+        strips.append(("south", Box(low, -ring_inner, high, -start)))
+        strips.append(("east", Box(start, low, ring_inner, high)))
+        strips.append(("west", Box(-ring_inner, low, -start, high)))
+    return strips
+
+
+def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout):
+    grid = round(kit.GRID * 1000)
+    geometry = spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout)
+    cell = Cell(name, kit)
+
+    for points in geometry.winding:
+        cell.polygon(kit.TOP_METAL2, points)
+    cell.paint(kit.TOP_METAL2, geometry.lead_a)
+    cell.paint(kit.TOP_METAL1, geometry.underpass)
+    cell.paint(kit.TOP_VIA2, geometry.via)
+
+    # shield ring on p+ diffusion, cut at the south-west corner
+    r = geometry.ring_inner
+    e = r + RING_WIDTH
+    sides = [Box(-e + RING_GAP, -e, e, -r),      # south, short of the corner
+             Box(-e, r, e, e),                   # north
+             Box(-e, -r + RING_GAP, -r, r),      # west, short of the corner
+             Box(r, -r, e, r)]                   # east
+    half = to_nm(kit.RULES["Cnt.a"], grid) // 2
+    for side in sides:
+        cell.paint(kit.PTAP_DIFF, side)
+        cell.paint("metal1", side)
+        long_x = side.width > side.height
+        start, stop = (side.x1, side.x2) if long_x else (side.y1, side.y2)
+        across = side.cy if long_x else side.cx
+        first = start + half + to_nm(kit.RULES["Cnt.c"], grid)
+        for along in range(first, stop - half - to_nm(kit.RULES["Cnt.c"], grid) + 1, CONTACT_PITCH):
+            x, y = (along, across) if long_x else (across, along)
+            cell.paint(kit.PTAP_CONTACT, Box(x - half, y - half, x + half, y + half))
+    for _, strip in shield_strips(r):
+        cell.paint("metal1", strip)
+
+    block = r - 500
+    cell.paint(kit.PWELL_BLOCK, Box(-block, -block, block, block))
+    cell.paint(kit.INDUCTOR_MARK, geometry.outer)
+
+    pin_a = Box(geometry.outer.x2 - PIN_LENGTH, geometry.lead_a.y1, geometry.outer.x2, geometry.lead_a.y2)
+    pin_b = Box(geometry.outer.x2 - PIN_LENGTH, geometry.underpass.y1, geometry.outer.x2, geometry.underpass.y2)
+    cell.port("la", kit.TOP_METAL2, pin_a)
+    cell.port("lb", kit.TOP_METAL1, pin_b)
+    cell.port("vss", "metal1", sides[1])
+    # recognition of the kit's inductor2 device, drawn on the GDS by mark_inductor
+    cell.marks = {"pins": {"LA": pin_a, "LB": pin_b}, "device": "inductor2",
+                  "device_at": Box(-1000, -1000, 1000, 1000)}
+    cell.geometry = geometry
+    return cell
+
+
+def deck_parameters(geometry, dbu=0.001):
+    """w, s, d (um) and nr_r of the spiral as the kit's KLayout LVS deck measures an inductor2.
+
+    The deck takes the narrowest width and space of TopMetal2 inside IND with projection
+    metrics (the jogs make both smaller than drawn), counts the separate TopMetal2 pieces as
+    turns, and forms d from the sides of the core's bounding box that no pin touches.
+    """
+    import klayout.db as kdb
+
+    scale = round(0.001 / dbu)
+
+    def region(boxes=(), polygons=()):
+        result = kdb.Region()
+        for box in boxes:
+            result.insert(kdb.Box(box.x1 * scale, box.y1 * scale, box.x2 * scale, box.y2 * scale))
+        for points in polygons:
+            result.insert(kdb.Polygon([kdb.Point(x * scale, y * scale) for x, y in points]))
+        return result.merged()
+
+    tm2 = region([geometry.lead_a], geometry.winding)
+    core = (tm2 + region([geometry.underpass])).merged()
+    outer = geometry.outer
+    marker_length = max(outer.width, outer.height) * scale
+    projection = kdb.Metrics.Projection
+    widths = [pair.distance() for pair in
+              tm2.width_check(marker_length, metrics=projection, min_projection=10)]
+    widths = [value for value in widths if value > 0]
+    spaces = [pair.distance() for pair in tm2.space_check(marker_length, metrics=projection)]
+    width = min(widths) if widths else 0
+    space = min(spaces) if spaces else 0
+    turns = tm2.count()
+    pins = region([Box(outer.x2 - 1, geometry.lead_a.y1, outer.x2, geometry.lead_a.y2),
+                   Box(outer.x2 - 1, geometry.underpass.y1, outer.x2, geometry.underpass.y2)])
+    extents = core.extents().edges()
+    free = extents.not_interacting(extents.interacting(pins))
+    diameter = free.length() - 2 * (turns - 1) * space - 2 * turns * width
+    return {"w": width * dbu, "s": space * dbu, "d": max(diameter, 0) * dbu, "nr_r": turns}
