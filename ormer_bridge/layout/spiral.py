@@ -18,12 +18,6 @@ from dataclasses import dataclass
 
 from .cell import Box, Cell, SizeError, to_nm
 
-SHIELD_STRIP_WIDTH = 1000
-SHIELD_STRIP_PITCH = 2000
-SHIELD_SLOT = 1000          # strip end to the diagonal between quadrants
-RING_WIDTH = 2000
-RING_GAP = 3000             # the cut at the south-west corner
-RING_CORNER_CLEAR = 4000    # strips stay this far from the ring's corners
 CONTACT_PITCH = 360
 PIN_LENGTH = 2000
 
@@ -58,7 +52,8 @@ def octagon(half, grid):
             (-a, -half), (a, -half)]
 
 
-def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout):
+def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout, ring_width,
+                    **shield):
     grid = round(kit.GRID * 1000)
     w = to_nm(width, grid, "spiral width")
     s = to_nm(space, grid, "spiral space")
@@ -113,7 +108,7 @@ def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout):
             length += pitch * math.sqrt(2)
 
     ring_inner = half + keep
-    edge = ring_inner + RING_WIDTH
+    edge = ring_inner + to_nm(ring_width, grid, "ring width")
     lead_a = Box(half - w, band[1], edge, band[1] + w)
     x_inner = half - (turns - 1) * pitch
     underpass = Box(x_inner - w, band[0] - wu, edge, band[0])
@@ -126,13 +121,20 @@ def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout):
                   ring_inner, Box(-edge, -edge, edge, edge), int(round(length)), jog_squares)
 
 
-def shield_strips(ring_inner, strip_width=SHIELD_STRIP_WIDTH, pitch=SHIELD_STRIP_PITCH,
-                  slot=SHIELD_SLOT, corner_clear=RING_CORNER_CLEAR):
-    """Metal1 strips of the four quadrants, as (quadrant, Box); north strips run north-south."""
+def shield_strips(ring_inner, strip_width, strip_pitch, slot, corner_clear):
+    """Metal1 strips of the four quadrants, as (quadrant, Box), all sizes in nm.
+
+    North and south strips run north-south, east and west strips east-west, so each is
+    perpendicular to the winding above it. A strip starts clear of the diagonals by the
+    slot and ends on the ring's inner edge.
+    """
+    if strip_width <= 0 or strip_pitch <= strip_width or slot <= 0 or corner_clear <= 0:
+        raise SizeError("shield: strip width, pitch, slot and corner clearance must be "
+                        "positive, and the pitch wider than a strip")
     strips = []
-    reach = (ring_inner - corner_clear - strip_width // 2) // pitch
+    reach = (ring_inner - corner_clear - strip_width // 2) // strip_pitch
     for index in range(-reach, reach + 1):
-        centre = index * pitch
+        centre = index * strip_pitch
         low, high = centre - strip_width // 2, centre + strip_width // 2
         start = abs(centre) + strip_width // 2 + slot
         strips.append(("north", Box(low, start, high, ring_inner)))
@@ -142,9 +144,16 @@ def shield_strips(ring_inner, strip_width=SHIELD_STRIP_WIDTH, pitch=SHIELD_STRIP
     return strips
 
 
-def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout):
+def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout, ring_width,
+                ring_gap, strip_width, strip_pitch, slot, corner_clear):
     grid = round(kit.GRID * 1000)
-    geometry = spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout)
+    geometry = spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout,
+                               ring_width)
+    ring_gap, strip_width, strip_pitch, slot, corner_clear, ring_width = (
+        to_nm(value, grid, "shield size")
+        for value in (ring_gap, strip_width, strip_pitch, slot, corner_clear, ring_width))
+    if ring_gap >= corner_clear:
+        raise SizeError("shield: the ring's cut must be shorter than the strips' corner clearance")
     cell = Cell(name, kit)
 
     for points in geometry.winding:
@@ -155,10 +164,10 @@ def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout)
 
     # shield ring on p+ diffusion, cut at the south-west corner
     r = geometry.ring_inner
-    e = r + RING_WIDTH
-    sides = [Box(-e + RING_GAP, -e, e, -r),      # south, short of the corner
+    e = r + ring_width
+    sides = [Box(-e + ring_gap, -e, e, -r),      # south, short of the corner
              Box(-e, r, e, e),                   # north
-             Box(-e, -r + RING_GAP, -r, r),      # west, short of the corner
+             Box(-e, -r + ring_gap, -r, r),      # west, short of the corner
              Box(r, -r, e, r)]                   # east
     half = to_nm(kit.RULES["Cnt.a"], grid) // 2
     for side in sides:
@@ -171,7 +180,7 @@ def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout)
         for along in range(first, stop - half - to_nm(kit.RULES["Cnt.c"], grid) + 1, CONTACT_PITCH):
             x, y = (along, across) if long_x else (across, along)
             cell.paint(kit.PTAP_CONTACT, Box(x - half, y - half, x + half, y + half))
-    for _, strip in shield_strips(r):
+    for _, strip in shield_strips(r, strip_width, strip_pitch, slot, corner_clear):
         cell.paint("metal1", strip)
 
     block = r - 500
