@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN_SG13G2 = design/sg13g2/primitives.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists rings signoff test clean
+.PHONY: all venv layout netlists models extract rings signoff test clean
 
 all: layout netlists signoff
 
@@ -38,7 +38,17 @@ layout:
 rings: layout netlists
 	$(PYTHON) -m ormer_bridge.build rings $(DESIGN_SG13G2) build
 
-signoff: layout netlists
+models:
+	$(PYTHON) -m ormer_bridge.models.spiral $(DESIGN_SG13G2) build
+
+# The spiral's netlist for sign-off, and the kit's own LVS deck on the spiral, which
+# must recognise the inductor2 with the schematic's sizes.
+extract: layout netlists models
+	$(PYTHON) -m ormer_bridge.measure.compose $(DESIGN_SG13G2) build
+	$(PYTHON) -m ormer_bridge.measure.kit_lvs --gds build/gds/spiral.gds --cell spiral \
+	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
+
+signoff: extract
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
 
 test: venv

@@ -3,7 +3,7 @@
     python3 -m ormer_bridge.build tcl DESIGN OUT       writes OUT/tcl/CELL.tcl
     python3 -m ormer_bridge.build netlists DESIGN OUT  writes OUT/cells/CELL.spice
     python3 -m ormer_bridge.build marks DESIGN OUT     draws what Magic cannot on OUT/gds/CELL.gds
-    python3 -m ormer_bridge.build rings DESIGN OUT     ring check of every cell with MOS
+    python3 -m ormer_bridge.build rings DESIGN OUT     ring and shield checks of every cell
 """
 
 import argparse
@@ -40,7 +40,7 @@ def make_layout(design, name):
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 
-def make_schematic(design, name):
+def make_schematic(design, name, spiral_template="spiral.spice.j2"):
     kit = design["kit_module"]
     spec = design["cells"][name]
     generator = spec["generator"]
@@ -64,12 +64,12 @@ def make_schematic(design, name):
         sizes = {key: value for key, value in spec.items() if key != "generator"}
         deck = {key: f"{value:g}" for key, value in
                 deck_parameters(spiral_geometry(kit, **sizes)).items()}
-        return TEMPLATES.get_template("spiral.spice.j2").render(name=name, deck=deck, **sizes)
+        return TEMPLATES.get_template(spiral_template).render(name=name, deck=deck, **sizes)
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 
 def check_rings(design, names, out):
-    from .measure import ring_check
+    from .measure import ring_check, shield_check
 
     failed = 0
     pitch = design["guard_ring"]["contact_pitch"]
@@ -77,8 +77,8 @@ def check_rings(design, names, out):
         spec = design["cells"][name]
         gds = Path(out, "gds", f"{name}.gds")
         if spec["generator"] == "spiral":
-            continue
-        if spec["generator"] == "guard_ring":
+            result = shield_check.check(gds, name, design["path"], name)
+        elif spec["generator"] == "guard_ring":
             result = ring_check.check_ring_alone(gds, name, spec["kind"], pitch)
         else:
             result = ring_check.check(gds, name, Path(out, "cells", f"{name}.spice"), pitch)
@@ -119,6 +119,10 @@ def main(argv=None):
             else:
                 path = Path(args.out, "cells", f"{name}.spice")
                 text = make_schematic(design, name)
+                if design["cells"][name]["generator"] == "spiral":
+                    cdl = Path(args.out, "klayout", f"{name}.cdl")
+                    cdl.parent.mkdir(parents=True, exist_ok=True)
+                    cdl.write_text(make_schematic(design, name, "spiral.cdl.j2"))
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
     except (DesignError, KitError, SizeError, KeyError, TypeError) as error:

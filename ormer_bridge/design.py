@@ -21,4 +21,5 @@ def load_design(path):
     if "kit" not in design or "cells" not in design:
         raise DesignError(f"design file {path} needs 'kit' and a [cells] table")
     design["kit_module"] = load_kit(design["kit"])
+    design["path"] = path
     return design

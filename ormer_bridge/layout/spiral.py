@@ -112,8 +112,8 @@ def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout, r
     lead_a = Box(half - w, band[1], edge, band[1] + w)
     x_inner = half - (turns - 1) * pitch
     underpass = Box(x_inner - w, band[0] - wu, edge, band[0])
-    margin = max(rule["TV2.c"], rule["TV2.d"])
-    via = Box(x_inner - w + margin, band[0] - wu + margin, x_inner - margin, band[0] - margin)
+    # Magic keeps its cut array the enclosure (TV2.c, TV2.d) inside the painted region
+    via = Box(x_inner - w, band[0] - wu, x_inner, band[0])
     length += (edge - (half - w / 2))          # outer lead
     # a jog's squares: sqrt(2) * pitch long over w / sqrt(2) wide
     jog_squares = (turns - 1) * (2 * pitch / w - math.sqrt(2) * pitch / w)
@@ -189,8 +189,8 @@ def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout,
 
     pin_a = Box(geometry.outer.x2 - PIN_LENGTH, geometry.lead_a.y1, geometry.outer.x2, geometry.lead_a.y2)
     pin_b = Box(geometry.outer.x2 - PIN_LENGTH, geometry.underpass.y1, geometry.outer.x2, geometry.underpass.y2)
-    cell.port("la", kit.TOP_METAL2, pin_a)
-    cell.port("lb", kit.TOP_METAL1, pin_b)
+    cell.port("LA", kit.TOP_METAL2, pin_a)
+    cell.port("LB", kit.TOP_METAL1, pin_b)
     cell.port("vss", "metal1", sides[1])
     # recognition of the kit's inductor2 device, drawn on the GDS by mark_inductor
     cell.marks = {"pins": {"LA": pin_a, "LB": pin_b}, "device": "inductor2",
