@@ -36,7 +36,7 @@ Findings
      - Magic's extresist crashed (exit 139) on a TopMetal2 wire cell without MOS devices. The first model used R at 2 GHz, 1.4 to 1.9 times the DC value that Magic reports, so r_ratio could never fall inside 0.8 to 1.2, and Magic's TopMetal2 sheet resistance also moves with the extraction style (11, 15 and 7 mΩ/sq).
      - high
      - The model's series R is R_dc in the corner's own extraction style, scaled with temperature in simulation. An R-L ladder that reduces to R_dc at DC carries the AC excess and is compared once with the analytic skin effect. Magic's R route must work on the spiral cell, and if it cannot, spiral_r stays pending with the reason while R from the drawn polygons stands in. The bench reads ``$SIGNOFF_NETLIST``.
-     - The spiral_model bench at all three primitives corners, with unit cases at 0.79 and 1.21, a frequency or corner mismatch and a crashed extraction, each of which must fail. It comes with the spiral part and is not built yet.
+     - The spiral_model bench at all three primitives corners, and ``tests/test_spiral_extract.py`` and ``tests/test_spiral_model.py``: a corner mismatch, a crashed extraction (a real Magic crash and a stand-in), a garbled netlist and missing variables all fail, and the ladder is compared with the analytic skin effect. Magic's R route runs but misreads the octagon's diagonals (r_ratio 0.335), so spiral_r stays pending and the drawn polygons stand in (1.015, ``tests/test_spiral_standin.py``). The ratio cases at 0.79 and 1.21 are not written, because signoff judges the ratio against the locked bounds.
    * - DR-5
      - The plan's run counts (6 corners by 3 benches, 30 mismatch samples, the saving deck and two fault runs at every corner, each rebuilt and re-extracted) add up to about 330 CPU-minutes. That cannot finish in 60 minutes on 2 cores.
      - high
@@ -61,12 +61,12 @@ Findings
      - The kit's KLayout LVS deck gives inductor2 a third terminal for the substrate, reads the last net of the instance as that terminal, and compares w, s and d within 5 %. A two-pin instance (``X int clk inductor2``) would make clk the substrate.
      - medium
      - The pi model is a three-pin subcircuit (LA, LB, SUB) whose shunt capacitors return to SUB, the schematic passes vss to SUB, and w, s and d are written the way the deck measures them. Where signoff reads the device differently, a 'tool:' row says so and the KLayout run stands in.
-     - run_lvs.py on the spiral cell and on the driver, and an ngspice operating point of the rendered schematic with the model included. It comes with the spiral part and the driver's layout and is not built yet.
+     - ``make extract`` runs run_lvs.py on the spiral cell and fails unless the deck passes with the schematic's w, s and d, and ``tests/test_spiral_model.py`` runs ngspice on the three-pin model at each corner. The driver's run comes with its layout and is not built yet. Signoff's own LVS of the spiral is a 'tool:' row in signoff/pending.
    * - DR-10
      - A shield_segment patch that drops a strip from the generator's list also lowered the count the check expected, so the check passed. Deleting the whole ring around Mns left LVS and extraction clean, and a check that tests only the rings it finds passes as well.
      - medium
      - The geometric check takes its expectations from the design file and the schematic, never from the drawing. It computes the strip count with its own formula and requires every MOS region of the schematic's device list to sit inside one closed ring of the right type, with contacts at the ring's pitch. One fault deletes a whole ring.
-     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check with its cases and the shield_segment fault come with the spiral part, and the guard_ring_deleted fault with a later part that draws Mns. Those are not built yet.
+     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard_ring_deleted fault comes with a later part that draws Mns and is not built yet.
    * - DR-11
      - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
      - medium
@@ -86,7 +86,7 @@ Findings
 Cases from the second reading
 -----------------------------
 
-A second reading of the plan and the specification gave four more cases, found by reading alone with nothing simulated. Each was read against the plan as written, and all four hold. Their fixes are rules for the parts they touch, to be followed when those parts are built.
+A second reading of the plan and the specification gave four more cases, found by reading alone with nothing simulated. Each was read against the plan as written, and all four hold. R2-3 is fixed in the spiral. The other three fixes are rules for parts not built yet, to be followed when those parts are built.
 
 R2-1 holds because the plan (Stopping and restarting) turns Mph on and releases the chain on the same edge, and the restart bench bounds only the overshoot. R2-2 holds because neither the port table nor the release-2 gater gives stop a phase to clk_in, and the park gate is a plain gate. R2-3 holds because the plan (The spiral and its model) ties the strips to a vss ring outside the winding without cutting it, and the geometric check looks only for loops formed by strips. R2-4 holds because the overshoot_restart row spans stop through restart while the restart bench stops once, at one phase and one length, and the gating bench sweeps the phases without printing the load voltage.
 
@@ -115,7 +115,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - Drawn closed, the shield's vss ring is a shorted turn around the winding. At 2 GHz a ring of about 1 nH and 15 Ω, coupled at 0.4 to the 8 nH spiral, reflects about 8 Ω into the spiral's 12.5 Ω and lowers L, so Q falls from 8 to about 5. DRC, LVS, the spiral rows and the driver rows all pass, because L comes from a formula and R from the winding alone.
      - high
      - The vss ring is cut by a gap. The geometric check rejects every closed conductor loop around or under the winding on every metal layer, guard rings included, not only loops formed by strips.
-     - Not built yet. Listed in signoff/pending as review:shield_ring_loop.
+     - Fixed with the spiral. The ring and its diffusion are cut at the south-west corner, and the shield check (``ormer_bridge/measure/shield_check.py``, cases in ``tests/test_shield_check.py``) rejects any hole in the nine conductor layers under or around IND and any loop that closes through vias, with a case for each layer.
    * - R2-4
      - With 8 nH, L_F carries about 19 mA into clk just after clk rises (1.2 V × 500 ps / (4 × 8 nH)). If park cuts the pulse there, Mp1 turns off while Mn1 waits for a bypass, because Mp3's gate is the high clk, and clk climbs about 6 mV/ps into 3 pF, past 1.1·VDD in about 20 ps. A restart bench that stops at a harmless phase still passes.
      - high

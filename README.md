@@ -24,7 +24,7 @@ with Magic's sg13g2 device generator and wired by our code; no kit standard cell
 | header_array | wide PMOS switch array; the same generator in NMOS gives the shorting switch | not drawn yet |
 | decap_array | cap_cmim array with strapped plates | not drawn yet |
 | sink_array | sink inverters on a clock mesh, each loaded by four times its input | not drawn yet |
-| spiral | octagonal TopMetal2 spiral with a patterned ground shield | not drawn yet |
+| spiral | octagonal TopMetal2 spiral with a TopMetal1 underpass and a patterned ground shield | drawn |
 
 The inverter's sign-off cells are `inverter` at leg 2's starting size (125/290 um, L = 0.13
 um, five groups) and `inverter_unit` at 1/2.3 um, so the generator is shown at both ends of
@@ -36,7 +36,14 @@ ties to the Metal3 rail (vss below, vdd above).
 Every MOS region of a cell must sit inside one closed ring of the right type with contacts
 at the design file's pitch. `make rings` checks this on the GDS with KLayout, taking what to
 expect from the schematic and the design file rather than from the drawing, because
-extraction cannot see a missing ring.
+extraction cannot see a missing ring. The same target checks the spiral's shield strip by
+strip and rejects any closed conductor loop under or around the winding.
+
+The spiral's sign-off cell is 4 turns, 8.0 nH by its model. Magic cannot extract an
+inductor, so `make models` writes its pi model (`build/models/inductor2.spice`, the kit's
+device name inductor2 with pins LA, LB and SUB) and `make extract` composes the netlist that
+sign-off simulates and runs the kit's KLayout LVS deck on the spiral, which must recognise
+the inductor2 with the schematic's sizes.
 
 ## Use
 
@@ -45,7 +52,8 @@ Two commands do all set-up on a fresh clone:
     make          # build every layout and schematic, then sign off every configuration
     make test     # set up the Python environment, run the ring check and the tests
 
-`make layout`, `make netlists` and `make rings` run single stages. Outputs go to `build/`
+`make layout`, `make netlists`, `make rings`, `make models` and `make extract` run single
+stages. Outputs go to `build/`
 (Tcl in `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in
 `build/cells`).
 
@@ -68,7 +76,7 @@ specification's and never change.
 
 | Configuration | Cells | Release |
 |---|---|---|
-| primitives | inverter, inverter_unit, guard_ring_n, guard_ring_p (the rest as they are drawn) | 1 |
+| primitives | inverter, inverter_unit, guard_ring_n, guard_ring_p, spiral (the rest as they are drawn) | 1 |
 | clock_driver | clock_driver, reference_chain, matched_chain, sink_load | 1 |
 | oscillator | ring_oscillator, gater | 2 |
 | primitives_sky130, clock_driver_sky130, oscillator_sky130 | the same on SKY130 | 3 |
@@ -78,5 +86,8 @@ its time, and prints `signoff/pending`.
 
 ## Documents
 
-`doc/design_review.rst` holds the findings of the plan's review, with the fix and the test
-or run that covers each.
+| Document | Contents |
+|---|---|
+| `doc/primitives.rst` | the inverter and guard rings, their generators and sign-off figures |
+| `doc/spiral.rst` | the spiral, its shield, model, composed extraction and calibration |
+| `doc/design_review.rst` | the plan's review findings, with the fix and the test or run that covers each |
