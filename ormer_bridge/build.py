@@ -7,10 +7,9 @@
 """
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
-
-import jinja2
 
 from .design import DesignError, load_design
 from .kits import KitError
@@ -19,10 +18,19 @@ from .layout.guard_ring import guard_ring_cell
 from .layout.inverter import inverter_cell, split_fingers
 from .layout.marks import add_marks
 from .layout.spiral import deck_parameters, spiral_cell, spiral_geometry
+from .render import TEMPLATES
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("ormer_bridge", "templates"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+# Generators in modules of their own; each module has layout(design, name) returning a
+# Cell and schematic(design, name) returning the schematic's text.
+MODULES = {
+    "header_array": "ormer_bridge.layout.header",
+    "decap_array": "ormer_bridge.layout.decap",
+    "sink_load": "ormer_bridge.blocks.sink_load",
+}
+
+
+def generator_module(generator):
+    return importlib.import_module(MODULES[generator])
 
 
 def make_layout(design, name):
@@ -37,6 +45,8 @@ def make_layout(design, name):
         return guard_ring_cell(kit, name, width=ring["width"], pitch=ring["contact_pitch"], **spec)
     if generator == "spiral":
         return spiral_cell(kit, name, **spec)
+    if generator in MODULES:
+        return generator_module(generator).layout(design, name)
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 
@@ -65,6 +75,8 @@ def make_schematic(design, name, spiral_template="spiral.spice.j2"):
         deck = {key: f"{value:g}" for key, value in
                 deck_parameters(spiral_geometry(kit, **sizes)).items()}
         return TEMPLATES.get_template(spiral_template).render(name=name, deck=deck, **sizes)
+    if generator in MODULES:
+        return generator_module(generator).schematic(design, name)
     raise DesignError(f"cell {name}: unknown generator '{generator}'")
 
 

@@ -160,3 +160,43 @@ def test_build_command_refuses_an_unknown_cell(tmp_path, capsys):
     assert build_main(["tcl", "design/sg13g2/primitives.toml", str(tmp_path),
                        "--cell", "nocell"]) == 2
     assert "nocell is not in" in capsys.readouterr().err
+
+
+SWITCH = dict(kind="pmos", width=250.0, finger_width=5.0, fingers_per_group=25, rows=1, columns=2,
+              length=0.13, ring_width=0.36, contact_pitch=0.36, device_gap=0.5)
+
+
+def switch(**changes):
+    from ormer_bridge.layout.header import switch_cell
+    return switch_cell(KIT, "sw", **{**SWITCH, **changes})
+
+
+def test_switch_array_places_every_group_and_its_ports():
+    cell = switch()
+    assert cell.ports == ["d", "g", "s"]
+    assert cell.tcl().count("magic::gencell sg13g2::sg13_lv_pmos") == 2
+    assert switch(kind="nmos").tcl().count("magic::gencell sg13g2::sg13_lv_nmos") == 2
+
+
+def test_switch_array_refusals():
+    with pytest.raises(SizeError, match="fingers per group count 0"):
+        switch(fingers_per_group=0)
+    with pytest.raises(SizeError, match="row count 0"):
+        switch(rows=0)
+    with pytest.raises(SizeError, match="off the 0.005 um grid"):
+        switch(finger_width=5.002)
+    with pytest.raises(SizeError, match="not 24"):
+        switch(fingers_per_group=24)
+    with pytest.raises(SizeError, match="kind 'nfet'"):
+        switch(kind="nfet")
+    with pytest.raises(SizeError, match="below the kit minimum"):
+        switch(width=0.2, finger_width=0.1, fingers_per_group=1, columns=2)
+
+
+def test_switch_schematic_carries_the_total_width():
+    design = load_design("design/sg13g2/primitives.toml")
+    for name, total, model in (("header_array", 2500.0, "sg13_lv_pmos"), ("shorting_switch", 250.0, "sg13_lv_nmos")):
+        devices = [line.split() for line in make_schematic(design, name).splitlines()
+                   if line.startswith("XM")]
+        assert all(d[5] == model and d[2] == "g" and d[3] == d[4] == "s" for d in devices)
+        assert sum(float(d[6][2:-1]) for d in devices) == pytest.approx(total)

@@ -52,7 +52,13 @@ def split_fingers(kind, total_width, finger_width, groups):
 
 
 def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
-                  pmos_finger_width, groups, strap_metal, ring_width, contact_pitch, device_gap):
+                  pmos_finger_width, groups, strap_metal, ring_width, contact_pitch, device_gap,
+                  into=None, origin=(0, 0), prefix="x"):
+    """The inverter as a cell of its own, or drawn into another cell at origin (nm).
+
+    Drawn into another cell, it makes no ports and returns the boxes of its terminals
+    (in, out, vdd, vss) for the caller to wire; alone, it returns the cell.
+    """
     grid = round(kit.GRID * 1000)
     check_spacings(kit)
     if strap_metal not in STRAP_METALS:
@@ -81,14 +87,20 @@ def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
     dev_p = (centred(outer_p.width) - outer_p.x1, ring_p_bottom - outer_p.y1)
     middle = (outer_n.height + ring_p_bottom) // 2 // grid * grid
 
-    cell = Cell(name, kit)
+    cell = into if into is not None else Cell(name, kit)
+    ox, oy = origin
+    dev_n = (dev_n[0], dev_n[1] + oy)
+    dev_p = (dev_p[0], dev_p[1] + oy)
+    well_bottom += oy
+    ring_p_bottom += oy
+    middle += oy
     via_top = kit.VIAS[("metal3", "metal4")]
     input_bus = output_bus = None
     bars = []
     for group in range(groups):
-        x0 = group * (column + COLUMN_SPACE)
-        n = place_fet(cell, kit, f"xmn{group}", "nmos", wn, length, nf_n, x0 + dev_n[0], dev_n[1])
-        p = place_fet(cell, kit, f"xmp{group}", "pmos", wp, length, nf_p, x0 + dev_p[0], dev_p[1])
+        x0 = ox + group * (column + COLUMN_SPACE)
+        n = place_fet(cell, kit, f"{prefix}mn{group}", "nmos", wn, length, nf_n, x0 + dev_n[0], dev_n[1])
+        p = place_fet(cell, kit, f"{prefix}mp{group}", "pmos", wp, length, nf_p, x0 + dev_p[0], dev_p[1])
         ring_n = draw_ring(cell, kit, "n", n.box.grown(gap), ring_width, pitch)
         ring_p = draw_ring(cell, kit, "p", p.box.grown(gap), ring_width, pitch)
 
@@ -153,14 +165,18 @@ def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
         output_bus = span if output_bus is None else output_bus.union(span)
 
     width = groups * column + (groups - 1) * COLUMN_SPACE
-    vss_rail = Box(0, 0, width, n.box.y1 - RAIL_CLEARANCE)
-    vdd_rail = Box(0, p.box.y2 + RAIL_CLEARANCE, width, ring_p_bottom + outer_p.height)
+    vss_rail = Box(ox, oy, ox + width, n.box.y1 - RAIL_CLEARANCE)
+    vdd_rail = Box(ox, p.box.y2 + RAIL_CLEARANCE, ox + width, ring_p_bottom + outer_p.height)
     cell.paint("metal3", vss_rail)
     cell.paint("metal3", vdd_rail)
     cell.paint("metal2", input_bus)
     cell.paint(strap_metal, output_bus)
-    cell.paint(kit.NWELL, Box(-WELL_MARGIN, well_bottom, width + WELL_MARGIN,
-                              vdd_rail.y2 + WELL_MARGIN))
+    well = Box(ox - WELL_MARGIN, well_bottom, ox + width + WELL_MARGIN, vdd_rail.y2 + WELL_MARGIN)
+    cell.paint(kit.NWELL, well)
+    if into is not None:
+        return {"in": input_bus, "out": output_bus, "vdd": vdd_rail, "vss": vss_rail,
+                "bbox": Box(ox, oy, ox + width, well.y2), "well": well,
+                "nmos_fingers": nf_n, "pmos_fingers": nf_p}
 
     cell.port("in", "metal2", input_bus, "input")
     cell.port("out", strap_metal, output_bus, "output")
