@@ -40,6 +40,9 @@ GDS = {
 DEVICES = {
     "nmos": {"generator": "sg13g2::sg13_lv_nmos", "model": "sg13_lv_nmos"},
     "pmos": {"generator": "sg13g2::sg13_lv_pmos", "model": "sg13_lv_pmos"},
+    # unit range the generator draws, and the plate margins it draws, in nm
+    "cap_cmim": {"generator": "sg13g2::cap_cmim", "model": "cap_cmim", "unit_min": 2000,
+                 "unit_max": 30000, "plate_margin": 600, "contact_inset": 200},
 }
 
 RULES = {
@@ -79,6 +82,11 @@ RULES = {
     "TV2.c": 0.50,   # TopMetal1 enclosure of TopVia2
     "TV2.d": 0.50,   # TopMetal2 enclosure of TopVia2
     "PWB.f": 0.24,   # PWell:block space to P+Activ
+    "MIM.a": 1.14,   # MIM width
+    "MIM.b": 0.60,   # MIM space
+    "MIM.c": 0.60,   # Metal5 enclosure of MIM
+    "MIM.e": 0.60,   # TopMetal1 space to MIM
+    "Mn.f": 0.60,    # Metal(n) space next to a line wider than 10 um
 }
 
 # Figures the spiral model uses. Sheet resistance (ohm/sq) and via resistance (ohm) are
