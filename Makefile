@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN_SG13G2 = design/sg13g2/primitives.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings signoff test clean
+.PHONY: all venv layout netlists models extract rings load signoff test clean
 
 all: layout netlists signoff
 
@@ -28,7 +28,7 @@ layout:
 	$(PYTHON) -m ormer_bridge.build tcl $(DESIGN_SG13G2) build
 	mkdir -p build/mag build/gds
 	set -e; for cell in $$($(PYTHON) -m ormer_bridge.build cells $(DESIGN_SG13G2)); do \
-	  rm -f build/gds/$$cell.gds; \
+	  rm -f build/gds/$$cell.gds build/mag/$$cell.mag; \
 	  (cd build/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl \
 	    > $$cell.log 2>&1 < /dev/null) || { tail -20 build/mag/$$cell.log; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; tail -20 build/mag/$$cell.log; exit 1; }; \
@@ -47,6 +47,14 @@ extract: layout netlists models
 	$(PYTHON) -m ormer_bridge.measure.compose $(DESIGN_SG13G2) build
 	$(PYTHON) -m ormer_bridge.measure.kit_lvs --gds build/gds/spiral.gds --cell spiral \
 	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
+
+# The switched capacitance of the sink load at 2 GHz, typical, on signoff's extraction,
+# beside the hand estimate; it fails under 2.0 pF.
+load: layout netlists
+	signoff extract signoff/primitives.toml sink_load
+	$(PYTHON) -m ormer_bridge.measure.load_cap --netlist build/extracted/sink_load.spice \
+	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-typical \
+	  --hand $(DESIGN_SG13G2)
 
 signoff: extract
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done

@@ -41,7 +41,7 @@ Findings
      - The plan's run counts (6 corners by 3 benches, 30 mismatch samples, the saving deck and two fault runs at every corner, each rebuilt and re-extracted) add up to about 330 CPU-minutes. That cannot finish in 60 minutes on 2 cores.
      - high
      - A clock_driver sign-off gets 100 CPU-minutes of simulation, faults included. Benches start from a stored steady state (node voltages and inductor current) and run a fixed number of cycles. The load uses fewer and larger sinks at the same capacitance, and the composed netlist merges parallel fingers.
-     - The time of every configuration, printed by ``.ci/run`` at every landing from the first part on.
+     - The time of every configuration, printed by ``.ci/run`` at every landing. The sink load uses four large sinks (16 generated devices) for 2.25 pF. The stored steady state, the cycle counts and the merged fingers come with the driver's benches and are not built yet.
    * - DR-6
      - The first reference reused the driver's leg 1, which has a fan-out of about 1.7. It drew 17.7 mA where a true FO4 chain drew 9.1 mA, so the sign of the saving depended on the choice of reference.
      - medium
@@ -56,7 +56,7 @@ Findings
      - With C_F only on vdd, every edge current passed through Mph (1.17 Ω at slow_hot). The average drop was 12 mV, but vg dipped 58 mV at the edges and the rise grew from 47 to 56 ps. Mph cannot simply grow, because it already leaks 34 µA at fast_hot.
      - medium
      - A local decap C_G on vg carries the edge currents. Leg 1 and the chain are sized with Mph, C_G and the grid model in place.
-     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet.
+     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet. The header array (Mph, 2500 um) and the decap array (C_F, 50.3 pF) are drawn and signed off in the primitives configuration; C_G uses the same decap generator.
    * - DR-9
      - The kit's KLayout LVS deck gives inductor2 a third terminal for the substrate, reads the last net of the instance as that terminal, and compares w, s and d within 5 %. A two-pin instance (``X int clk inductor2``) would make clk the substrate.
      - medium

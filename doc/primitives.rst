@@ -56,6 +56,78 @@ its own type, and measures the contact gaps along the ring's contact row. The gu
 sign-off cells, which hold no transistor, are checked as a ring alone: exactly one closed ring
 of the kind, contacts at the pitch.
 
+Switch arrays
+-------------
+
+The header Mph (PMOS) and the shorting switch Mns (NMOS) come from one generator. It splits
+the fingers into groups, each one generated device in its own guard ring, and places the
+groups in rows and columns. In every group the drains go to a Metal3 strap over the device
+and up to a Metal4 bar, and the bars of a column join in a Metal4 stripe that runs to the
+drain bus above the array. Sources drop on Metal2 to the ring side away from the gate, where
+a via row ties them and the ring (the body) to a Metal3 source rail. The rails meet in a
+Metal3 spine on the right, and the gate buses (Metal2, under each PMOS row or over each NMOS
+row) in a Metal2 spine on the left. Every strip stays under the kit's 30 um limit for metal
+without slits (Slt.c). The ports are ``d g s``, and the body is the source.
+
+Decap array
+-----------
+
+The decap array places cap_cmim units from Magic's sg13g2 capacitor generator in rows and
+columns. The Metal5 bottom plates of a column abut and stand on a Metal5 bus below the array
+(``bot``), and a TopMetal1 strap as wide as the top plates runs up each column to a
+TopMetal1 bus above it (``top``). The generator draws units from 2 to 30 um, so the sign-off
+cell uses 40 units of 28.9 um, the largest that make an even grid near 50 pF. By the kit's
+cap_cmim model (1.5 fF/um² of area and 0.04 fF/um of perimeter) that is 50.30 pF at typical,
+and an ngspice AC run of the schematic gave 50.30, 55.31 and 45.29 pF at the typ, wcs and
+bcs capacitor corners. The corner library scales only the area term.
+
+Sink load
+---------
+
+The driver is judged on a load of at least 2.0 pF of switched capacitance at typical. The
+sink load holds four sink inverters in a 2 by 2 grid, each 120/260 um at L = 0.13 um in 10 um
+fingers, and each loaded by MOS gate capacitance of four times its own input: an NMOS
+capacitor to vss and a PMOS capacitor to the sink supply, 320 um each at L = 0.4 um, every
+device in its own guard ring. Few, large sinks keep the device count, and with it the
+sign-off time, low (16 generated devices). The sink inputs sit on a 2 um Metal5 H-tree, every
+tap the same length from the ``clk`` pin at the centre of the cell. The sinks run on a supply
+of their own (``vdd_sink``), so the driver's supply power does not count theirs, and share
+``vss`` with the driver. The far sink's input carries the label ``far``.
+
+The load is measured by ``make load``: signoff extracts the cell, and
+``ormer_bridge.measure.load_cap`` drives ``clk`` at 2 GHz from a near-ideal full-swing source
+with 25 ps edges at typical, integrates the source current over whole periods after a fixed
+number of cycles, and divides the charge per cycle by VDD. It fails under 2.0 pF.
+
+.. list-table:: ``make load`` at the landing of the sink load
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - load_pf, extracted netlist
+     - 2.254 pF
+   * - load_pf, schematic
+     - 2.465 pF
+   * - hand estimate, gates (single-finger ngspice AC runs, Cgg averaged over the swing plus
+       the Miller share of Cgd)
+     - 2.171 pF
+   * - hand estimate, mesh wiring (Magic's area and fringe coefficients)
+     - 0.015 pF
+   * - hand estimate over measurement
+     - -3.0 %
+
+The agreement is closer than the estimate deserves. The wiring term leaves out about 90 fF
+(gate risers and bars, poly outside the channel, metal over the rails), while the gate term
+is about 1 % high. The extracted figure is 8.6 % below the schematic's: Magic writes
+``pre_layout=0`` on every device, which makes the kit's model drop part of the gate overlap
+capacitance that it expects an extractor to add, and Magic does not add it. The driver's
+edge rows should keep that in mind.
+
+After extraction the label ``far`` is gone. With ``c`` parasitics the far sink's input is the
+clk node itself, and Magic's ``rc`` extraction of this cell writes resistors of up to 1e15 Ω
+from clk to the gates. How the driver's bench reaches the far sink is open
+(``signoff/pending``).
+
 Sign-off cells
 --------------
 
@@ -69,7 +141,7 @@ Sign-off cells
    * - inverter
      - 125/290 um, L = 0.13 um, 5 groups of 5 NMOS fingers of 5.0 um and 10 PMOS fingers of 5.8 um
      - 727.2
-     - 186.9
+     - 187.4
    * - inverter_unit
      - 1.0/2.3 um, one finger each
      - 37.9
@@ -82,9 +154,28 @@ Sign-off cells
      - n+ ring in NWell around a 4.0 by 3.0 um box
      - 25.7
      - 0.6
+   * - header_array
+     - Mph, 2500 um PMOS, L = 0.13 um, 4 by 5 groups of 25 fingers of 5 um
+     - 3735
+     - 1147.8
+   * - shorting_switch
+     - Mns, 250 um NMOS, L = 0.13 um, 1 by 2 groups of 25 fingers of 5 um
+     - 457.9
+     - 113.5
+   * - decap_array
+     - C_F, 5 by 8 cap_cmim units of 28.9 by 28.9 um, 50.30 pF at typical
+     - 41772
+     - 478.4
+   * - sink_load
+     - 4 sinks of 120/260 um, each loaded by 320 + 320 um of MOS gate at L = 0.4 um
+     - 5934.8
+     - 914.9
 
-The areas and capacitances are the figures of ``signoff run signoff/primitives.toml`` as run by
-``.ci/run`` at the landing of the layout core. DRC, extraction and the guard_ring_gap fault pass
-for all four cells, and LVS passes for both inverters. Signoff's LVS refuses a schematic that
+The areas and capacitances are the figures of ``signoff run signoff/primitives.toml`` at the
+landing of the switch arrays, decap and sink load. DRC and extraction pass for every cell, and
+LVS for all but the two ring cells and the spiral. Signoff's LVS refuses a schematic that
 holds no device, so the two ring cells stand in ``signoff/pending`` with a 'tool:' reason, and
-the ring-alone check stands in for their LVS.
+the ring-alone check stands in for their LVS (the spiral is in "Spiral inductor"). The faults
+guard_ring_gap (one ring side not drawn), guard_ring_deleted (no ring around Mns) and
+shield_segment are planted in copies of the project, and the ring and shield checks catch
+each one.

@@ -24,7 +24,9 @@ ROW_SPACE = 2000        # from one row's NWell to the next row's vss rail
 TAP_GAP = 800           # input tap to the rails and rings of its own sink
 SUPPLY_WIDTH = 3000
 SUPPLY_SPACE = 1500
-PORTS = ("clk", "vdd_sink", "vss")
+KEYS = {"generator", "sinks", "columns", "nmos_width", "pmos_width", "length",
+        "nmos_finger_width", "pmos_finger_width", "groups", "load_nmos_width",
+        "load_pmos_width", "load_length", "load_groups", "mesh_width"}
 
 
 def power_of_two(value):
@@ -36,6 +38,10 @@ def sizes(design, name):
     kit = design["kit_module"]
     spec = design["cells"][name]
     grid = round(kit.GRID * 1000)
+    if set(spec) - KEYS:
+        raise SizeError(f"{name}: unknown keys {', '.join(sorted(set(spec) - KEYS))}")
+    if KEYS - set(spec):
+        raise SizeError(f"{name}: no value for {', '.join(sorted(KEYS - set(spec)))}")
     sinks, columns = spec["sinks"], spec["columns"]
     for what, value in (("sink", sinks), ("column", columns)):
         if int(value) != value or value < 1:
@@ -43,12 +49,11 @@ def sizes(design, name):
     if sinks % columns:
         raise SizeError(f"{name}: {sinks} sinks do not fill rows of {columns}")
     rows = sinks // columns
-    if not (power_of_two(columns) and power_of_two(rows)):
-        raise SizeError(f"{name}: {columns} columns by {rows} rows; both must be powers of two "
-                        f"for every leaf of the H-tree to be the same length")
-    if spec.get("mesh_metal", MESH_METAL) != MESH_METAL:
-        raise SizeError(f"{name}: the mesh runs on {MESH_METAL}, above the sinks' "
-                        f"{STRAP_METAL} output straps")
+    square = max(columns, rows) <= 2 * min(columns, rows)
+    if not (power_of_two(columns) and power_of_two(rows) and square):
+        raise SizeError(f"{name}: a grid of {columns} by {rows} sinks (columns by rows); both "
+                        f"must be powers of two within a factor of two of each other for every "
+                        f"leaf of the H-tree to be the same length")
 
     ring = design["guard_ring"]
     values = dict(
@@ -77,6 +82,9 @@ def sizes(design, name):
     if values["mesh_width"] < to_nm(kit.RULES["Mn.a"], grid):
         raise SizeError(f"{name}: mesh width {spec['mesh_width']} um is below the kit's "
                         f"minimum Metal5 width (Mn.a)")
+    if values["mesh_width"] % (2 * grid):
+        raise SizeError(f"{name}: mesh width {spec['mesh_width']} um must be an even number of "
+                        f"grid steps, so that the mesh centres on the kit grid")
     return values
 
 
@@ -90,7 +98,7 @@ def via_stack(cell, kit, box, bottom, top):
 
 
 def load_column(cell, kit, size, x0, oy, middle, prefix):
-    """One load column at x0; returns its gate bus (Metal2) and its outer right edge."""
+    """One load column at x0; returns its gate bus, its right edge and both device boxes."""
     grid = round(kit.GRID * 1000)
     finger_n, finger_p = size["nmos_finger"], size["pmos_finger"]
     length, gap = size["load_length"], size["gap"]
@@ -166,7 +174,8 @@ def draw_sink(cell, kit, size, origin, index):
     for group in range(size["load_groups"]):
         bus, right, (n_box, p_box) = load_column(cell, kit, size, x, oy, middle,
                                                  f"xc{index}g{group}")
-        if n_box.y1 - RAIL_CLEARANCE != sink["vss"].y2 or p_box.y2 + RAIL_CLEARANCE != sink["vdd"].y1:
+        if (n_box.y1 - RAIL_CLEARANCE != sink["vss"].y2
+                or p_box.y2 + RAIL_CLEARANCE != sink["vdd"].y1):
             raise SizeError(f"sink {index}: load devices do not line up with the sink's rails")
         buses.append(bus)
         x = right + COLUMN_SPACE
@@ -200,19 +209,23 @@ def draw_sink(cell, kit, size, origin, index):
             "bbox": Box(tap.x1, oy, right + WELL_MARGIN, well.y2)}
 
 
-def h_tree(cell, points, columns, rows, width, bars):
-    """Join a grid of leaf points, column-major, by equal paths; returns the root."""
+def h_tree(cell, points, columns, rows, width, bars, split_columns):
+    """Join a grid of leaf points, column-major, by equal paths; returns the root.
+
+    The split alternates between columns and rows, so that no bar lies on the line of the
+    bar above it, where the two would merge into one wire and short-cut the inner leaves.
+    """
     if len(points) == 1:
         return points[0]
-    if columns >= rows:
+    if split_columns:
         half = len(points) // 2
-        first = h_tree(cell, points[:half], columns // 2, rows, width, bars)
-        second = h_tree(cell, points[half:], columns // 2, rows, width, bars)
+        first = h_tree(cell, points[:half], columns // 2, rows, width, bars, False)
+        second = h_tree(cell, points[half:], columns // 2, rows, width, bars, False)
     else:
         first = h_tree(cell, [p for k, p in enumerate(points) if k % rows < rows // 2],
-                       columns, rows // 2, width, bars)
+                       columns, rows // 2, width, bars, True)
         second = h_tree(cell, [p for k, p in enumerate(points) if k % rows >= rows // 2],
-                        columns, rows // 2, width, bars)
+                        columns, rows // 2, width, bars, True)
     if first[0] != second[0] and first[1] != second[1]:
         raise SizeError("H-tree branches do not line up")
     half = width // 2
@@ -271,7 +284,8 @@ def layout(design, name):
     # the mesh from the clk pin at the root to every tap
     leaves = [(sink["tap"].cx // grid * grid, sink["tap"].cy // grid * grid) for sink in sinks]
     bars = []
-    root = h_tree(cell, leaves, size["columns"], size["rows"], size["mesh_width"], bars)
+    root = h_tree(cell, leaves, size["columns"], size["rows"], size["mesh_width"], bars,
+                  size["columns"] >= size["rows"])
     half = size["mesh_width"] // 2
     pin = Box(root[0] - half, root[1] - half, root[0] + half, root[1] + half)
 
@@ -279,7 +293,6 @@ def layout(design, name):
     cell.port("vdd_sink", STRAP_METAL, vdd_strap)
     cell.port("vss", STRAP_METAL, vss_strap)
     cell.label("far", "metal2", sinks[far_sink(size)]["in"])
-    cell.sinks = len(sinks)
     cell.clk_boxes = {layer: [box for sink in sinks for box in sink["wiring"][layer]]
                       for layer in sinks[0]["wiring"]}
     cell.clk_boxes[MESH_METAL] += bars + [pin]

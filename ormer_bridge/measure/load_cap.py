@@ -5,7 +5,7 @@ vdd_sink from its own source. Over each of the last whole periods the charge int
 integrated separately for the half-period that holds the rising edge and for the one that
 holds the falling edge, and the capacitance is half their difference over VDD, so that a
 steady leakage cancels. The hand estimate adds the gate capacitance of the sinks, from
-single-device AC runs, to the wiring capacitance of the clk net from Magic's coefficients.
+single-device AC runs, to the wiring capacitance of the mesh from Magic's coefficients.
 """
 
 import argparse
@@ -17,15 +17,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
+from ..design import DesignError, load_design
+from ..kits import KitError
+from ..layout.cell import SizeError
 
 MINIMUM_PF = 2.0
 FREQUENCY = 2e9
 EDGE = 25e-12
+EDGE_DELAY = 10e-12
 CYCLES = 8
 MEASURED = 4
 SETTLE_TOLERANCE = 0.01
 HAND_TOLERANCE = 0.10
+AC_FREQUENCY = 1e8
 NGSPICE_SECONDS = 900
 PORTS = ("clk", "vdd_sink", "vss")
 CORNERS = {
@@ -34,7 +38,7 @@ CORNERS = {
 MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
-# Magic's area and fringe coefficients to substrate in its nominal style (aF/um^2, aF/um)
+# Magic's layer groups whose nominal area and fringe capacitance the hand estimate reads
 COEFFICIENT_LAYERS = {"metal2": "allm2", "metal3": "allm3", "metal4": "allm4", "metal5": "allm5"}
 
 
@@ -67,10 +71,21 @@ def model_lines(corner):
             f".temp {values['temp']}"]
 
 
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
 def subcircuit_ports(text, cell):
     """Ports of the cell's subcircuit, which must be exactly clk, vdd_sink and vss."""
     found = None
-    for line in text.splitlines():
+    for line in logical_lines(text):
         tokens = line.split()
         if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
             if found is not None:
@@ -102,8 +117,9 @@ def write_deck(folder, netlist, cell, ports, corner):
              f"Xload {' '.join(nodes[port] for port in ports)} {cell}",
              f"Vsink vdd_sink 0 dc {vdd:g}",
              "",
-             "* edges a quarter period into each cycle, so each half-period window holds one",
-             f"Vclk clk 0 pulse(0 {vdd:g} {period / 4:g} {EDGE:g} {EDGE:g} "
+             "* each edge starts just after a half-period boundary, so that every window holds",
+             "* one edge and all the settling after it",
+             f"Vclk clk 0 pulse(0 {vdd:g} {EDGE_DELAY:g} {EDGE:g} {EDGE:g} "
              f"{period / 2 - EDGE:g} {period:g})",
              "",
              f".tran {EDGE / 25:g} {CYCLES * period:g}"]
@@ -188,8 +204,9 @@ def settled(capacitances):
         raise LoadCapError(f"the charge per cycle gives {mean:g} pF, which is not positive")
     spread = (max(capacitances) - min(capacitances)) / mean
     if spread > SETTLE_TOLERANCE:
-        raise LoadCapError(f"the cycles differ by {spread:.1%} ({', '.join(f'{c:.4g}' for c in capacitances)} "
-                           f"pF), more than {SETTLE_TOLERANCE:.0%}, so the run has not settled")
+        listed = ", ".join(f"{value:.4g}" for value in capacitances)
+        raise LoadCapError(f"the cycles differ by {spread:.1%} ({listed} pF), more than "
+                           f"{SETTLE_TOLERANCE:.0%}, so the run has not settled")
     return mean
 
 
@@ -232,14 +249,15 @@ def gate_capacitance(kind, length_um, corner, folder):
              f"Vrail rail 0 dc {vdd:g}",
              "Vg g 0 dc 0 ac 1",
              f"Vd d {rail} dc 0",
-             f"Xdevice d g {rail} {rail} {model} w=10u l={length_um:g}u ng=1 m=1",
+             "* one finger with pre_layout=0, as Magic extracts every finger",
+             f"Xdevice d g {rail} {rail} {model} w=10u l={length_um:g}u ng=1 m=1 pre_layout=0",
              ".control",
-             f"let gate = 0",
+             "let gate = 0",
              f"while gate le {steps}",
              f"  alter vg dc = {vdd:g} * gate / {steps}",
-             f"  ac lin 1 {1e8:g} {1e8:g}",
-             f"  let cgg = imag(-i(vg)) / (2 * pi * {1e8:g}) / 10e-6",
-             f"  let cgd = imag(i(vd)) / (2 * pi * {1e8:g}) / 10e-6",
+             f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+             f"  let cgg = imag(-i(vg)) / (2 * pi * {AC_FREQUENCY:g}) / 10",
+             f"  let cgd = imag(i(vd)) / (2 * pi * {AC_FREQUENCY:g}) / 10",
              "  echo cgg_$&gate = $&cgg",
              "  echo cgd_$&gate = $&cgd",
              "  let gate = gate + 1",
@@ -253,12 +271,12 @@ def gate_capacitance(kind, length_um, corner, folder):
     found = parse_measures(output, names)
     cgg = [found[f"cgg_{step}"] * 1e15 for step in range(steps + 1)]
     off = 0 if kind == "nmos" else steps
-    mean = numpy.trapezoid(cgg, dx=1) / steps
+    mean = (sum(cgg) - (cgg[0] + cgg[-1]) / 2) / steps
     return {"cgg": mean, "cgd_off": found[f"cgd_{off}"] * 1e15}
 
 
 def wiring_capacitance(cell, kit_dir):
-    """Capacitance (fF) of the clk wiring the generator drew, to substrate by Magic's coefficients."""
+    """Capacitance (fF) to substrate of the mesh, its taps and the sinks' input buses."""
     import klayout.db as kdb
 
     coefficients = extraction_coefficients(kit_dir / "magic" / "ihp-sg13g2-extract.tech")
@@ -287,13 +305,18 @@ def extraction_coefficients(path):
             section = " ".join(words[1:])
         if section != "()" or len(words) != 4:
             continue
-        if words[0] == "defaultareacap":
-            area[words[1]] = float(words[3])
-        elif words[0] == "defaultperimeter":
-            fringe[words[1]] = float(words[3])
-    missing = [layer for layer in COEFFICIENT_LAYERS.values() if layer not in area or layer not in fringe]
+        if words[0] not in ("defaultareacap", "defaultperimeter"):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise LoadCapError(f"{path}: unreadable value in '{line.strip()}'") from None
+        (area if words[0] == "defaultareacap" else fringe)[words[1]] = value
+    missing = [layer for layer in COEFFICIENT_LAYERS.values()
+               if layer not in area or layer not in fringe]
     if missing:
-        raise LoadCapError(f"{path} gives no nominal area or fringe capacitance for {', '.join(missing)}")
+        raise LoadCapError(f"{path} gives no nominal area or fringe capacitance for "
+                           f"{', '.join(missing)}")
     return {layer: (area[layer], fringe[layer]) for layer in area if layer in fringe}
 
 
@@ -338,8 +361,6 @@ def main(argv=None):
         value = measure(args.netlist, args.cell, args.corner, folder)
         print(f"load_pf = {value:.4f}")
         if args.hand:
-            from ..design import load_design
-
             estimate = hand_estimate(load_design(args.hand), args.cell, args.corner,
                                      folder / "hand")
             print(f"hand_gate_pf = {estimate['gate_pf']:.4f}")
@@ -349,7 +370,7 @@ def main(argv=None):
         check(value)
         if args.hand:
             compare(value, estimate["hand_pf"])
-    except LoadCapError as error:
+    except (LoadCapError, DesignError, KitError, SizeError) as error:
         print(f"load_cap: {error}", file=sys.stderr)
         return 1
     return 0

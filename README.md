@@ -21,9 +21,9 @@ with Magic's sg13g2 device generator and wired by our code; no kit standard cell
 |---|---|---|
 | inverter | multi-finger inverter, fingers in groups along an output strap, each device group in its own guard ring | drawn |
 | guard_ring_n, guard_ring_p | closed p+ substrate ring (NMOS) and closed n+ well ring (PMOS), contacts at a fixed pitch | drawn |
-| header_array | wide PMOS switch array; the same generator in NMOS gives the shorting switch | not drawn yet |
-| decap_array | cap_cmim array with strapped plates | not drawn yet |
-| sink_array | sink inverters on a clock mesh, each loaded by four times its input | not drawn yet |
+| header_array | wide PMOS switch array (Mph, 2500 um); the same generator in NMOS gives the shorting switch (Mns, 250 um) | drawn |
+| decap_array | cap_cmim array with strapped plates (C_F, 50.3 pF) | drawn |
+| sink_array | sink inverters on a clock mesh, each loaded by four times its input; the cell sink_load holds 2.25 pF | drawn |
 | spiral | octagonal TopMetal2 spiral with a TopMetal1 underpass and a patterned ground shield | drawn |
 
 The inverter's sign-off cells are `inverter` at leg 2's starting size (125/290 um, L = 0.13
@@ -52,8 +52,8 @@ Two commands do all set-up on a fresh clone:
     make          # build every layout and schematic, then sign off every configuration
     make test     # set up the Python environment, run the ring check and the tests
 
-`make layout`, `make netlists`, `make rings`, `make models` and `make extract` run single
-stages. Outputs go to `build/`
+`make layout`, `make netlists`, `make rings`, `make models`, `make extract` and `make load`
+(the sink load's switched capacitance at 2 GHz) run single stages. Outputs go to `build/`
 (Tcl in `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in
 `build/cells`).
 
@@ -76,18 +76,19 @@ specification's and never change.
 
 | Configuration | Cells | Release |
 |---|---|---|
-| primitives | inverter, inverter_unit, guard_ring_n, guard_ring_p, spiral (the rest as they are drawn) | 1 |
+| primitives | inverter, inverter_unit, guard_ring_n, guard_ring_p, spiral, header_array, shorting_switch, decap_array, sink_load | 1 |
 | clock_driver | clock_driver, reference_chain, matched_chain, sink_load | 1 |
 | oscillator | ring_oscillator, gater | 2 |
 | primitives_sky130, clock_driver_sky130, oscillator_sky130 | the same on SKY130 | 3 |
 
-`.ci/run` is what CI runs: it sets up, runs `make test`, signs off every configuration with
-its time, and prints `signoff/pending`.
+`.ci/run` is what CI runs: it sets up, runs `make test`, composes the spiral's netlist,
+measures the load, signs off every configuration with its time, and prints
+`signoff/pending`.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/primitives.rst` | the inverter and guard rings, their generators and sign-off figures |
+| `doc/primitives.rst` | the inverter, guard rings, switch arrays, decap array and sink load, with their sign-off figures |
 | `doc/spiral.rst` | the spiral, its shield, model, composed extraction and calibration |
 | `doc/design_review.rst` | the plan's review findings, with the fix and the test or run that covers each |
