@@ -12,8 +12,9 @@ clk pin at the tree's root.
 from ..layout.cell import Box, Cell, SizeError, to_nm
 from ..layout.fet import fet_size, place_fet
 from ..layout.guard_ring import WELL_MARGIN, draw_ring, ring_geometry
-from ..layout.inverter import (COLUMN_SPACE, RAIL_CLEARANCE, RISER_PITCH, RISER_WIDTH,
+from ..layout.inverter import (COLUMN_SPACE, RISER_PITCH, RISER_WIDTH,
                                WELL_GAP, inverter_cell, split_fingers)
+from ..layout.wiring import RAIL_CLEARANCE, tie_to_ring
 from ..render import render
 
 STRAP_METAL = "metal4"
@@ -124,22 +125,8 @@ def load_column(cell, kit, size, x0, oy, middle, prefix):
     ring_p = draw_ring(cell, kit, "p", p.box.grown(gap), ring_width, pitch)
 
     # every source and drain strip to the outer ring side, as the sink's sources go
-    for fet, (grown, outer), outward in ((n, ring_n, -1), (p, ring_p, 1)):
-        if outward < 0:
-            region = Box(grown.x1, outer.y1, grown.x2, fet.box.y1 - RAIL_CLEARANCE)
-            centre = (outer.y1 + grown.y1) // 2
-        else:
-            region = Box(grown.x1, fet.box.y2 + RAIL_CLEARANCE, grown.x2, outer.y2)
-            centre = (outer.y2 + grown.y2) // 2
-        cell.paint("metal2", region)
-        for x in fet.strips:
-            if outward < 0:
-                cell.paint("metal2", Box(x - 100, region.y2 - 100, x + 100, fet.strip_y[0] + 100))
-            else:
-                cell.paint("metal2", Box(x - 100, fet.strip_y[1] - 100, x + 100, region.y1 + 100))
-        row = Box(grown.x1 + 200, centre - 100, grown.x2 - 200, centre + 100)
-        cell.paint(kit.VIAS[("metal1", "metal2")], row)
-        cell.paint(kit.VIAS[("metal2", "metal3")], row)
+    tie_to_ring(cell, kit, n, ring_n, n.strips, upward=False)
+    tie_to_ring(cell, kit, p, ring_p, p.strips, upward=True)
 
     # gates joined by risers where both gate bars run
     cell.paint("metal2", n.gate_bar)

@@ -14,8 +14,8 @@ slits (Slt.c).
 from .cell import Box, Cell, SizeError, to_nm
 from .fet import fet_size, place_fet
 from .guard_ring import WELL_MARGIN, draw_ring, ring_geometry
-from .inverter import (COLUMN_SPACE, RAIL_CLEARANCE, RISER_PITCH, RISER_WIDTH, check_spacings,
-                       split_fingers)
+from .inverter import COLUMN_SPACE, RISER_PITCH, RISER_WIDTH, check_spacings, split_fingers
+from .wiring import tie_to_ring
 from ..render import render
 
 BUS_HEIGHT = 1500
@@ -70,23 +70,9 @@ def switch_cell(kit, name, kind, width, finger_width, fingers_per_group, rows, c
                                               fet.box.grown(gap), ring_width, pitch)
 
             # sources to the ring side away from the gate, and the via row there
-            if pmos:
-                region = Box(ring_grown.x1, fet.box.y2 + RAIL_CLEARANCE, ring_grown.x2, ring_outer.y2)
-                centre = (ring_outer.y2 + ring_grown.y2) // 2
-                for xs in fet.sources:
-                    cell.paint("metal2", Box(xs - 100, fet.strip_y[1] - 100, xs + 100, region.y1 + 100))
-            else:
-                region = Box(ring_grown.x1, ring_outer.y1, ring_grown.x2, fet.box.y1 - RAIL_CLEARANCE)
-                centre = (ring_outer.y1 + ring_grown.y1) // 2
-                for xs in fet.sources:
-                    cell.paint("metal2", Box(xs - 100, region.y2 - 100, xs + 100, fet.strip_y[0] + 100))
-            cell.paint("metal2", region)
-            via_row = Box(ring_grown.x1 + 200, centre - 100, ring_grown.x2 - 200, centre + 100)
-            cell.paint(kit.VIAS[("metal1", "metal2")], via_row)
-            cell.paint(kit.VIAS[("metal2", "metal3")], via_row)
+            region = tie_to_ring(cell, kit, fet, (ring_grown, ring_outer), fet.sources, upward=pmos)
             if column == 0:
-                source_rails.append(Box(0, region.y1, array_width, region.y2) if pmos else
-                                    Box(0, region.y1, array_width, region.y2))
+                source_rails.append(Box(0, region.y1, array_width, region.y2))
 
             # drains: Metal3 strap, Metal4 bar
             strap = Box(fet.drains[0] - 300, fet.strip_y[0], fet.drains[-1] + 300, fet.strip_y[1])
@@ -112,7 +98,7 @@ def switch_cell(kit, name, kind, width, finger_width, fingers_per_group, rows, c
     for rail in source_rails:
         cell.paint("metal3", Box(rail.x1, rail.y1, array_width + SPINE_GAP + SPINE_WIDTH, rail.y2))
 
-    top = rows * row_pitch - (BUS_GAP if pmos else BUS_GAP)
+    top = rows * row_pitch - BUS_GAP
     drain_bus = Box(0, top + BUS_GAP, array_width, top + BUS_GAP + BUS_HEIGHT)
     for column, bars in drain_bars.items():
         stripe = Box(min(b.x1 for b in bars), min(b.y1 for b in bars), max(b.x2 for b in bars), drain_bus.y2)

@@ -11,11 +11,11 @@ the Metal3 rail (vss at the bottom, vdd at the top).
 from .cell import Box, Cell, SizeError, to_nm
 from .fet import fet_size, place_fet
 from .guard_ring import WELL_MARGIN, draw_ring, ring_geometry
+from .wiring import RAIL_CLEARANCE, tie_to_ring
 
 STRAP_METALS = ("metal4", "metal5")
 COLUMN_SPACE = 600      # between the rings of neighbouring groups
 WELL_GAP = 600          # NMOS ring to NWell edge (NW.f needs 0.24)
-RAIL_CLEARANCE = 100    # source Metal2 and rails stop this far outside a device box
 BUS_HEIGHT = 500
 RISER_WIDTH = 300       # under 0.39 um so that Mn.e does not apply at the gate bar
 RISER_PITCH = 600
@@ -105,22 +105,8 @@ def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
         ring_p = draw_ring(cell, kit, "p", p.box.grown(gap), ring_width, pitch)
 
         # sources to the outer ring sides, which the via rows tie to the rails
-        for fet, (grown, outer), outward in ((n, ring_n, -1), (p, ring_p, 1)):
-            if outward < 0:
-                region = Box(grown.x1, outer.y1, grown.x2, fet.box.y1 - RAIL_CLEARANCE)
-                centre = (outer.y1 + grown.y1) // 2
-            else:
-                region = Box(grown.x1, fet.box.y2 + RAIL_CLEARANCE, grown.x2, outer.y2)
-                centre = (outer.y2 + grown.y2) // 2
-            cell.paint("metal2", region)
-            for x in fet.sources:
-                if outward < 0:
-                    cell.paint("metal2", Box(x - 100, region.y2 - 100, x + 100, fet.strip_y[0] + 100))
-                else:
-                    cell.paint("metal2", Box(x - 100, fet.strip_y[1] - 100, x + 100, region.y1 + 100))
-            row = Box(grown.x1 + 200, centre - 100, grown.x2 - 200, centre + 100)
-            cell.paint(kit.VIAS[("metal1", "metal2")], row)
-            cell.paint(kit.VIAS[("metal2", "metal3")], row)
+        tie_to_ring(cell, kit, n, ring_n, n.sources, upward=False)
+        tie_to_ring(cell, kit, p, ring_p, p.sources, upward=True)
 
         # drains onto a Metal3 strap over each device
         straps = []
