@@ -20,6 +20,7 @@ from pathlib import Path
 from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
+from .spice_text import logical_lines
 
 MINIMUM_PF = 2.0
 FREQUENCY = 2e9
@@ -69,17 +70,6 @@ def model_lines(corner):
             f'.lib "{models / "cornerRES.lib"}" {values["res"]}',
             f'.lib "{models / "cornerCAP.lib"}" {values["cap"]}',
             f".temp {values['temp']}"]
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    return lines
 
 
 def subcircuit_ports(text, cell):

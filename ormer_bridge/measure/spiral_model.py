@@ -1,10 +1,11 @@
 """Sign-off bench spiral_model: the simulated spiral against Magic's extraction of its cell.
 
-ngspice measures the cell that sign-off simulates, as $SIGNOFF_NETLIST holds it with its
-inductor2 model, for the DC resistance from la to lb and the low-frequency capacitance
-from la and lb tied together to vss. Magic extracts the spiral's GDS in the extraction
-style of the corner, and the bench prints each value and the ratios of model over
-extraction.
+ngspice measures the inductor2 instance of the cell that sign-off simulates, with the
+parameters $SIGNOFF_NETLIST gives it and its own capacitance on, for the DC resistance from
+LA to LB and the low-frequency capacitance from LA and LB tied together to SUB. The cell
+itself is simulated beside it, so that its netlist is read and its resistance agrees.
+Magic extracts the spiral's GDS in the extraction style of the corner, and the bench prints
+each value and the ratios of model over extraction.
 """
 
 import argparse
@@ -17,6 +18,7 @@ from pathlib import Path
 from ..kits import load_kit
 from . import spiral_extract
 from .spiral_extract import ExtractionError
+from .spice_text import logical_lines
 
 CORNER_STYLES = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 NOMINAL_TEMP = 27
@@ -67,17 +69,6 @@ def model_corner(header_text):
         raise BenchError(f"the header includes the kit's cornerRES.lib {len(sections)} times, "
                          f"not once, so the model's corner is unknown")
     return sections[0]
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    return lines
 
 
 def cell_ports(netlist_text, cell):
