@@ -1,8 +1,7 @@
 # ormer-bridge: layouts, schematics and sign-off of every configuration.
 
 export PYTHONPATH := $(CURDIR)
-VENV_PYTHON = build/venv/bin/python
-PYTHON ?= $(if $(wildcard $(VENV_PYTHON)),$(VENV_PYTHON),python3)
+PYTHON = build/venv/bin/python
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN_SG13G2 = design/sg13g2/primitives.toml
@@ -10,7 +9,7 @@ CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky1
 
 .PHONY: all venv layout netlists models extract rings load signoff test clean
 
-all: layout netlists signoff
+all: layout netlists load signoff
 
 # The project runs from its own tree (PYTHONPATH), so the venv holds only the packages
 # that pyproject.toml names; a patched copy of the tree then runs its own code.
@@ -18,13 +17,13 @@ venv: build/venv/.done
 
 build/venv/.done: pyproject.toml
 	python3 -m venv --system-site-packages build/venv
-	$(VENV_PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	$(PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 	touch $@
 
-netlists:
+netlists: venv
 	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_SG13G2) build
 
-layout:
+layout: venv
 	$(PYTHON) -m ormer_bridge.build tcl $(DESIGN_SG13G2) build
 	mkdir -p build/mag build/gds
 	set -e; for cell in $$($(PYTHON) -m ormer_bridge.build cells $(DESIGN_SG13G2)); do \
@@ -38,7 +37,7 @@ layout:
 rings: layout netlists
 	$(PYTHON) -m ormer_bridge.build rings $(DESIGN_SG13G2) build
 
-models:
+models: venv
 	$(PYTHON) -m ormer_bridge.models.spiral $(DESIGN_SG13G2) build
 
 # The spiral's netlist for sign-off, and the kit's own LVS deck on the spiral, which
@@ -59,8 +58,7 @@ load: layout netlists
 signoff: extract
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
 
-test: venv
-	$(MAKE) rings
+test: rings
 	$(PYTHON) -m pytest -q tests
 
 clean:
