@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN_SG13G2 = design/sg13g2/primitives.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings load signoff test clean
+.PHONY: all venv layout netlists models extract rings extract_load load signoff test clean
 
 all: layout netlists load signoff
 
@@ -47,18 +47,25 @@ extract: layout netlists models
 	$(PYTHON) -m ormer_bridge.measure.kit_lvs --gds build/gds/spiral.gds --cell spiral \
 	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
 
-# The switched capacitance of the sink load at 2 GHz, typical, on signoff's extraction,
-# beside the hand estimate; it fails under 2.0 pF.
-load: layout netlists
+# The sink load as signoff extracts it; the tests damage a copy of it.
+extract_load: layout netlists
 	signoff extract signoff/primitives.toml sink_load
-	$(PYTHON) -m ormer_bridge.measure.load_cap --netlist build/extracted/sink_load.spice \
-	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-typical \
-	  --hand $(DESIGN_SG13G2)
+
+# The switched capacitance of the sink load at 2 GHz, typical, in both views: signoff's
+# extraction, which the driver's benches use, and the schematic. Each fails under 2.0 pF
+# and outside 5 % of its own hand estimate.
+load: extract_load
+	$(PYTHON) -m ormer_bridge.measure.load_cap --view extracted \
+	  --netlist build/extracted/sink_load.spice --design $(DESIGN_SG13G2) \
+	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-extracted-typical
+	$(PYTHON) -m ormer_bridge.measure.load_cap --view schematic \
+	  --netlist build/cells/sink_load.spice --design $(DESIGN_SG13G2) \
+	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-schematic-typical
 
 signoff: extract
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
 
-test: rings
+test: rings extract_load
 	$(PYTHON) -m pytest -q tests
 
 clean:

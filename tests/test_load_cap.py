@@ -5,14 +5,31 @@ from pathlib import Path
 
 import pytest
 
+from cases import damaged_load
+from ormer_bridge.design import load_design
 from ormer_bridge.layout.cell import Box
 from ormer_bridge.measure import load_cap
 from ormer_bridge.measure.load_cap import LoadCapError
 
+ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "rc_load.spice"
+DESIGN = ROOT / "design" / "sg13g2" / "primitives.toml"
+SCHEMATIC = ROOT / "build" / "cells" / "sink_load.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "sink_load.spice"
 needs_ngspice = pytest.mark.skipif(
     shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
     reason="needs ngspice and the kit's models")
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make test builds it")
+    return path.read_text()
+
+
+def run(netlist, folder, *options):
+    return load_cap.main(["--netlist", str(netlist), "--design", str(DESIGN),
+                          "--run-dir", str(folder), *options])
 
 
 def printed(values):
@@ -27,9 +44,14 @@ def measures(charge=2.4e-12):
 def test_missing_netlist_fails(tmp_path, capsys):
     with pytest.raises(LoadCapError, match="does not exist"):
         load_cap.measure(tmp_path / "none.spice", "sink_load", "typical", tmp_path)
-    assert load_cap.main(["--netlist", str(tmp_path / "none.spice"),
-                          "--run-dir", str(tmp_path)]) == 1
+    assert run(tmp_path / "none.spice", tmp_path) == 1
     assert "none.spice does not exist" in capsys.readouterr().err
+
+
+def test_design_file_is_required(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        load_cap.main(["--netlist", str(CASES), "--run-dir", str(tmp_path)])
+    assert stop.value.code == 2
 
 
 def test_netlist_without_the_cell_or_with_other_ports_fails():
@@ -101,12 +123,82 @@ def test_unsettled_cycles_fail_in_either_order():
         load_cap.settled([])
 
 
-def test_hand_estimate_bound_in_both_directions():
-    assert load_cap.compare(2.0, 2.198) == pytest.approx(0.099)
-    assert load_cap.compare(2.0, 1.802) == pytest.approx(-0.099)
-    for hand in (2.202, 1.798):
-        with pytest.raises(LoadCapError, match="outside 10%"):
-            load_cap.compare(2.0, hand)
+def test_hand_window_edges_on_both_sides():
+    assert load_cap.compare(2.0998, 2.0) == pytest.approx(0.0499)
+    assert load_cap.compare(1.9002, 2.0) == pytest.approx(-0.0499)
+    with pytest.raises(LoadCapError, match=r"load_pf = 2.1 is \+5.01% from the hand estimate "
+                                           r"of 2 pF, outside 1.9 to 2.1 pF"):
+        load_cap.compare(2.1002, 2.0)
+    with pytest.raises(LoadCapError, match=r"-5.01% from the hand estimate"):
+        load_cap.compare(1.8998, 2.0)
+    with pytest.raises(LoadCapError):
+        load_cap.compare(math.nan, 2.0)
+    assert load_cap.window(2.0) == pytest.approx((1.9, 2.1))
+
+
+def test_every_broken_bound_is_reported():
+    assert load_cap.judge(2.05, 2.0) == []
+    assert load_cap.judge(1.99, 1.98) == ["load_pf = 1.99 is below the minimum of 2 pF"]
+    assert len(load_cap.judge(2.2, 2.0)) == 1
+    below_both = load_cap.judge(1.9, 2.1)
+    assert len(below_both) == 2 and "minimum" in below_both[0] and "-9.52%" in below_both[1]
+
+
+def test_view_is_told_from_pre_layout():
+    assert load_cap.netlist_view(built(SCHEMATIC), "sink_load") == "schematic"
+    assert load_cap.netlist_view(built(EXTRACTED), "sink_load") == "extracted"
+    assert load_cap.netlist_view(built(EXTRACTED), "sink_load", "extracted") == "extracted"
+    with pytest.raises(LoadCapError, match="is the schematic view .*, not the extracted view"):
+        load_cap.netlist_view(built(SCHEMATIC), "sink_load", "extracted")
+    with pytest.raises(LoadCapError, match="is the extracted view .*, not the schematic view"):
+        load_cap.netlist_view(built(EXTRACTED), "sink_load", "schematic")
+
+
+def test_view_of_a_mixed_or_deviceless_netlist_fails():
+    drawn = "XA d clk vss vss sg13_lv_nmos w=1u l=0.13u"
+    extracted = "XB d clk vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=0"
+    for first, second in ((drawn, extracted), (extracted, drawn)):
+        text = f".subckt cell clk vdd_sink vss\n{first}\n{second}\n.ends\n"
+        with pytest.raises(LoadCapError, match=r"mixes devices at pre_layout=0 \(XB\) and "
+                                               r"pre_layout=1 \(XA\)"):
+            load_cap.netlist_view(text, "cell")
+    with pytest.raises(LoadCapError, match="rc_load holds no kit MOS device"):
+        load_cap.netlist_view(CASES.read_text(), "rc_load")
+    with pytest.raises(LoadCapError, match="pre_layout=0.5, which is neither 0 nor 1"):
+        load_cap.netlist_view(f".subckt cell clk vdd_sink vss\n{drawn} pre_layout=0.5\n.ends\n",
+                              "cell")
+    with pytest.raises(LoadCapError, match="no .ends"):
+        load_cap.netlist_view(f".subckt cell clk vdd_sink vss\n{drawn}\n", "cell")
+    with pytest.raises(LoadCapError, match="no subcircuit other"):
+        load_cap.netlist_view(f".subckt cell clk vdd_sink vss\n{drawn}\n.ends\n", "other")
+
+
+def test_each_view_counts_its_own_devices():
+    from ormer_bridge.blocks import sink_load
+
+    size = sink_load.sizes(load_design(DESIGN), "sink_load")
+    assert load_cap.sink_devices(size, "nmos", "schematic") == (120, 12, 4)
+    assert load_cap.sink_devices(size, "pmos", "schematic") == (260, 26, 4)
+    assert load_cap.sink_devices(size, "nmos", "extracted") == (10, 1, 48)
+    assert load_cap.sink_devices(size, "pmos", "extracted") == (10, 1, 104)
+    with pytest.raises(LoadCapError, match="view 'layout' is not one of schematic, extracted"):
+        load_cap.sink_devices(size, "nmos", "layout")
+
+
+def test_simulator_warnings_and_errors_fail():
+    assert load_cap.simulator_problem("Note: No compatibility mode selected!\nq = 1e-12\n", 0) \
+        is None
+    for output in ("Warning: 'c.x1.c1 clk 0 ' is not a valid capacitor instance line, ignored!",
+                   "Warning: 'r.x1.r1 clk 0 ' is not a valid resistor instance line, ignored!",
+                   "warning: model issue on line 4"):
+        assert load_cap.simulator_problem(f"Circuit: x\n{output}\n", 0).startswith(
+            "ngspice warned")
+    assert "and 1 more" in load_cap.simulator_problem("Warning: a\nWarning: b\n", 0)
+    assert load_cap.simulator_problem("could not find a valid modelname\n", 0).startswith(
+        "ngspice warned")
+    assert load_cap.simulator_problem("Error: unknown subckt: x1\n", 0) == \
+        "ngspice failed (Error: unknown subckt: x1)"
+    assert load_cap.simulator_problem("", 1) == "ngspice failed (exit 1)"
 
 
 def test_magic_coefficients_and_wiring(tmp_path):
@@ -135,22 +227,71 @@ def test_magic_coefficients_and_wiring(tmp_path):
 
 
 @needs_ngspice
-def test_known_capacitance_is_measured_within_two_percent(tmp_path, capsys):
+def test_known_capacitance_is_measured_within_two_percent(tmp_path):
     value = load_cap.measure(CASES, "rc_load", "typical", tmp_path)
     assert value == pytest.approx(2.5, rel=0.02)
-    assert load_cap.main(["--netlist", str(CASES), "--cell", "rc_load", "--run-dir",
-                          str(tmp_path / "cli")]) == 0
-    assert capsys.readouterr().out.startswith("load_pf = 2.4")
     assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
 
 
 @needs_ngspice
-def test_load_below_the_minimum_fails(tmp_path, capsys):
-    assert load_cap.main(["--netlist", str(CASES), "--cell", "rc_small", "--run-dir",
-                          str(tmp_path)]) == 1
+def test_load_below_the_minimum_fails(tmp_path):
+    value = load_cap.measure(CASES, "rc_small", "typical", tmp_path)
+    assert value == pytest.approx(1.5, rel=0.02)
+    with pytest.raises(LoadCapError, match="below the minimum of 2 pF"):
+        load_cap.check(value)
+
+
+@needs_ngspice
+def test_netlist_without_a_kit_device_fails_before_simulation(tmp_path, capsys):
+    assert run(CASES, tmp_path, "--cell", "rc_load") == 1
+    assert "rc_load holds no kit MOS device" in capsys.readouterr().err
+    assert not (tmp_path / "load_cap.sp").exists()
+
+
+@needs_ngspice
+def test_intact_schematic_is_within_its_window(tmp_path, capsys):
+    assert run(SCHEMATIC, tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "view = schematic" in out
+    assert "hand_wiring_pf = 0.0000" in out
+    assert "pre_layout=1" in (tmp_path / "hand" / "gate_nmos.sp").read_text()
+
+
+@needs_ngspice
+@pytest.mark.parametrize("view, netlist", [("schematic", SCHEMATIC), ("extracted", EXTRACTED)])
+def test_one_missing_sink_nmos_fails(tmp_path, capsys, view, netlist):
+    text, removed = damaged_load.without_sink_nmos(built(netlist))
+    assert len(removed) == (1 if view == "schematic" else 12)
+    damaged = tmp_path / "sink_load.spice"
+    damaged.write_text(text)
+    assert run(damaged, tmp_path / "run", "--view", view) == 1
     captured = capsys.readouterr()
-    assert "load_pf = 1.50" in captured.out
-    assert "below the minimum of 2 pF" in captured.err
+    assert f"view = {view}" in captured.out
+    assert "from the hand estimate" in captured.err
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["load_from_hand_pct"]) < -100 * load_cap.HAND_TOLERANCE
+
+
+@needs_ngspice
+def test_capacitor_without_a_value_fails_on_the_warning(tmp_path, capsys):
+    damaged = tmp_path / "sink_load.spice"
+    damaged.write_text(damaged_load.with_extra_line(built(SCHEMATIC), "Cextra clk vss"))
+    assert run(damaged, tmp_path / "run") == 1
+    assert "ngspice warned" in capsys.readouterr().err
+    assert "is not a valid capacitor instance line" in (tmp_path / "run" / "load_cap.log").read_text()
+
+
+@needs_ngspice
+def test_unknown_model_fails(tmp_path, capsys):
+    text, name = damaged_load.with_model_renamed(built(SCHEMATIC), "sg13_lv_nmos", "sg13_lv_nmosx")
+    damaged = tmp_path / "sink_load.spice"
+    damaged.write_text(text)
+    assert run(damaged, tmp_path / "run") == 1
+    assert f"unknown subckt: xload.{name.lower()}" in capsys.readouterr().err.lower()
+    damaged.write_text(damaged_load.with_extra_line(
+        built(SCHEMATIC), "M1 vss clk vss vss nomodel w=1u l=0.13u"))
+    assert run(damaged, tmp_path / "run") == 1
+    assert "could not find a valid modelname" in (tmp_path / "run" / "load_cap.log").read_text()
 
 
 @needs_ngspice
@@ -168,8 +309,12 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         load_cap.measure(CASES, "rc_load", "typical", tmp_path)
 
 
-@needs_ngspice
 def test_hand_estimate_from_a_missing_design_fails(tmp_path, capsys):
-    assert load_cap.main(["--netlist", str(CASES), "--cell", "rc_load", "--run-dir", str(tmp_path),
-                          "--hand", str(tmp_path / "none.toml")]) == 1
+    assert load_cap.main(["--netlist", str(SCHEMATIC), "--run-dir", str(tmp_path),
+                          "--design", str(tmp_path / "none.toml")]) == 1
     assert "none.toml does not exist" in capsys.readouterr().err
+
+
+def test_hand_estimate_of_another_cell_fails(tmp_path):
+    with pytest.raises(LoadCapError, match="has no sink_load cell named inverter"):
+        load_cap.hand_estimate(load_design(DESIGN), "schematic", "inverter", folder=tmp_path)

@@ -1,11 +1,13 @@
 """Switched capacitance of the clock load: charge per cycle into clk at 2 GHz, over VDD.
 
-ngspice drives clk of the extracted load from an ideal full-swing pulse source and feeds
-vdd_sink from its own source. Over each of the last whole periods the charge into clk is
-integrated separately for the half-period that holds the rising edge and for the one that
-holds the falling edge, and the capacitance is half their difference over VDD, so that a
-steady leakage cancels. The hand estimate adds the gate capacitance of the sinks, from
-single-device AC runs, to the wiring capacitance of the mesh from Magic's coefficients.
+ngspice drives clk of the load from an ideal full-swing pulse source and feeds vdd_sink
+from its own source. Over each of the last whole periods the charge into clk is integrated
+separately for the half-period that holds the rising edge and for the one that holds the
+falling edge, and the capacitance is half their difference over VDD, so that a steady
+leakage cancels. The result must lie within a narrow window around a hand estimate of the
+same view (schematic or extracted), so that a lost sink device fails: the estimate adds the
+gate capacitance of the sinks, from single-device AC runs of the devices as that view
+writes them, to the wiring capacitance of the mesh from Magic's coefficients.
 """
 
 import argparse
@@ -29,7 +31,7 @@ EDGE_DELAY = 10e-12
 CYCLES = 8
 MEASURED = 4
 SETTLE_TOLERANCE = 0.01
-HAND_TOLERANCE = 0.10
+HAND_TOLERANCE = 0.05
 AC_FREQUENCY = 1e8
 NGSPICE_SECONDS = 900
 PORTS = ("clk", "vdd_sink", "vss")
@@ -38,6 +40,17 @@ CORNERS = {
 }
 MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+# ngspice drops a capacitor or resistor without a value with no more than a warning, and
+# goes on with the rest of the netlist; every warning therefore fails
+WARNING_LINE = re.compile(r"^\s*warning\b|is not a valid \w+ instance line|"
+                          r"could not find a valid modelname|unknown (subckt|model)",
+                          re.IGNORECASE)
+
+# Views of the load, told apart by the kit's pre_layout switch: the schematic leaves it at
+# the kit's default of 1, and Magic writes pre_layout=0 on every finger it extracts
+VIEWS = {"schematic": 1, "extracted": 0}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # Magic's layer groups whose nominal area and fringe capacitance the hand estimate reads
 COEFFICIENT_LAYERS = {"metal2": "allm2", "metal3": "allm3", "metal4": "allm4", "metal5": "allm5"}
@@ -70,6 +83,61 @@ def model_lines(corner):
             f'.lib "{models / "cornerRES.lib"}" {values["res"]}',
             f'.lib "{models / "cornerCAP.lib"}" {values["cap"]}',
             f".temp {values['temp']}"]
+
+
+def subcircuit_lines(text, cell):
+    """Logical lines inside the cell's subcircuit."""
+    body, inside = [], False
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            inside = True
+        elif keyword == ".ends" and inside:
+            return body
+        elif inside:
+            body.append(line)
+    if inside:
+        raise LoadCapError(f"the subcircuit {cell} has no .ends")
+    raise LoadCapError(f"the netlist has no subcircuit {cell}")
+
+
+def netlist_view(text, cell, view=None):
+    """The view the cell's netlist holds, from the pre_layout of its kit MOS devices.
+
+    A device without pre_layout runs at the kit's default of 1. With view given, the
+    netlist must hold that view.
+    """
+    found = {}
+    for line in subcircuit_lines(text, cell):
+        tokens = line.split()
+        if not tokens[0].lower().startswith("x"):
+            continue
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if not positional or positional[-1].lower() not in MOS_MODELS:
+            continue
+        setting = "1"
+        for token in tokens[1:]:
+            key, _, value = token.partition("=")
+            if key.lower() == "pre_layout":
+                setting = value
+        try:
+            level = float(setting)
+        except ValueError:
+            level = None
+        if level not in VIEWS.values():
+            raise LoadCapError(f"{tokens[0]} has pre_layout={setting}, which is neither 0 nor 1")
+        found.setdefault(int(level), tokens[0])
+    if not found:
+        raise LoadCapError(f"{cell} holds no kit MOS device, so its view cannot be told")
+    if len(found) > 1:
+        raise LoadCapError(f"{cell} mixes devices at pre_layout=0 ({found[0]}) and pre_layout=1 "
+                           f"({found[1]}), so it is neither the schematic nor the extracted view")
+    detected = next(name for name, level in VIEWS.items() if level in found)
+    if view is not None and view != detected:
+        raise LoadCapError(f"{cell} is the {detected} view (pre_layout={VIEWS[detected]} on "
+                           f"{found[VIEWS[detected]]}), not the {view} view")
+    return detected
 
 
 def subcircuit_ports(text, cell):
@@ -132,9 +200,22 @@ def spiceinit(folder):
         file.write("\nset num_threads=1\n")
 
 
+def simulator_problem(output, returncode):
+    """What makes an ngspice run unusable: an error, a warning or a bad exit; else None."""
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
+    if returncode != 0 or errors:
+        return f"ngspice failed ({errors[0] if errors else f'exit {returncode}'})"
+    warnings = [line.strip() for line in output.splitlines() if WARNING_LINE.search(line)]
+    if warnings:
+        more = f" and {len(warnings) - 1} more" if len(warnings) > 1 else ""
+        return f"ngspice warned '{warnings[0]}'{more}"
+    return None
+
+
 def run_ngspice(folder, deck):
     spiceinit(folder)
     log = folder / (deck.stem + ".log")
+    log.unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -146,10 +227,9 @@ def run_ngspice(folder, deck):
         raise LoadCapError(f"ngspice did not finish within {NGSPICE_SECONDS} s") from error
     output = completed.stdout + completed.stderr
     log.write_text(output)
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
-    if completed.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit {completed.returncode}"
-        raise LoadCapError(f"ngspice failed ({first}); log {log}")
+    problem = simulator_problem(output, completed.returncode)
+    if problem:
+        raise LoadCapError(f"{problem}; log {log}")
     return output
 
 
@@ -222,32 +302,36 @@ def measure(netlist, cell, corner, folder):
 
 # Hand estimate
 
-def gate_capacitance(kind, length_um, corner, folder):
-    """Gate capacitance per um of width (fF/um), from AC runs of one 10 um finger.
+def gate_capacitance(kind, width_um, length_um, fingers, pre_layout, corner, folder):
+    """Gate capacitance per um of width (fF/um), from AC runs of one device.
 
     Returns the mean of Cgg over the gate swing with source, drain and bulk on the rail
     the device conducts from, and Cgd with the device off, which the inverter's Miller
-    effect counts once more because its drain swings the other way.
+    effect counts once more because its drain swings the other way. The kit's model adds
+    a share for each device on top of that for each finger, so the device is run exactly
+    as the view writes it.
     """
     values = corner_values(corner)
     vdd = values["vdd"]
     model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
     rail = "0" if kind == "nmos" else "rail"
     steps = 12
-    lines = [f"* gate capacitance of one {kind} finger, L = {length_um:g} um",
+    scale = f"(2 * pi * {AC_FREQUENCY:g}) / {width_um:g}"
+    lines = [f"* gate capacitance of one {kind}, W = {width_um:g} um in {fingers} fingers, "
+             f"L = {length_um:g} um, pre_layout = {pre_layout}",
              *model_lines(corner),
              f"Vrail rail 0 dc {vdd:g}",
              "Vg g 0 dc 0 ac 1",
              f"Vd d {rail} dc 0",
-             "* one finger with pre_layout=0, as Magic extracts every finger",
-             f"Xdevice d g {rail} {rail} {model} w=10u l={length_um:g}u ng=1 m=1 pre_layout=0",
+             f"Xdevice d g {rail} {rail} {model} w={width_um:g}u l={length_um:g}u ng={fingers} "
+             f"m=1 pre_layout={pre_layout}",
              ".control",
              "let gate = 0",
              f"while gate le {steps}",
              f"  alter vg dc = {vdd:g} * gate / {steps}",
              f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-             f"  let cgg = imag(-i(vg)) / (2 * pi * {AC_FREQUENCY:g}) / 10",
-             f"  let cgd = imag(i(vd)) / (2 * pi * {AC_FREQUENCY:g}) / 10",
+             f"  let cgg = imag(-i(vg)) / {scale}",
+             f"  let cgd = imag(i(vd)) / {scale}",
              "  echo cgg_$&gate = $&cgg",
              "  echo cgd_$&gate = $&cgd",
              "  let gate = gate + 1",
@@ -263,6 +347,18 @@ def gate_capacitance(kind, length_um, corner, folder):
     off = 0 if kind == "nmos" else steps
     mean = (sum(cgg) - (cgg[0] + cgg[-1]) / 2) / steps
     return {"cgg": mean, "cgd_off": found[f"cgd_{off}"] * 1e15}
+
+
+def sink_devices(size, kind, view):
+    """Width (um), finger count and number of the sink devices of one kind in a view."""
+    groups = size["groups"]
+    if view == "schematic":
+        width = size[f"{kind}_width"] / groups / 1000
+        return width, size[f"{kind}_fingers"], size["sinks"] * groups
+    if view == "extracted":
+        count = size["sinks"] * groups * size[f"{kind}_fingers"]
+        return size[f"{kind}_finger"] / 1000, 1, count
+    raise LoadCapError(f"view '{view}' is not one of {', '.join(VIEWS)}")
 
 
 def wiring_capacitance(cell, kit_dir):
@@ -310,60 +406,94 @@ def extraction_coefficients(path):
     return {layer: (area[layer], fringe[layer]) for layer in area if layer in fringe}
 
 
-def hand_estimate(design, name="sink_load", corner="typical", folder=None):
-    """Switched capacitance at clk in pF from the sizes: sink gates and clk wiring."""
+def hand_estimate(design, view, name="sink_load", corner="typical", folder=None):
+    """Switched capacitance at clk in pF from the sizes: sink gates, and clk wiring when
+    extracted."""
     from ..blocks import sink_load
 
-    folder = Path(folder or Path("build", "load_cap", f"{name}-hand"))
+    if view not in VIEWS:
+        raise LoadCapError(f"view '{view}' is not one of {', '.join(VIEWS)}")
+    cell = design["cells"].get(name)
+    if not isinstance(cell, dict) or cell.get("generator") != "sink_load":
+        raise LoadCapError(f"{design['path']} has no sink_load cell named {name}")
+    folder = Path(folder or Path("build", "load_cap", f"{name}-hand-{view}"))
     folder.mkdir(parents=True, exist_ok=True)
     size = sink_load.sizes(design, name)
     length = size["length"] / 1000
     gate = 0.0
     for kind in ("nmos", "pmos"):
-        per_um = gate_capacitance(kind, length, corner, folder)
-        width = size[f"{kind}_width"] / 1000 * size["sinks"]
-        gate += width * (per_um["cgg"] + per_um["cgd_off"])
-    cell = sink_load.layout(design, name)
-    wiring = wiring_capacitance(cell, kit_folder())
+        width, fingers, count = sink_devices(size, kind, view)
+        per_um = gate_capacitance(kind, width, length, fingers, VIEWS[view], corner, folder)
+        gate += count * width * (per_um["cgg"] + per_um["cgd_off"])
+    wiring = 0.0
+    if view == "extracted":
+        wiring = wiring_capacitance(sink_load.layout(design, name), kit_folder())
     return {"gate_pf": gate / 1000, "wiring_pf": wiring / 1000, "hand_pf": (gate + wiring) / 1000}
 
 
+def window(hand, tolerance=HAND_TOLERANCE):
+    return hand * (1 - tolerance), hand * (1 + tolerance)
+
+
 def compare(measured, hand, tolerance=HAND_TOLERANCE):
-    error = (hand - measured) / measured
-    if not math.isfinite(error) or abs(error) > tolerance:
-        raise LoadCapError(f"the hand estimate {hand:.4g} pF is {error:+.1%} from the measured "
-                           f"{measured:.4g} pF, outside {tolerance:.0%}")
-    return error
+    """Deviation of the measurement from the hand figure, which must be within tolerance."""
+    deviation = (measured - hand) / hand
+    if not math.isfinite(deviation) or abs(deviation) > tolerance:
+        low, high = window(hand, tolerance)
+        raise LoadCapError(f"load_pf = {measured:.4g} is {deviation:+.2%} from the hand estimate "
+                           f"of {hand:.4g} pF, outside {low:.4g} to {high:.4g} pF "
+                           f"(within {tolerance:.0%})")
+    return deviation
+
+
+def judge(measured, hand):
+    """Every bound the measurement breaks, the minimum and the hand window."""
+    problems = []
+    for bound in (lambda: check(measured), lambda: compare(measured, hand)):
+        try:
+            bound()
+        except LoadCapError as error:
+            problems.append(str(error))
+    return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.measure.load_cap")
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--design", required=True,
+                        help="design file whose sizes give the hand estimate")
     parser.add_argument("--cell", default="sink_load")
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--run-dir", help="folder for the deck and its log "
-                        "(default build/load_cap/CELL-CORNER)")
-    parser.add_argument("--hand", metavar="DESIGN",
-                        help="also compare with the hand estimate from this design file")
+    parser.add_argument("--view", choices=VIEWS,
+                        help="view the netlist must hold (default: told by its pre_layout values)")
+    parser.add_argument("--run-dir", help="folder for the decks and their logs "
+                        "(default build/load_cap/CELL-VIEW-CORNER)")
     args = parser.parse_args(argv)
-    folder = Path(args.run_dir or Path("build", "load_cap", f"{args.cell}-{args.corner}"))
     try:
-        value = measure(args.netlist, args.cell, args.corner, folder)
+        netlist = Path(args.netlist)
+        if not netlist.is_file():
+            raise LoadCapError(f"netlist {netlist} does not exist")
+        view = netlist_view(netlist.read_text(), args.cell, args.view)
+        folder = Path(args.run_dir or
+                      Path("build", "load_cap", f"{args.cell}-{view}-{args.corner}"))
+        design = load_design(args.design)
+        value = measure(netlist, args.cell, args.corner, folder)
+        print(f"view = {view}")
         print(f"load_pf = {value:.4f}")
-        if args.hand:
-            estimate = hand_estimate(load_design(args.hand), args.cell, args.corner,
-                                     folder / "hand")
-            print(f"hand_gate_pf = {estimate['gate_pf']:.4f}")
-            print(f"hand_wiring_pf = {estimate['wiring_pf']:.4f}")
-            print(f"hand_pf = {estimate['hand_pf']:.4f}")
-            print(f"hand_error_pct = {100 * (estimate['hand_pf'] - value) / value:.2f}")
-        check(value)
-        if args.hand:
-            compare(value, estimate["hand_pf"])
+        estimate = hand_estimate(design, view, args.cell, args.corner, folder / "hand")
+        hand = estimate["hand_pf"]
+        low, high = window(hand)
+        print(f"hand_gate_pf = {estimate['gate_pf']:.4f}")
+        print(f"hand_wiring_pf = {estimate['wiring_pf']:.4f}")
+        print(f"hand_pf = {hand:.4f}")
+        print(f"window_pf = {low:.4f} to {high:.4f}")
+        print(f"load_from_hand_pct = {100 * (value - hand) / hand:+.2f}")
+        problems = judge(value, hand)
     except (LoadCapError, DesignError, KitError, SizeError) as error:
-        print(f"load_cap: {error}", file=sys.stderr)
-        return 1
-    return 0
+        problems = [str(error)]
+    for problem in problems:
+        print(f"load_cap: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
