@@ -56,7 +56,7 @@ Findings
      - With C_F only on vdd, every edge current passed through Mph (1.17 Ω at slow_hot). The average drop was 12 mV, but vg dipped 58 mV at the edges and the rise grew from 47 to 56 ps. Mph cannot simply grow, because it already leaks 34 µA at fast_hot.
      - medium
      - A local decap C_G on vg carries the edge currents. Leg 1 and the chain are sized with Mph, C_G and the grid model in place.
-     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet. The header array (Mph, 2500 um) and the decap array (C_F, 50.3 pF) are drawn and signed off in the primitives configuration; C_G uses the same decap generator.
+     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet. The header array (Mph, 2500 um) and the decap array (C_F, 50.3 pF) are drawn and pass DRC, LVS and extraction in the primitives configuration, which is still OPEN for spiral_r; C_G uses the same decap generator.
    * - DR-9
      - The kit's KLayout LVS deck gives inductor2 a third terminal for the substrate, reads the last net of the instance as that terminal, and compares w, s and d within 5 %. A two-pin instance (``X int clk inductor2``) would make clk the substrate.
      - medium
@@ -66,7 +66,7 @@ Findings
      - A shield_segment patch that drops a strip from the generator's list also lowered the count the check expected, so the check passed. Deleting the whole ring around Mns left LVS and extraction clean, and a check that tests only the rings it finds passes as well.
      - medium
      - The geometric check takes its expectations from the design file and the schematic, never from the drawing. It computes the strip count with its own formula and requires every MOS region of the schematic's device list to sit inside one closed ring of the right type, with contacts at the ring's pitch. One fault deletes a whole ring.
-     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard_ring_deleted fault comes with a later part that draws Mns and is not built yet.
+     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard_ring_deleted fault (no ring around Mns, the shorting_switch cell) came with the switch arrays and is caught by the ring check.
    * - DR-11
      - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
      - medium
@@ -121,3 +121,45 @@ The second reading gave no severities. Those below follow the scale of the first
      - high
      - The restart bench sweeps every allowed stop phase and several stop lengths, from the shortest allowed, and prints the highest load voltage from stop rising to steady clocking. The port table states the minimum stop length.
      - Not built yet. Listed in signoff/pending as review:restart_stop_phases.
+
+Review of the driver stage
+--------------------------
+
+A reading of the specification, the plan and the next four parts (repairs, the driver's
+schematic, the K and helper study, stopping and restarting) gave five cases. Two were shown with
+throwaway sign-off configurations, the others by counting and by the load's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS-1
+     - A fault that voided one corner's run while the other corners printed 1014.7 and 979.6 mV against a 500 mV bound was answered "no item went from pass to fail (1 of 3 runs gave no value)". With Mns at a tenth the restart symptom is a partial clk pulse, which would void a bench that stops at it; with Mph at a twentieth a skipped edge would hide a header drop that is still defined.
+     - high
+     - Benches print every figure they can and never void their own run. Counts of misbehaviour (edge_errors, false_pulses, powerup_pulses) go to binding rows of the project's own, held to 0.
+     - Not built yet: the steady bench comes with the driver's schematic, the restart and contract benches and the two fault entries with the gating part.
+   * - DS-2
+     - Six corners by 8 gating cases, 6 by 16 restart cases, and two mns_tenth entries each rerunning the sweep come to about 163 CPU-minutes at half a steady run per case (283 at a full one), against a budget of 100.
+     - high
+     - CI runs a fixed list of about four cases per bench and corner (the sweep's worst, the shortest and the longest stop). The full sweep runs outside CI and sets that list, and the budget is a table in the driver's document.
+     - Not built yet: it comes with the gating and restart benches. The printed configuration times in ``.ci/run`` hold it afterwards.
+   * - DS-3
+     - The study chose sizes without Mns, which the stop transient later grows. At K = 0.25 the current into clk after stop is about twice that at K = 1, and the study shrinks Mn1, so Mns may grow from 250 to 500 to 1000 um, adding 0.13 to 0.40 pF to clk and 2 to 5 ps to a 49 ps edge.
+     - medium
+     - The study sizes Mns for each K from one stop transient at the worst phase at slow_hot and ranks the point with that Mns in place, keeping an edge margin for layout.
+     - Not built yet: the K and helper study's pass map.
+   * - DS-4
+     - Signoff records a figure only through a row. A ``[[goal]]`` on a bench figure gives "this run measured no figure", and a bench that no row reads is not run, so the locked goals could never be recorded and a contract bench would never run.
+     - medium
+     - The goals became stretch rows of the locked limits (saving_matched_2g, inner_peak_gating, inner_peak_restart, and jitter of the oscillator; saving_matched_1g on SKY130), and the contract bench gets rows of the project's own.
+     - The locked limits now hold those stretch rows, ``signoff lock`` passes, and each stretch row without a bench stands in ``signoff/pending`` under a ``stretch:`` key. The contract rows come with the gating part and are not built yet.
+   * - DS-5
+     - The extracted sink load reads 2.254 pF and the schematic 2.465 pF, because Magic writes ``pre_layout=0``. With one sink NMOS removed the schematic reads 2.167 pF and the extracted cell 1.952 pF, so a single window wide enough for both intact views lets the damaged schematic through.
+     - medium
+     - Each view has its own hand figure, from single-device runs with that view's ``pre_layout``, and a window of 5 % around it. ``make load`` measures both views.
+     - ``make load`` and ``tests/test_load_cap.py``, which removes one sink NMOS from each built netlist (both fail) and checks each window just inside and just past its edges.

@@ -97,31 +97,41 @@ of their own (``vdd_sink``), so the driver's supply power does not count theirs,
 The load is measured by ``make load``: signoff extracts the cell, and
 ``ormer_bridge.measure.load_cap`` drives ``clk`` at 2 GHz from a near-ideal full-swing source
 with 25 ps edges at typical, integrates the source current over whole periods after a fixed
-number of cycles, and divides the charge per cycle by VDD. It fails under 2.0 pF.
+number of cycles, and divides the charge per cycle by VDD. The same target then measures the
+schematic. Each view is compared with a hand figure of its own, from single-device ngspice AC
+runs of the devices as that view writes them (the schematic's devices at the kit's default
+``pre_layout=1``, Magic's single 10 um fingers at ``pre_layout=0``), and the run fails outside
+5 % of that figure or under 2.0 pF. Any ngspice warning fails it too, so a capacitor without a
+value or an unknown model cannot pass unnoticed.
 
-.. list-table:: ``make load`` at the landing of the sink load
+.. list-table:: ``make load``, typical corner
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - load_pf, extracted netlist
+   * - View
+     - Measured
+     - Hand figure
+     - Measured against hand
+     - One sink NMOS removed
+   * - extracted (``build/extracted/sink_load.spice``)
      - 2.254 pF
-   * - load_pf, schematic
+     - 2.186 pF (gates 2.171, mesh wiring 0.015)
+     - +3.1 %
+     - 1.952 pF, -10.7 %, fails
+   * - schematic (``build/cells/sink_load.spice``)
      - 2.465 pF
-   * - hand estimate, gates (single-finger ngspice AC runs, Cgg averaged over the swing plus
-       the Miller share of Cgd)
-     - 2.171 pF
-   * - hand estimate, mesh wiring (Magic's area and fringe coefficients)
-     - 0.015 pF
-   * - hand estimate over measurement
+     - 2.540 pF (gates)
      - -3.0 %
+     - 2.167 pF, -14.7 %, fails
 
-The agreement is closer than the estimate deserves. The wiring term leaves out about 90 fF
-(gate risers and bars, poly outside the channel, metal over the rails), while the gate term
-is about 1 % high. The extracted figure is 8.6 % below the schematic's: Magic writes
-``pre_layout=0`` on every device, which makes the kit's model drop part of the gate overlap
-capacitance that it expects an extractor to add, and Magic does not add it. The driver's
-edge rows should keep that in mind.
+The extracted figure is 8.6 % below the schematic's. Magic writes ``pre_layout=0`` on every
+device, which makes the kit's model drop part of the gate overlap capacitance that it expects
+an extractor to add, and Magic does not add it. The driver's edge rows should keep that in
+mind. The wiring term of the extracted hand figure leaves out about 90 fF (gate risers and
+bars, poly outside the channel, metal over the rails), so the intact cell keeps only about 2 %
+to the nearer edge of its window in each view. A single 10 um finger removed from the
+extracted view reads 2.236 pF, inside its window, so the window catches a whole sink device
+but not one finger of it. The figures with a device removed come from
+``tests/test_load_cap.py``, which removes one sink's pull-down from each built netlist.
 
 After extraction the label ``far`` is gone. With ``c`` parasitics the far sink's input is the
 clk node itself, and Magic's ``rc`` extraction of this cell writes resistors of up to 1e15 Ω
