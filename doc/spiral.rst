@@ -133,14 +133,21 @@ Magic cannot extract an inductor: it sees the winding as a wire that shorts LA t
 netlist that sign-off simulates (``make extract``, ``build/extracted/spiral.spice``) is
 composed from Magic's capacitance of the cell with the winding removed, Magic's capacitance
 of the winding itself in the typical style (318 fF, split between LA and LB), and one
-inductor2 instance whose own capacitance is turned off (cox=0).
+inductor2 instance whose own capacitance is turned off (cox=0). Its scratch folder
+(``build/compose/spiral``) is emptied and the earlier netlist removed first, so a Magic run
+that fails (with a wrong PDK_ROOT, for example) leaves no netlist rather than an old one.
 
 The kit's KLayout LVS deck (``run_lvs.py``, deep mode) runs on the GDS with the winding in
-place, as part of ``make extract``, and the build fails unless it passes. It recognises the
-inductor with w = 7.071 um, s = 2.121 um, d = 321.858 um and nr_r = 1, exactly the
-schematic's values. Two details of the deck shape the schematic it is given
-(``build/klayout/spiral.cdl``): it extracts the device under the class name ``inductor``,
-and it numbers the terminals by position, LB first.
+place, as part of ``make extract``, and the build fails unless it passes. The run folder
+(``build/klayout/spiral_lvs``) is emptied first, and the run passes only on the deck's
+outcome "PASS (netlists match)", the match message in its layout log and a netlist extracted
+in that run. Note that the deck's summary gives Status PASS even when it stopped before
+comparing (KLayout missing, for example), so that line is never read.
+
+The deck recognises the inductor with w = 7.071 um, s = 2.121 um, d = 321.858 um and
+nr_r = 1, exactly the schematic's values. Two details of the deck shape the schematic it is
+given (``build/klayout/spiral.cdl``): it extracts the device under the class name
+``inductor``, and it numbers the terminals by position, LB first.
 
 Signoff runs the same deck for the spiral, but relabels the cell's ports first while the
 deck names the two nets after their IND texts, so signoff finds no label on LA or LB. That
@@ -150,11 +157,22 @@ in for it.
 Calibration
 -----------
 
-The spiral_model bench measures the model with ngspice at 27 C (Magic's values are nominal),
-the DC resistance from LA to LB and the capacitance of LA and LB tied to SUB, and divides by
-Magic's extraction in the corner's style.
+The spiral_model bench simulates the spiral cell with ngspice exactly as sign-off gets it
+(``$SIGNOFF_NETLIST``), at 27 C because Magic's values are nominal. It takes the DC
+resistance from LA to LB and the capacitance of LA and LB tied to vss at 1 MHz, and divides
+each by Magic's extraction in the corner's style.
 
-.. list-table:: ``signoff run signoff/primitives.toml``, at the landing of the spiral
+Before any ratio is printed, the bench checks that the netlist holds the spiral. The cell
+must contain one inductor2 instance on LA, LB and vss with w, s, d and nr_r, and the cell's
+resistance must be that instance's. The winding's capacitance must be counted exactly once.
+For that the bench also simulates the instance alone, as placed and with cox=1, and the cell
+less its instance with one terminal driven. With cox=0, as ``make extract`` writes it, the
+capacitors beside the instance must hold 2/3 to 3/2 of the model's C_ox/2 at each
+terminal. With the model's own capacitance on, there must be none beside it. A netlist
+without the instance or its sizes, with cox=1 next to the winding capacitors, or with a
+winding capacitor deleted fails the bench, and its message gives the reason.
+
+.. list-table:: Resistance, ``signoff run signoff/primitives.toml --only spec``
    :header-rows: 1
 
    * - Corner
@@ -164,9 +182,6 @@ Magic's extraction in the corner's style.
      - r_ratio
      - R polygons
      - r_ratio_polygons
-     - C model
-     - C Magic
-     - c_ratio
    * - typical
      - ngspice()
      - 4.391 Ω
@@ -174,9 +189,6 @@ Magic's extraction in the corner's style.
      - 0.335
      - 4.327 Ω
      - 1.015
-     - 275.4 fF
-     - 317.8 fF
-     - 0.867
    * - slow_hot
      - ngspice(hrhc)
      - 5.994 Ω
@@ -184,9 +196,6 @@ Magic's extraction in the corner's style.
      - 0.337
      - 5.908 Ω
      - 1.015
-     - 302.9 fF
-     - 343.7 fF
-     - 0.881
    * - fast_cold
      - ngspice(lrlc)
      - 2.808 Ω
@@ -194,8 +203,37 @@ Magic's extraction in the corner's style.
      - 0.334
      - 2.766 Ω
      - 1.015
-     - 247.9 fF
+
+The composed netlist carries Magic's typical figure at every corner, so c_ratio is 1 at
+typical and follows Magic's styles elsewhere. The model's own C_ox, which the instance
+would add with cox=1, is printed beside it as c_ratio_oxide.
+
+.. list-table:: Capacitance, ``signoff run signoff/primitives.toml --only spec``
+   :header-rows: 1
+
+   * - Corner
+     - C cell
+     - C Magic
+     - c_ratio
+     - C_ox model
+     - c_ratio_oxide
+   * - typical
+     - 317.8 fF
+     - 317.8 fF
+     - 1.000
+     - 275.4 fF
+     - 0.867
+   * - slow_hot
+     - 317.8 fF
+     - 343.7 fF
+     - 0.925
+     - 302.9 fF
+     - 0.881
+   * - fast_cold
+     - 317.8 fF
      - 291.9 fF
+     - 1.089
+     - 247.9 fF
      - 0.849
 
 spiral_c is met at every corner. spiral_r is not: Magic's extresist runs on the winding, but

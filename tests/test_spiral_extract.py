@@ -231,6 +231,28 @@ def test_stale_network_in_the_folder_is_not_read(tmp_path):
         spiral_extract.magic_network(KIT, gds, "wire", "typical", folder)
 
 
+@pytest.mark.parametrize("measure", [spiral_extract.magic_resistance,
+                                     spiral_extract.magic_capacitance])
+def test_scratch_folder_is_emptied_before_magic_runs(tmp_path, monkeypatch, measure):
+    folder = tmp_path / "scratch"
+    folder.mkdir()
+    (folder / "wire.res.ext").write_text(GOOD_NETWORK)
+    (folder / "wire.spice").write_text("C0 la vss 100f\n")
+    (folder / "wire.ext").write_text("style ngspice()\nsubstrate \"VSUBS\" 0 0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    with pytest.raises(ExtractionError, match="Magic set-up .*nokit.* does not exist"):
+        measure(gds, "wire", "typical", folder, KIT)
+    assert not {"wire.res.ext", "wire.spice", "wire.ext"} & {path.name for path in folder.iterdir()}
+
+
+def test_scratch_folder_holding_the_gds_is_refused(tmp_path):
+    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    with pytest.raises(ExtractionError, match="holds the input"):
+        spiral_extract.magic_capacitance(gds, "wire", "typical", tmp_path, KIT)
+    assert gds.is_file()
+
+
 def test_missing_terminal_text_fails(tmp_path):
     gds = spiral_wires.build(tmp_path / "nolb.gds", top_metal2=[(0, 0, 100, 10)],
                              top_metal1=[(40, 0, 60, 10)], cuts=[(45, 5)],
@@ -401,9 +423,12 @@ def test_bench_prints_ratios_of_model_over_extraction(bench, spiral_gds, capsys)
     values = figures(out)
     # the stand-in's 4 ohm carries tc1, so 4 ohm shows that .temp 125 was overridden
     assert values["r_model_ohm"] == pytest.approx(4.0, rel=1e-5)
-    assert values["c_model_ff"] == pytest.approx(140.0, rel=1e-4)
+    # the cell's 200 fF are its own capacitors; the stand-in's cox=0 adds none
+    assert values["c_model_ff"] == pytest.approx(200.0, rel=1e-4)
+    assert values["c_oxide_ff"] == pytest.approx(140.0, rel=1e-4)
     assert values["r_ratio"] == pytest.approx(4.0 / values["r_extracted_ohm"], rel=1e-4)
-    assert values["c_ratio"] == pytest.approx(140.0 / values["c_extracted_ff"], rel=1e-4)
+    assert values["c_ratio"] == pytest.approx(200.0 / values["c_extracted_ff"], rel=1e-4)
+    assert values["c_ratio_oxide"] == pytest.approx(140.0 / values["c_extracted_ff"], rel=1e-4)
     assert "measured at 27 C" in out
     assert "source of r_extracted_ohm: Magic extresist in style ngspice()" in out
     assert "source of c_extracted_ff: Magic extract in style ngspice()" in out
@@ -458,7 +483,7 @@ def test_bench_missing_files_fail(bench, spiral_gds, capsys, monkeypatch, tmp_pa
 @pytest.mark.parametrize("netlist, message", [
     (".subckt spiral la lb vss\nXL1 la lb vss inductor2 w=7u\n", "has no .ends"),
     (".subckt spiral la lb vss\nXL1 la lb vss inductor2 w=7u\nRbroken la\n.ends\n",
-     "ngspice failed"),
+     "line 'Rbroken la' of subcircuit spiral is not understood"),
     (".subckt spiral la lb vss\nRwire la lb 4\n.ends\n", "holds 0 inductor2 instances"),
     (".subckt spiral la lb vss\nXL1 la n vss inductor2 w=7u\nXL2 n lb vss inductor2 w=7u\n.ends\n",
      "holds 2 inductor2 instances"),
@@ -490,24 +515,30 @@ def test_bench_header_without_resistor_corner_fails(bench, spiral_gds, capsys, m
     assert "cornerRES.lib 0 times" in capsys.readouterr().err
 
 
+TEMP_27 = "Doing analysis at TEMP = 27.000000\n"
+OP = "r_cell = 4.0\nr_instance = 4.0\n"
+AC = ("c_cell = 2e-13\nc_instance = 0\nc_oxide = 1.4e-13\nc_beside_la = 1e-13\n"
+      "c_beside_lb = 1e-13\n")
+
+
 @pytest.mark.parametrize("output, message", [
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.0\nr_cell = 4.0\n"
-     "Doing analysis at TEMP = 27.000000\n", "printed no c_lf"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.0\nDoing analysis at TEMP = 27.000000\n"
-     "c_lf = 1.4e-13\n", "printed no r_cell"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.0\nr_cell = 4.1\n"
-     "Doing analysis at TEMP = 27.000000\nc_lf = 1.4e-13\n", "differs from its model"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.1\nr_cell = 4.0\n"
-     "Doing analysis at TEMP = 27.000000\nc_lf = 1.4e-13\n", "differs from its model"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.0\nDoing analysis at TEMP = 27.000000\n"
-     "c_lf = 1.4e-13\nc_lf = 1.4e-13\n", "printed c_lf twice"),
-    ("Doing analysis at TEMP = 125.000000\nr_dc = 4.0\nr_cell = 4.0\n"
-     "Doing analysis at TEMP = 125.000000\nc_lf = 1.4e-13\n", "not at 27 C"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = nan\nr_cell = nan\n"
-     "Doing analysis at TEMP = 27.000000\nc_lf = 1.4e-13\n", "must be positive"),
-    ("Doing analysis at TEMP = 27.000000\nr_dc = 4.0.1\nDoing analysis at TEMP = 27.000000\n"
-     "c_lf = 1.4e-13\n", "no number"),
+    (TEMP_27 + OP + TEMP_27, "printed no c_cell"),
+    (TEMP_27 + "r_cell = 4.0\n" + TEMP_27 + AC, "printed no r_instance"),
+    (TEMP_27 + OP + TEMP_27 + AC.replace("c_beside_lb = 1e-13\n", ""), "printed no c_beside_lb"),
+    (TEMP_27 + OP + TEMP_27 + AC + "c_oxide = 1.4e-13\n", "printed c_oxide twice"),
+    (TEMP_27.replace("27", "125") + OP + TEMP_27.replace("27", "125") + AC, "not at 27 C"),
+    (TEMP_27 + OP + AC, "not at 27 C twice"),
+    (TEMP_27 + OP.replace("4.0", "nan") + TEMP_27 + AC, "must be positive"),
+    (TEMP_27 + OP + TEMP_27 + AC.replace("c_cell = 2e-13", "c_cell = 0"), "must be positive"),
+    (TEMP_27 + OP + TEMP_27 + AC.replace("c_instance = 0", "c_instance = -1e-15"),
+     "must not be negative"),
+    (TEMP_27 + OP.replace("r_cell = 4.0", "r_cell = 4.0.1") + TEMP_27 + AC, "no number"),
 ])
 def test_unparsed_ngspice_output_fails(tmp_path, output, message):
     with pytest.raises(spiral_model.BenchError, match=message):
         spiral_model.parse_ngspice(output, tmp_path / "log")
+
+
+def test_parsed_ngspice_output_reads_rounding_as_none(tmp_path):
+    output = TEMP_27 + OP + TEMP_27 + AC.replace("c_instance = 0", "c_instance = 2.7e-26")
+    assert spiral_model.parse_ngspice(output, tmp_path / "log")["c_instance"] == 0

@@ -6,13 +6,12 @@ extracts the capacitance of what is left, and one inductor2 instance is placed b
 the spiral's terminals and vss. The winding's own capacitance to the shield and substrate
 is Magic's extraction of it in the typical style, written as two explicit capacitors (half
 at each terminal), and the instance is told cox=0 so that the model does not count it
-again. The spiral_model bench compares the model's own capacitance with that extraction.
+again. The spiral_model bench checks that the winding's capacitance is counted exactly once
+and compares the cell's capacitance with Magic's extraction at each corner.
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ import klayout.db as kdb
 from ..design import load_design
 from ..layout.spiral import deck_parameters, spiral_geometry
 from . import spiral_extract
+from .scratch import ScratchError, clear_folder
 
 WINDING_LAYERS = ("TopMetal1", "TopVia2", "TopMetal2")
 
@@ -43,23 +43,21 @@ def magic_capacitance(gds, cell, kit, work, style="typical", timeout=300):
     """Element lines and ports of Magic's C extraction of gds in the given style."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    script = work / "extract.tcl"
-    script.write_text("\n".join([
-        "crashbackups stop", "drc off", f"gds read {Path(gds).resolve()}", f"load {cell}",
-        "select top cell", f"extract style {kit.MAGIC_STYLES[style]}", "extract all",
-        "ext2spice cthresh 0", "ext2spice subcircuit top on", "ext2spice format ngspice",
-        f"ext2spice -o {cell}_c.spice", "quit -noprompt", ""]))
-    rcfile = Path(os.environ.get("PDK_ROOT", ""), kit.MAGICRC)
-    try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                                cwd=work, capture_output=True, text=True, timeout=timeout,
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise ComposeError(f"Magic did not finish in {timeout} s") from error
-    (work / "extract.log").write_text(result.stdout + result.stderr)
     netlist = work / f"{cell}_c.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise ComposeError(f"Magic's extraction failed (exit {result.returncode}); see {work}/extract.log")
+    netlist.unlink(missing_ok=True)
+    style_name = kit.MAGIC_STYLES[style]
+    script = "\n".join([
+        "crashbackups stop", "drc off", f"gds read {Path(gds).resolve()}", f"load {cell}",
+        "select top cell", f"extract style {style_name}", "extract all",
+        "ext2spice cthresh 0", "ext2spice subcircuit top on", "ext2spice format ngspice",
+        f"ext2spice -o {netlist.name}", "quit -noprompt", ""])
+    try:
+        log = spiral_extract.run_magic(kit, script, work, cell, timeout)
+        spiral_extract.check_style_taken(log, work / f"{cell}.ext", style_name)
+    except spiral_extract.ExtractionError as error:
+        raise ComposeError(f"Magic's extraction of {Path(gds).name}: {error}") from error
+    if not netlist.is_file():
+        raise ComposeError(f"Magic wrote no {netlist.name}; log {work / 'magic.log'}")
     ports, elements = None, []
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -85,12 +83,14 @@ def compose(design, name, work):
         raise ComposeError(f"cell {name} is not a spiral")
     sizes = {key: value for key, value in spec.items() if key != "generator"}
     geometry = spiral_geometry(kit, **sizes)
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    stripped = work / f"{name}_no_winding.gds"
     gds = Path("build", "gds", f"{name}.gds")
     if not gds.is_file():
         raise ComposeError(f"{gds} does not exist; run make layout")
+    try:
+        work = clear_folder(work, keep=(gds,))
+    except ScratchError as error:
+        raise ComposeError(str(error)) from error
+    stripped = work / f"{name}_no_winding.gds"
     strip_winding(gds, stripped, kit)
     ports, elements = magic_capacitance(stripped, name, kit, work)
     if "vss" not in ports:
@@ -125,8 +125,10 @@ def main(argv=None):
         design = load_design(args.design)
         names = [name for name, spec in design["cells"].items() if spec.get("generator") == "spiral"]
         for name in names:
-            text = compose(design, name, Path(args.out, "compose", name))
+            # an earlier netlist must not stand if this one cannot be composed
             path = Path(args.out, "extracted", f"{name}.spice")
+            path.unlink(missing_ok=True)
+            text = compose(design, name, Path(args.out, "compose", name))
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"compose: wrote {path}")

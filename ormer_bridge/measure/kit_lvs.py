@@ -1,8 +1,9 @@
 """The kit's KLayout LVS deck (run_lvs.py, deep mode) on a cell, judged by its own report.
 
 Signoff cannot yet match the spiral through the deck (see signoff/pending), so this run
-stands in: the deck must pass the comparison, and its extracted netlist must hold the
-inductor with the schematic's w, s and d within the deck's 5 percent.
+stands in: the deck must report that the netlists match, and the netlist it extracts in
+this run must hold the inductor with the schematic's w, s and d within the deck's 5 percent.
+The run folder is emptied first, so nothing left by an earlier run is read.
 """
 
 import argparse
@@ -10,15 +11,33 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+from .scratch import ScratchError, clear_folder
 
 TOLERANCE = 0.05
 DEVICE = re.compile(r"^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+inductor\s+(.*)$", re.IGNORECASE)
 VALUE = re.compile(r"(\w+)=([-+0-9.eE]+)(u?)")
+OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|")
+MATCH_OUTCOME = "Comparison mode: PASS (netlists match)."
+MATCH_LOG = "Congratulations! Netlists match."
+MISMATCH_LOG = "Netlists don't match"
+TAIL_LINES = 8
+
+# what the deck or its python prints when it cannot run, and the cause to report
+CAUSES = [
+    (re.compile(r"No module named '?klayout"), "the deck's python {python} cannot import klayout"),
+    (re.compile(r"Klayout is not found"), "KLayout is not found on PATH (the deck runs 'klayout -b -v')"),
+    (re.compile(r"Prerequisites at a minimum"), "KLayout is older than the deck accepts"),
+    (re.compile(r"klayout: (?:command )?not found"), "KLayout is not found on PATH"),
+]
 
 
 class LvsError(Exception):
-    pass
+    def __init__(self, message, log_tail=""):
+        super().__init__(message)
+        self.log_tail = log_tail
 
 
 def inductor_parameters(text):
@@ -31,36 +50,86 @@ def inductor_parameters(text):
     return devices
 
 
-def run(gds, cell, schematic, run_dir, python=None, timeout=600):
-    deck = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+def tail(text, count=TAIL_LINES):
+    lines = [line.rstrip() for line in text.splitlines() if line.strip()]
+    return "\n".join(lines[-count:])
+
+
+def cause(output, python):
+    """The reason the deck could not run, as far as its output tells."""
+    for pattern, reason in CAUSES:
+        if pattern.search(output):
+            return reason.format(python=python)
+    errors = [line.strip() for line in output.splitlines()
+              if re.search(r"\bERROR\b|Error:|Traceback", line)]
+    if errors:
+        return f"the deck reports: {errors[-1]}"
+    return "the deck gave no reason"
+
+
+def outcome_of(output):
+    outcomes = OUTCOME.findall(output)
+    if len(outcomes) != 1:
+        raise LvsError(f"the deck printed {len(outcomes)} Outcome lines, not one")
+    return outcomes[0]
+
+
+def written_since(path, start):
+    # one second of slack for file systems that keep whole seconds
+    return path.is_file() and path.stat().st_mtime >= start - 1.0
+
+
+def run(gds, cell, schematic, run_dir, python=None, timeout=600, deck=None):
+    """Run the deck in an emptied run_dir; its outcome, layout log and extracted netlist."""
+    if deck is None:
+        deck = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+    deck = Path(deck)
     if not deck.is_file():
         raise LvsError(f"the kit's LVS deck is not at {deck}")
     for path in (gds, schematic):
         if not Path(path).is_file():
             raise LvsError(f"{path} does not exist")
-    python = python or os.environ.get("PYTHON_EXE", sys.executable)
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    command = [python, str(deck), f"--layout={gds}", f"--netlist={schematic}", f"--topcell={cell}",
-               "--run_mode=deep", f"--run_dir={run_dir}"]
+    python = python or os.environ.get("PYTHON_EXE") or sys.executable
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+        run_dir = clear_folder(run_dir, keep=(gds, schematic, deck))
+    except ScratchError as error:
+        raise LvsError(str(error)) from error
+
+    command = [python, str(deck), f"--layout={Path(gds).resolve()}",
+               f"--netlist={Path(schematic).resolve()}", f"--topcell={cell}",
+               "--run_mode=deep", f"--run_dir={run_dir.resolve()}"]
+    start = time.time()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise LvsError(f"the deck's python {python} does not exist") from error
     except subprocess.TimeoutExpired as error:
         raise LvsError(f"the deck did not finish in {timeout} s") from error
-    (run_dir / "run_lvs.out").write_text(result.stdout + result.stderr)
-    outcome = re.search(r"Outcome\s*\|\s*(.*?)\s*\|", result.stdout + result.stderr)
-    if outcome is None:
-        raise LvsError("the deck's report has no Outcome line")
-    extracted = run_dir / f"{cell}_extracted.cir"
-    if not extracted.is_file():
-        raise LvsError(f"the deck wrote no extracted netlist {extracted}")
-    return outcome.group(1), extracted.read_text()
+    output = result.stdout + result.stderr
+    report = run_dir / "run_lvs.out"
+    report.write_text(output)
+    if result.returncode != 0:
+        raise LvsError(f"{cause(output, python)}; the deck exited with {result.returncode}; "
+                       f"its log is {report}", tail(output))
+
+    # the deck names its outputs after the layout file
+    stem = Path(gds).name.split(".")[0]
+    layout_log = run_dir / f"{stem}.log"
+    extracted = run_dir / f"{stem}_extracted.cir"
+    for path in (layout_log, extracted):
+        if not written_since(path, start):
+            raise LvsError(f"the deck wrote no {path.name} in this run ({cause(output, python)}); "
+                           f"its log is {report}", tail(output))
+    return outcome_of(output), layout_log.read_text(errors="replace"), extracted.read_text()
 
 
-def judge(outcome, extracted_text, schematic_text):
+def judge(outcome, layout_log_text, extracted_text, schematic_text):
     problems = []
-    if "PASS" not in outcome:
-        problems.append(f"the deck's comparison: {outcome}")
+    if outcome != MATCH_OUTCOME:
+        problems.append(f"the deck's comparison: '{outcome}', not '{MATCH_OUTCOME}'")
+    if MATCH_LOG not in layout_log_text or MISMATCH_LOG in layout_log_text:
+        problems.append(f"the deck's layout log does not say '{MATCH_LOG}' alone")
     layout = inductor_parameters(extracted_text)
     wanted = inductor_parameters(schematic_text)
     if len(layout) != 1:
@@ -86,10 +155,13 @@ def main(argv=None):
     parser.add_argument("--run-dir", required=True)
     args = parser.parse_args(argv)
     try:
-        outcome, extracted = run(args.gds, args.cell, args.schematic, args.run_dir)
-        problems = judge(outcome, extracted, Path(args.schematic).read_text())
+        outcome, layout_log, extracted = run(args.gds, args.cell, args.schematic, args.run_dir)
+        problems = judge(outcome, layout_log, extracted, Path(args.schematic).read_text())
     except LvsError as error:
         print(f"kit_lvs {args.cell}: FAIL ({error})")
+        if error.log_tail:
+            print("last lines of the deck's log:")
+            print(error.log_tail)
         return 2
     for problem in problems:
         print(problem)

@@ -23,6 +23,7 @@ import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as sparse_linalg
 
 from ..kits import load_kit
+from .scratch import ScratchError, clear_folder
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
@@ -197,6 +198,15 @@ def run_magic(kit, script, folder, cell_name, timeout=MAGIC_SECONDS):
     return log_path.read_text(errors="replace")
 
 
+def scratch_folder(folder, gds):
+    if not Path(gds).is_file():
+        raise ExtractionError(f"GDS {gds} does not exist")
+    try:
+        return clear_folder(folder, keep=(gds,))
+    except ScratchError as error:
+        raise ExtractionError(str(error)) from error
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -329,8 +339,7 @@ def solve_between(count, first, second, conductance, terminal_a, terminal_b):
 def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
     kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = scratch_folder(folder, gds)
     winding = folder / "winding.gds"
     write_winding_copy(kit, gds, cell_name, winding)
     # Magic takes the current in each tile along its longer spread of breakpoints, and
@@ -374,8 +383,7 @@ def substrate_name(ext_text):
 def magic_capacitance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
     kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = scratch_folder(folder, gds)
     shielded = folder / "shielded.gds"
     write_shielded_copy(kit, gds, cell_name, shielded)
     script = "\n".join([

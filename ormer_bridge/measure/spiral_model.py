@@ -1,11 +1,12 @@
-"""Sign-off bench spiral_model: the simulated spiral against Magic's extraction of its cell.
+"""Sign-off bench spiral_model: the spiral cell as signed off against Magic's extraction of it.
 
-ngspice measures the inductor2 instance of the cell that sign-off simulates, with the
-parameters $SIGNOFF_NETLIST gives it and its own capacitance on, for the DC resistance from
-LA to LB and the low-frequency capacitance from LA and LB tied together to SUB. The cell
-itself is simulated beside it, so that its netlist is read and its resistance agrees.
+ngspice simulates the spiral cell exactly as $SIGNOFF_NETLIST gives it, for the DC resistance
+from LA to LB and the low-frequency capacitance of LA and LB tied together to vss. Beside it,
+the cell less its inductor2 instance gives the capacitance written out at each terminal, and
+the instance alone gives its own capacitance as placed and with cox=1. The winding's
+capacitance must be counted exactly once, by the instance or by the capacitors beside it.
 Magic extracts the spiral's GDS in the extraction style of the corner, and the bench prints
-each value and the ratios of model over extraction.
+each value and the ratios of the cell over the extraction.
 """
 
 import argparse
@@ -13,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..kits import load_kit
@@ -26,13 +28,37 @@ AC_FREQUENCY = 1e6
 NGSPICE_SECONDS = 300
 PORTS = ("la", "lb", "vss")
 MODEL = "inductor2"
+MODEL_PARAMETERS = ("w", "s", "d", "nr_r")
+TWO_NODE_ELEMENTS = "crl"
 LIBRARY_LINE = re.compile(r"\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
-VALUE_LINE = re.compile(r"^(r_dc|r_cell|c_lf)\s*=\s*(\S+)\s*$")
+NAMES = ("r_cell", "r_instance", "c_cell", "c_instance", "c_oxide", "c_beside_la", "c_beside_lb")
+VALUE_LINE = re.compile(rf"^({'|'.join(NAMES)})\s*=\s*(\S+)\s*$")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+# A winding counted once by explicit capacitors holds between 2/3 and 3/2 of the model's
+# C_ox/2 at each terminal. The composed netlist's capacitors (Magic's typical figure) hold
+# 1.05 to 1.28 times it over the three corners, a missing one 0 and a doubled one over 2.
+ONCE_WINDOW = (2 / 3, 1.5)
+# the instance's share of its cox=1 capacitance read as none or all of it
+OFF_SHARE = 0.01
+# capacitance beside an instance that counts the winding, as a share of C_ox/2, read as a
+# second count
+STRAY_SHARE = 0.05
+ROUNDING_FARAD = 1e-18
 
 
 class BenchError(Exception):
     pass
+
+
+@dataclass
+class SpiralCell:
+    name: str
+    header: list         # tokens of the .subckt line
+    ports: list          # port names, lower case, in order
+    lines: list          # logical lines of the body other than the model instance
+    instance: list       # tokens of the inductor2 instance
+    parameters: dict     # its parameters, lower-case name -> text
 
 
 def environment(name):
@@ -71,80 +97,172 @@ def model_corner(header_text):
     return sections[0]
 
 
-def cell_ports(netlist_text, cell):
-    """Port names of the cell's subcircuit, after checking that it holds the model instance."""
-    ports = None
+def positive_value(text):
+    try:
+        value = spiral_extract.spice_value(text)
+    except ValueError:
+        return None
+    return value if value > 0 else None
+
+
+def split_instance(tokens, line, cell):
+    """Nodes, subcircuit name and parameters of an X line."""
+    plain = [token for token in tokens if "=" not in token]
+    assigned = [token for token in tokens if "=" in token]
+    if tokens[:len(plain)] != plain or len(plain) < 2:
+        raise BenchError(f"line '{line}' of subcircuit {cell} is not understood")
+    parameters = {}
+    for token in assigned:
+        key, _, value = token.partition("=")
+        if not key or not value or key.lower() in parameters:
+            raise BenchError(f"line '{line}' of subcircuit {cell} is not understood")
+        parameters[key.lower()] = value
+    return [node.lower() for node in plain[1:-1]], plain[-1].lower(), parameters
+
+
+def check_element(tokens, line, cell):
+    """A capacitor, resistor or inductor line: name, two nodes, a value and key=value options."""
+    if (len(tokens) < 4 or "=" in "".join(tokens[:4])
+            or any("=" not in token for token in tokens[4:])):
+        raise BenchError(f"line '{line}' of subcircuit {cell} is not understood")
+    try:
+        spiral_extract.spice_value(tokens[3])
+    except ValueError as error:
+        raise BenchError(f"line '{line}' of subcircuit {cell} has no value that the bench "
+                         f"reads") from error
+
+
+def read_cell(netlist_text, cell):
+    """The cell's subcircuit, every line of its body understood, with its one model instance."""
+    header = None
     body = []
     inside = closed = False
     for line in logical_lines(netlist_text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-            if ports is not None:
+            if header is not None:
                 raise BenchError(f"the netlist defines subcircuit {cell} twice")
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
+            header = tokens
             inside = True
         elif inside and keyword.startswith(".ends"):
             inside, closed = False, True
         elif inside:
-            body.append(tokens)
-    if ports is None:
+            body.append(line)
+    if header is None:
         raise BenchError(f"the netlist has no subcircuit {cell}")
     if not closed:
         raise BenchError(f"subcircuit {cell} has no .ends")
+    ports = [token.lower() for token in header[2:] if "=" not in token]
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"subcircuit {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    models = [tokens for tokens in body if tokens[0][0].lower() == "x"
-              and [token for token in tokens if "=" not in token][-1].lower() == MODEL]
-    if len(models) != 1:
-        raise BenchError(f"subcircuit {cell} holds {len(models)} {MODEL} instances, so there is "
-                         f"no one model to measure")
-    parameters = [token for token in models[0] if "=" in token
-                  and not token.lower().startswith("cox=")]
-    return ports, parameters
+
+    instances, others = [], []
+    for line in body:
+        tokens = line.split()
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            nodes, name, parameters = split_instance(tokens, line, cell)
+            if name == MODEL:
+                instances.append((tokens, nodes, parameters))
+                continue
+        elif kind in TWO_NODE_ELEMENTS:
+            check_element(tokens, line, cell)
+        else:
+            raise BenchError(f"line '{line}' of subcircuit {cell} is not understood")
+        others.append(line)
+    if len(instances) != 1:
+        raise BenchError(f"subcircuit {cell} holds {len(instances)} {MODEL} instances, so there "
+                         f"is no one model to measure")
+    tokens, nodes, parameters = instances[0]
+    if nodes != list(PORTS):
+        raise BenchError(f"the {MODEL} instance {tokens[0]} joins {' '.join(nodes)}, not the "
+                         f"cell's {' '.join(PORTS)} in that order")
+    check_parameters(tokens[0], parameters)
+    return SpiralCell(cell, header, ports, others, tokens, parameters)
 
 
-def instance(name, parameters, nodes):
-    """The cell's model instance with its own parameters, its capacitance on (cox=1)."""
-    return f"{name} {' '.join(nodes)} {MODEL} {' '.join(parameters)} cox=1"
+def check_parameters(name, parameters):
+    missing = [key for key in MODEL_PARAMETERS if key not in parameters]
+    if missing:
+        raise BenchError(f"the {MODEL} instance {name} has no {', '.join(missing)}; the kit's "
+                         f"LVS deck and the schematic need w, s, d and nr_r on it")
+    for key in MODEL_PARAMETERS:
+        value = positive_value(parameters[key])
+        if value is None:
+            raise BenchError(f"the {MODEL} instance {name} has {key}={parameters[key]}, which is "
+                             f"no positive number")
+        if key == "nr_r" and value != int(value):
+            raise BenchError(f"the {MODEL} instance {name} has nr_r={parameters[key]}, which is "
+                             f"no whole number")
+    if "cox" in parameters:
+        try:
+            spiral_extract.spice_value(parameters["cox"])
+        except ValueError as error:
+            raise BenchError(f"the {MODEL} instance {name} has cox={parameters['cox']}, which "
+                             f"is no number") from error
 
 
-def write_deck(folder, header, netlist, parameters, cell, ports):
-    deck = folder / "spiral_model.sp"
+def model_line(name, nodes, parameters):
+    return f"{name} {' '.join(nodes)} {MODEL} " + " ".join(
+        f"{key}={value}" for key, value in parameters.items())
+
+
+def cell_line(name, spiral, subcircuit, nodes):
+    return f"{name} {' '.join(nodes[port] for port in spiral.ports)} {subcircuit}"
+
+
+def write_deck(folder, header, netlist, spiral):
+    """The cell, the cell less its instance, and the instance alone, in one deck."""
+    bare = f"{spiral.name}_without_{MODEL}"
+    oxide = {key: value for key, value in spiral.parameters.items() if key != "cox"}
+    oxide["cox"] = "1"
     lines = [
-        "* spiral_model: resistance and capacitance of the simulated spiral",
+        "* spiral_model: the spiral cell as signed off, its parts and its model instance",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
         "* Magic's values are nominal, so the corner's temperature is overridden here.",
         f".temp {NOMINAL_TEMP}",
         "",
-        "* the pi model as the cell places it, with its own capacitance counted; the cell's",
-        "* netlist writes that capacitance out beside the instance instead",
-        "* la driven, lb and vss grounded",
-        instance("Xresistance", parameters, ["drive", "0", "0"]),
-        "Vresistance drive 0 dc 1",
+        "* the cell less its model instance",
+        f".subckt {bare} {' '.join(spiral.header[2:])}",
+        *spiral.lines,
+        f".ends {bare}",
         "",
-        "* la and lb tied, vss grounded",
-        instance("Xcapacitance", parameters, ["tied", "tied", "0"]),
-        "Vcapacitance tied 0 dc 0 ac 1",
+        "* DC: LA driven, LB and vss grounded",
+        cell_line("Xcell_r", spiral, spiral.name, {"la": "cell_r", "lb": "0", "vss": "0"}),
+        "Vcell_r cell_r 0 dc 1",
+        model_line("Xinstance_r", ["instance_r", "0", "0"], spiral.parameters),
+        "Vinstance_r instance_r 0 dc 1",
         "",
-        "* the cell itself, as sign-off simulates it, so that its netlist is read and checked",
-        f"Xcell {' '.join({'la': 'cell_drive', 'lb': '0', 'vss': '0'}[port] for port in ports)} {cell}",
-        "Vcell cell_drive 0 dc 1",
+        "* AC: LA and LB tied, vss grounded",
+        cell_line("Xcell_c", spiral, spiral.name, {"la": "cell_c", "lb": "cell_c", "vss": "0"}),
+        "Vcell_c cell_c 0 dc 0 ac 1",
+        model_line("Xinstance_c", ["instance_c", "instance_c", "0"], spiral.parameters),
+        "Vinstance_c instance_c 0 dc 0 ac 1",
+        model_line("Xoxide_c", ["oxide_c", "oxide_c", "0"], oxide),
+        "Voxide_c oxide_c 0 dc 0 ac 1",
+        "",
+        "* AC: the cell less its instance, one terminal driven, the other and vss grounded",
+        cell_line("Xbeside_la", spiral, bare, {"la": "beside_la", "lb": "0", "vss": "0"}),
+        "Vbeside_la beside_la 0 dc 0 ac 1",
+        cell_line("Xbeside_lb", spiral, bare, {"la": "0", "lb": "beside_lb", "vss": "0"}),
+        "Vbeside_lb beside_lb 0 dc 0 ac 1",
         "",
         ".control",
         "op",
-        "let r_dc = -1 / i(vresistance)",
-        "print r_dc",
-        "let r_cell = -1 / i(vcell)",
+        "let r_cell = -1 / i(vcell_r)",
         "print r_cell",
-        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-        f"let c_lf = imag(-i(vcapacitance)) / (2 * pi * {AC_FREQUENCY:g})",
-        "print c_lf",
-        ".endc",
-        ".end",
-        ""]
+        "let r_instance = -1 / i(vinstance_r)",
+        "print r_instance",
+        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+    for name in ("cell", "instance", "oxide", "beside_la", "beside_lb"):
+        source = f"v{name}" if name.startswith("beside") else f"v{name}_c"
+        lines += [f"let c_{name} = imag(-i({source})) / (2 * pi * {AC_FREQUENCY:g})",
+                  f"print c_{name}"]
+    lines += [".endc", ".end", ""]
+    deck = folder / "spiral_model.sp"
     deck.write_text("\n".join(lines))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     return deck
@@ -152,7 +270,7 @@ def write_deck(folder, header, netlist, parameters, cell, ports):
 
 def run_ngspice(folder, deck):
     log = folder / "spiral_model.log"
-    environment_copy = dict(os.environ, OMP_NUM_THREADS="1")
+    environment_copy = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
         completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                    text=True, stdin=subprocess.DEVNULL, timeout=NGSPICE_SECONDS,
@@ -164,7 +282,7 @@ def run_ngspice(folder, deck):
     output = completed.stdout + completed.stderr
     log.write_text(output)
     errors = [line.strip() for line in output.splitlines()
-              if line.strip().lower().startswith(("error", "fatal"))]
+              if line.strip().lower().startswith(("error", "fatal", "warning"))]
     if completed.returncode != 0 or errors:
         first = errors[0] if errors else f"exit {completed.returncode}"
         raise BenchError(f"ngspice failed ({first}); log {log}")
@@ -187,19 +305,66 @@ def parse_ngspice(output, log):
         match = TEMP_LINE.search(line)
         if match:
             temperatures.append(float(match.group(1)))
-    for name in ("r_dc", "r_cell", "c_lf"):
+    for name in NAMES:
         if name not in values:
             raise BenchError(f"ngspice printed no {name}; log {log}")
-    if abs(values["r_cell"] - values["r_dc"]) > 1e-6 * values["r_dc"]:
-        raise BenchError(f"the cell's resistance {values['r_cell']:g} differs from its model "
-                         f"instance's {values['r_dc']:g}; log {log}")
     if len(temperatures) != 2 or any(temp != NOMINAL_TEMP for temp in temperatures):
         raise BenchError(f"ngspice ran at {temperatures} C, not at {NOMINAL_TEMP} C twice; "
                          f"log {log}")
-    if not values["r_dc"] > 0 or not values["c_lf"] > 0:
-        raise BenchError(f"ngspice gave r_dc = {values['r_dc']:g} and c_lf = {values['c_lf']:g}; "
-                         f"both must be positive; log {log}")
-    return values["r_dc"], values["c_lf"]
+    for name in ("r_cell", "r_instance", "c_cell", "c_oxide"):
+        if not values[name] > 0:
+            raise BenchError(f"ngspice gave {name} = {values[name]:g}, which must be positive; "
+                             f"log {log}")
+    # below an attofarad is the solver's rounding, read as none
+    for name in ("c_instance", "c_beside_la", "c_beside_lb"):
+        if not values[name] >= -ROUNDING_FARAD:
+            raise BenchError(f"ngspice gave {name} = {values[name]:g}, which must not be "
+                             f"negative; log {log}")
+        if abs(values[name]) < ROUNDING_FARAD:
+            values[name] = 0.0
+    return values
+
+
+def judge(values, instance_name="XL1"):
+    """Fail unless the cell's R is its instance's and the winding's C is counted exactly once."""
+    r_cell, r_instance = values["r_cell"], values["r_instance"]
+    if abs(r_cell - r_instance) > 1e-6 * r_instance:
+        raise BenchError(f"the cell's resistance from LA to LB, {r_cell:g} ohm, differs from its "
+                         f"{MODEL} instance's {r_instance:g} ohm, so something else stands in "
+                         f"series or in parallel")
+    half = values["c_oxide"] / 2
+    own = values["c_instance"] / values["c_oxide"]
+    shares = {"LA": values["c_beside_la"] / half, "LB": values["c_beside_lb"] / half}
+    beside = (f"the capacitors beside it hold {values['c_beside_la'] * 1e15:.4g} fF at LA and "
+              f"{values['c_beside_lb'] * 1e15:.4g} fF at LB, against the model's C_ox/2 of "
+              f"{half * 1e15:.4g} fF")
+    if abs(own - 1) <= OFF_SHARE:
+        if max(shares.values()) > STRAY_SHARE:
+            raise BenchError(f"the winding's capacitance is counted twice: the {MODEL} instance "
+                             f"{instance_name} counts its own ({values['c_instance'] * 1e15:.4g} "
+                             f"fF, cox on) and {beside}")
+    elif own <= OFF_SHARE:
+        for terminal, share in shares.items():
+            if not ONCE_WINDOW[0] <= share <= ONCE_WINDOW[1]:
+                state = "missing" if share < ONCE_WINDOW[0] else "counted more than once"
+                raise BenchError(f"the winding's capacitance at {terminal} is {state}: the "
+                                 f"{MODEL} instance {instance_name} counts none of its own "
+                                 f"(cox=0) and {beside}; {ONCE_WINDOW[0]:.3g} to "
+                                 f"{ONCE_WINDOW[1]:.3g} times that is one count")
+    else:
+        raise BenchError(f"the {MODEL} instance {instance_name} counts {own:.3g} of its own "
+                         f"capacitance ({values['c_instance'] * 1e15:.4g} of "
+                         f"{values['c_oxide'] * 1e15:.4g} fF), neither none nor all of it, "
+                         f"and {beside}")
+
+
+def measure_cell(header, netlist, cell, folder):
+    """The spiral cell of netlist, simulated in folder and judged."""
+    spiral = read_cell(Path(netlist).read_text(errors="replace"), cell)
+    deck = write_deck(Path(folder), Path(header).resolve(), Path(netlist).resolve(), spiral)
+    values = run_ngspice(Path(folder), deck)
+    judge(values, spiral.instance[0])
+    return spiral, values
 
 
 def measure(gds, cell, r_from_polygons):
@@ -217,10 +382,7 @@ def measure(gds, cell, r_from_polygons):
     if model_section != f"res_{res}":
         raise BenchError(f"the model follows {model_section} but the extraction style is {style} "
                          f"(res_{res})")
-    ports, parameters = cell_ports(netlist.read_text(), cell)
-
-    deck = write_deck(folder, header.resolve(), netlist.resolve(), parameters, cell, ports)
-    r_model, c_model = run_ngspice(folder, deck)
+    spiral, values = measure_cell(header, netlist, cell, folder)
 
     kit = load_kit("sg13g2")
     polygons = spiral_extract.polygon_resistance(gds, cell, style, kit)
@@ -230,20 +392,29 @@ def measure(gds, cell, r_from_polygons):
         resistance = spiral_extract.magic_resistance(gds, cell, style, folder / "magic_r", kit)
     capacitance = spiral_extract.magic_capacitance(gds, cell, style, folder / "magic_c", kit)
 
+    r_model, c_model, c_oxide = values["r_cell"], values["c_cell"], values["c_oxide"]
     style_name = kit.MAGIC_STYLES[style]
     temp = os.environ.get("SIGNOFF_TEMP", "unknown")
     return [
         f"spiral_model at corner {corner} (res {res}, cap {cap}), extraction style {style_name}",
-        f"the model is measured at {NOMINAL_TEMP} C (corner temperature {temp} C) because "
+        f"the cell is measured at {NOMINAL_TEMP} C (corner temperature {temp} C) because "
         f"Magic's sheet, via and capacitance values are nominal",
         f"r_model_ohm = {r_model:.6g}",
-        f"source of r_model_ohm: ngspice DC from LA to LB of the {MODEL} instance of {cell} "
-        f"in $SIGNOFF_NETLIST, SUB grounded",
+        f"source of r_model_ohm: ngspice DC from LA to LB of subcircuit {cell} in "
+        f"$SIGNOFF_NETLIST, vss grounded",
         f"r_extracted_ohm = {resistance.ohm:.6g}",
         f"source of r_extracted_ohm: {resistance.source}",
         f"c_model_ff = {c_model * 1e15:.6g}",
         f"source of c_model_ff: ngspice AC at {AC_FREQUENCY / 1e6:g} MHz from LA and LB of "
-        f"that instance, with cox=1, tied to SUB",
+        f"subcircuit {cell} tied, to vss",
+        f"c_instance_ff = {values['c_instance'] * 1e15:.6g}",
+        f"c_beside_la_ff = {values['c_beside_la'] * 1e15:.6g}",
+        f"c_beside_lb_ff = {values['c_beside_lb'] * 1e15:.6g}",
+        f"c_oxide_ff = {c_oxide * 1e15:.6g}",
+        f"source of c_instance_ff and c_oxide_ff: the {MODEL} instance {spiral.instance[0]} "
+        f"alone, with LA and LB tied, as placed and with cox=1",
+        f"source of c_beside_la_ff and c_beside_lb_ff: subcircuit {cell} less that instance, "
+        f"one terminal driven, the other and vss grounded",
         f"c_extracted_ff = {capacitance.farad * 1e15:.6g}",
         f"source of c_extracted_ff: {capacitance.source}",
         f"r_polygons_ohm = {polygons.ohm:.6g}",
@@ -251,6 +422,7 @@ def measure(gds, cell, r_from_polygons):
         f"r_ratio = {r_model / resistance.ohm:.6g}",
         f"r_ratio_polygons = {r_model / polygons.ohm:.6g}",
         f"c_ratio = {c_model / capacitance.farad:.6g}",
+        f"c_ratio_oxide = {c_oxide / capacitance.farad:.6g}",
     ]
 
 
