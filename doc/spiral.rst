@@ -204,37 +204,40 @@ winding capacitor deleted fails the bench, and its message gives the reason.
      - 2.766 Ω
      - 1.015
 
-The composed netlist carries Magic's typical figure at every corner, so c_ratio is 1 at
-typical and follows Magic's styles elsewhere. The model's own C_ox, which the instance
-would add with cox=1, is printed beside it as c_ratio_oxide.
+spiral_c is the row's own comparison: the oxide capacitance of the pi model, as the
+instance in the signed-off netlist would give it with cox=1, over Magic's capacitance from
+the winding to the shield and substrate in the corner's style. The composed netlist carries
+Magic's typical figure beside the instance at every corner, so the capacitance of the cell as
+signed off over Magic's (printed as c_ratio_cell) is 1 at typical by construction, and the
+bench uses it only to check that the netlist holds that capacitance once.
 
 .. list-table:: Capacitance, ``signoff run signoff/primitives.toml --only spec``
    :header-rows: 1
 
    * - Corner
-     - C cell
+     - C_ox model
      - C Magic
      - c_ratio
-     - C_ox model
-     - c_ratio_oxide
+     - C cell
+     - c_ratio_cell
    * - typical
+     - 275.4 fF
      - 317.8 fF
+     - 0.867
      - 317.8 fF
      - 1.000
-     - 275.4 fF
-     - 0.867
    * - slow_hot
-     - 317.8 fF
-     - 343.7 fF
-     - 0.925
      - 302.9 fF
+     - 343.7 fF
      - 0.881
-   * - fast_cold
      - 317.8 fF
-     - 291.9 fF
-     - 1.089
+     - 0.925
+   * - fast_cold
      - 247.9 fF
+     - 291.9 fF
      - 0.849
+     - 317.8 fF
+     - 1.089
 
 spiral_c is met at every corner. spiral_r is not: Magic's extresist runs on the winding, but
 it takes each diagonal side of the octagon as a stack of thin horizontal tiles, each read as

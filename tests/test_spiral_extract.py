@@ -168,7 +168,7 @@ def test_magic_and_polygons_agree_on_a_manhattan_bend_with_vias(tmp_path):
     assert magic.ohm == pytest.approx(polygons.ohm, rel=0.02)
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError,
+@pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="Magic's extresist takes each tile's current along its longer "
                    "spread of breakpoints, and the 45 degree sides are cut into thin "
                    "horizontal tiles, so it reads about three times the drawn resistance "
@@ -427,8 +427,8 @@ def test_bench_prints_ratios_of_model_over_extraction(bench, spiral_gds, capsys)
     assert values["c_model_ff"] == pytest.approx(200.0, rel=1e-4)
     assert values["c_oxide_ff"] == pytest.approx(140.0, rel=1e-4)
     assert values["r_ratio"] == pytest.approx(4.0 / values["r_extracted_ohm"], rel=1e-4)
-    assert values["c_ratio"] == pytest.approx(200.0 / values["c_extracted_ff"], rel=1e-4)
-    assert values["c_ratio_oxide"] == pytest.approx(140.0 / values["c_extracted_ff"], rel=1e-4)
+    assert values["c_ratio"] == pytest.approx(140.0 / values["c_extracted_ff"], rel=1e-4)
+    assert values["c_ratio_cell"] == pytest.approx(200.0 / values["c_extracted_ff"], rel=1e-4)
     assert "measured at 27 C" in out
     assert "source of r_extracted_ohm: Magic extresist in style ngspice()" in out
     assert "source of c_extracted_ff: Magic extract in style ngspice()" in out

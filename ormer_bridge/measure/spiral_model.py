@@ -421,8 +421,8 @@ def measure(gds, cell, r_from_polygons):
         f"source of r_polygons_ohm: {polygons.source}",
         f"r_ratio = {r_model / resistance.ohm:.6g}",
         f"r_ratio_polygons = {r_model / polygons.ohm:.6g}",
-        f"c_ratio = {c_model / capacitance.farad:.6g}",
-        f"c_ratio_oxide = {c_oxide / capacitance.farad:.6g}",
+        f"c_ratio = {c_oxide / capacitance.farad:.6g}",
+        f"c_ratio_cell = {c_model / capacitance.farad:.6g}",
     ]
 
 
