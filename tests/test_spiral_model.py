@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from ormer_bridge.design import load_design
@@ -75,7 +76,8 @@ def test_dc_resistance_counts_the_jogs_of_a_four_turn_spiral():
 @pytest.mark.parametrize("call", [
     lambda spiral, style: model.dc_resistance(KIT, spiral, style),
     lambda spiral, style: model.ladder(KIT, spiral, style),
-    lambda spiral, style: model.skin_factor(KIT, style, 2e9),
+    lambda spiral, style: model.thickness_ratio(KIT, style, 2e9),
+    lambda spiral, style: model.filament_solve(KIT, spiral, style, [2e9]),
     lambda spiral, style: model.ladder_resistance(KIT, spiral, style, 2e9),
 ])
 def test_unknown_style_is_refused(call):
@@ -128,11 +130,10 @@ def test_via_cut_count_matches_magic(tmp_path):
         assert cuts.inside(window).count() == model.via_cuts(KIT, region), region
 
 
-def test_skin_factor_matches_a_hand_calculation():
+def test_thickness_ratio_matches_a_hand_calculation():
     # typical TopMetal2: rho = 0.011 * 3e-6 = 3.3e-8 ohm m; at 2 GHz
-    # delta = sqrt(3.3e-8 / (pi * 2e9 * 4 pi 1e-7)) = 2.0444 um, t/delta = 1.4674,
-    # and 1.4674 / (1 - exp(-1.4674)) = 1.9070
-    assert model.skin_factor(KIT, "typical", 2e9) == pytest.approx(1.9070, rel=1e-4)
+    # delta = sqrt(3.3e-8 / (pi * 2e9 * 4 pi 1e-7)) = 2.0444 um, and t/delta = 1.4674
+    assert model.thickness_ratio(KIT, "typical", 2e9) == pytest.approx(1.4674, rel=1e-4)
 
 
 @pytest.mark.parametrize("style", STYLES)
@@ -142,14 +143,106 @@ def test_ladder_reduces_to_dc_resistance(style):
     assert at_dc == pytest.approx(model.dc_resistance(KIT, spiral, style), rel=1e-9)
 
 
+# Filament solve and model of the sign-off spiral, typical, at TNOM, as doc/spiral.rst
+# gives them (python -m ormer_bridge.models.filament design/sg13g2/primitives.toml spiral):
+# frequency, R solve, L solve in nH, R model, L model in nH
+RECORDED = [
+    (0.0, 4.3890, 7.7021, 4.3912, 8.1398),
+    (1e9, 4.9630, 7.6560, 4.9652, 8.0938),
+    (1.5e9, 5.4198, 7.6225, 5.4221, 8.0602),
+    (2e9, 5.8492, 7.5944, 5.8512, 8.0321),
+    (4e9, 7.2248, 7.5299, 7.2269, 7.9676),
+]
+COMPARED = [1e9, 1.5e9, 2e9, 4e9]
+
+
+def signoff_spiral():
+    name, spiral = model.spiral_of(load_design(DESIGN))
+    assert name == "spiral"
+    return spiral
+
+
+def test_recorded_figures_are_those_of_the_solve_and_the_model():
+    spiral = signoff_spiral()
+    frequency = [row[0] for row in RECORDED]
+    solve = model.filament_solve(KIT, spiral, "typical", frequency)
+    branch = model.series_impedance(KIT, spiral, "typical", frequency)
+    inductance = model.branch_inductance(KIT, spiral, "typical", frequency)
+    for index, (_, r_solve, l_solve, r_model, l_model) in enumerate(RECORDED):
+        assert solve.resistance[index] == pytest.approx(r_solve, abs=1e-4)
+        assert solve.inductance[index] * 1e9 == pytest.approx(l_solve, abs=1e-4)
+        assert branch[index].real == pytest.approx(r_model, abs=1e-4)
+        assert inductance[index] * 1e9 == pytest.approx(l_model, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency", COMPARED)
+def test_model_resistance_follows_the_filament_solve(frequency):
+    spiral = signoff_spiral()
+    solve = model.filament_solve(KIT, spiral, "typical", [frequency])
+    branch = model.series_impedance(KIT, spiral, "typical", frequency)
+    assert branch.real == pytest.approx(solve.resistance[0], rel=0.02)
+
+
+@pytest.mark.parametrize("frequency", [0.0] + COMPARED)
+def test_model_inductance_follows_the_shape_of_the_solve(frequency):
+    # the model's L is the current-sheet L at 2 GHz; its change from there is the solve's
+    spiral = signoff_spiral()
+    solve = model.filament_solve(KIT, spiral, "typical", [frequency, 2e9])
+    branch = model.branch_inductance(KIT, spiral, "typical", np.array([frequency, 2e9]))
+    assert branch[0] - branch[1] == pytest.approx(solve.inductance[0] - solve.inductance[1],
+                                                  abs=0.002 * branch[1])
+
+
+def test_model_inductance_at_2ghz_is_the_current_sheet_value():
+    spiral = signoff_spiral()
+    sheet = model.inductance(spiral.d_out / 1000, spiral.d_in / 1000, spiral.turns)
+    assert model.branch_inductance(KIT, spiral, "typical", 2e9) == pytest.approx(sheet, rel=1e-9)
+
+
+def test_model_resistance_and_quality_at_2ghz_are_those_of_the_solve():
+    # each Q with its own L: the model's is the current-sheet L, the solve's its own
+    spiral = signoff_spiral()
+    omega = 2 * math.pi * 2e9
+    solve = model.filament_solve(KIT, spiral, "typical", [2e9])
+    r_model = model.series_impedance(KIT, spiral, "typical", 2e9).real
+    q_model = omega * model.branch_inductance(KIT, spiral, "typical", 2e9) / r_model
+    q_solve = omega * solve.inductance[0] / solve.resistance[0]
+    assert r_model == pytest.approx(solve.resistance[0], rel=0.10)
+    assert q_model == pytest.approx(q_solve, rel=0.10)
+
+
 @pytest.mark.parametrize("style", STYLES)
-@pytest.mark.parametrize("frequency", [1e9, 2e9, 4e9])
-def test_ladder_follows_the_skin_effect(style, frequency):
-    # the fit holds 1 % at every style from 1 to 4 GHz, well inside the 10 % allowed
-    spiral = geometry()
-    analytic = model.ac_resistance(KIT, spiral, style, frequency)
-    assert model.ladder_resistance(KIT, spiral, style, frequency) == pytest.approx(analytic, rel=0.01)
-    assert analytic > 1.3 * model.dc_resistance(KIT, spiral, style)
+def test_branch_inductance_is_flat_from_dc_to_4ghz(style):
+    spiral = signoff_spiral()
+    low, high = model.inductance_spread(KIT, spiral, style)
+    assert -0.03 <= low <= high <= 0.03
+    frequency = np.linspace(0, 4e9, 81)
+    ratio = model.branch_inductance(KIT, spiral, style, frequency) / model.branch_inductance(
+        KIT, spiral, style, 2e9)
+    assert low <= ratio.min() - 1 + 1e-12 and ratio.max() - 1 <= high + 1e-12
+
+
+def test_a_ladder_that_adds_inductance_at_dc_fails_the_flatness(monkeypatch):
+    # a section with its corner at 0.3 GHz in the typical sheet, as the ladder fitted to
+    # the one-sided skin factor had, adds over 1 nH below its corner
+    spiral = signoff_spiral()
+    corner = math.pi * 0.3e9 * model.MU0 * 3e-6 / 0.011
+    monkeypatch.setattr(model, "ladder_fit", lambda kit, geometry: ((0.5,), (corner,)))
+    low, high = model.inductance_spread(KIT, spiral, "typical")
+    assert high > 0.03
+
+
+def test_inductance_spread_picks_the_least_and_the_greatest(monkeypatch):
+    spiral = signoff_spiral()
+    for values in ([1.0, 0.98, 1.04], [1.04, 0.98, 1.0]):
+        table = dict(zip([0.0, 2e9, 4e9], values))
+        monkeypatch.setattr(model, "FLAT_POINTS", 3)
+        monkeypatch.setattr(model, "branch_inductance",
+                            lambda kit, geometry, style, frequency, table=table:
+                            np.vectorize(table.get)(np.asarray(frequency, dtype=float)))
+        low, high = model.inductance_spread(KIT, spiral, "typical")
+        expected = sorted(value / table[2e9] - 1 for value in values)
+        assert (low, high) == pytest.approx((expected[0], expected[-1]))
 
 
 def test_ladder_sections_add_nothing_at_dc_and_share_inductors():

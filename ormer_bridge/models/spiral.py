@@ -1,8 +1,8 @@
 """Lumped pi model of the octagonal TopMetal2 spiral, written as the kit's inductor2 device.
 
 The series branch is the current-sheet inductance, the DC resistance of the drawn winding,
-underpass and TopVia2 cuts, and an R-L ladder that adds the skin effect of the TopMetal2
-winding above DC. The shunt capacitance to the Metal1 shield is split between the two
+underpass and TopVia2 cuts, and an R-L ladder that adds the skin and proximity effect of the
+winding above DC, fitted to the filament solve of the drawn winding. The shunt capacitance to the Metal1 shield is split between the two
 terminals, and the underpass overlap sits across them. The subcircuit picks the corner's
 extraction style from the sheet resistance that the kit's resistor corner library sets.
 """
@@ -20,6 +20,7 @@ from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
 from ..layout.spiral import octagon, spiral_geometry
+from . import filament
 
 MU0 = 4e-7 * math.pi
 MATCH_FREQUENCY = 2e9        # the driver's clock
@@ -34,10 +35,13 @@ CORNER_RSIL = {"bcs": 6.02, "typical": 7.0, "wcs": 7.98}
 RSIL_THRESHOLDS = (6.5, 7.5)
 
 LADDER_SECTIONS = 3
-# Fit range of (t/delta)^2, about 0.3 to 19 GHz for the typical sheet; it holds every
-# style's 1 to 4 GHz band with room on both sides.
-FIT_RANGE = (0.3, 20.0)
-FIT_POINTS = 41
+# The ladder is fitted to the filament solve at these frequencies of the typical style,
+# which hold the 1 to 4 GHz band with room on both sides.
+FIT_STYLE = "typical"
+FIT_FREQUENCIES = (0.5e9, 1e9, 1.5e9, 2e9, 3e9, 4e9, 6e9)
+# The branch's L must stay within 3 % of its value at MATCH_FREQUENCY up to FLAT_LIMIT
+FLAT_LIMIT = 4e9
+FLAT_POINTS = 401
 
 
 class ModelError(ValueError):
@@ -102,41 +106,71 @@ def thickness_ratio(kit, style, frequency):
     return thickness / depth
 
 
-def skin_factor(kit, style, frequency):
-    """R_ac/R_dc of the TopMetal2 strip with the current crowded into one skin depth."""
-    ratio = thickness_ratio(kit, style, frequency)
-    return ratio / -np.expm1(-ratio)
+@lru_cache(maxsize=None)
+def _network(kit, geometry, style):
+    pieces = filament.winding_pieces(kit, geometry, style)
+    return filament.Network(pieces, resistance_parts(kit, geometry, style)["TopVia2"])
 
 
-def ac_resistance(kit, geometry, style, frequency):
-    """Analytic series resistance: the skin factor applies to the TopMetal2 part only."""
-    parts = resistance_parts(kit, geometry, style)
-    return parts["TopMetal2"] * skin_factor(kit, style, frequency) + parts["TopMetal1"] + parts["TopVia2"]
+@lru_cache(maxsize=None)
+def _solve_at(kit, geometry, style, frequency):
+    return _network(kit, geometry, style).at(frequency)
 
 
-def _ladder_excess(parameters, squared_ratio):
-    weights = np.exp(parameters[:LADDER_SECTIONS])
+def filament_solve(kit, geometry, style, frequencies):
+    """Series R and L of the drawn winding from the filament solve, TopVia2 cuts included."""
+    check_style(kit, style)
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.array([_solve_at(kit, geometry, style, float(value)) for value in frequencies])
+    return filament.Result(frequencies, values[:, 0], values[:, 1])
+
+
+def _sections(parameters, winding, frequency):
+    """Impedance of the ladder at each frequency, for log weights and log corners in hertz."""
+    weights = np.exp(parameters[:LADDER_SECTIONS]) * winding
     corners = np.exp(parameters[LADDER_SECTIONS:])
-    relative = (np.asarray(squared_ratio)[..., None] / corners) ** 2
+    relative = 1j * np.asarray(frequency, dtype=float)[..., None] / corners
     return (weights * relative / (1 + relative)).sum(-1)
 
 
 @lru_cache(maxsize=None)
-def ladder_fit():
-    """Section weights and corners of the ladder, normalised to R_dc of TopMetal2.
+def ladder_fit(kit, geometry):
+    """Section weights and corners of the ladder, fitted to the filament solve.
 
-    In (t/delta)^2 the target is the same curve for every sheet resistance, so one fit
-    serves all styles and temperatures. Returns (weights, corners) as tuples.
+    The weights are in units of the TopMetal2 winding's R_dc and the corners in
+    (t/delta)^2 of TopMetal2, both of which scale with the sheet resistance exactly as the
+    winding's own skin and proximity effect do, so one fit serves every style and
+    temperature. The fit takes the solve's rise of R over DC and its L(f) less its value
+    at MATCH_FREQUENCY, at FIT_STYLE, and returns (weights, corners) as tuples.
     """
-    squared = np.geomspace(*FIT_RANGE, FIT_POINTS)
-    ratio = np.sqrt(squared)
-    target = ratio / -np.expm1(-ratio)
-    start = np.concatenate([np.full(LADDER_SECTIONS, math.log(0.5)),
-                            np.log(np.geomspace(*FIT_RANGE, LADDER_SECTIONS))])
-    result = least_squares(lambda p: (1 + _ladder_excess(p, squared)) / target - 1, start)
+    solve = filament_solve(kit, geometry, FIT_STYLE, (0.0,) + FIT_FREQUENCIES)
+    frequency = np.asarray(FIT_FREQUENCIES)
+    match = FIT_FREQUENCIES.index(MATCH_FREQUENCY)
+    winding = resistance_parts(kit, geometry, FIT_STYLE)["TopMetal2"]
+    r_dc = dc_resistance(kit, geometry, FIT_STYLE)
+    r_target = r_dc + solve.resistance[1:] - solve.resistance[0]
+    l_drop = solve.inductance - solve.inductance[1 + match]
+    level = inductance(geometry.d_out / 1000, geometry.d_in / 1000, geometry.turns)
+
+    def residuals(parameters):
+        impedance = _sections(parameters, winding, frequency)
+        weights = np.exp(parameters[:LADDER_SECTIONS]) * winding
+        corners = np.exp(parameters[LADDER_SECTIONS:])
+        added = impedance.imag / (2 * math.pi * frequency)
+        at_dc = np.sum(weights / (2 * math.pi * corners))
+        drop = np.concatenate([[at_dc], added]) - added[match]
+        return np.concatenate([(r_dc + impedance.real) / r_target - 1, (drop - l_drop) / level])
+
+    start = np.concatenate([np.full(LADDER_SECTIONS, math.log(0.3)),
+                            np.log(np.geomspace(FIT_FREQUENCIES[0], FIT_FREQUENCIES[-1],
+                                                LADDER_SECTIONS))])
+    result = least_squares(residuals, start)
     if not result.success:
-        raise ModelError(f"spiral model: the skin-effect ladder fit failed: {result.message}")
-    return tuple(np.exp(result.x[:LADDER_SECTIONS])), tuple(np.exp(result.x[LADDER_SECTIONS:]))
+        raise ModelError(f"spiral model: the ladder fit to the filament solve failed: {result.message}")
+    sheet = kit.SHEET_RESISTANCE["TopMetal2"][FIT_STYLE]
+    thickness = kit.THICKNESS["TopMetal2"] * 1e-6
+    corners = np.exp(result.x[LADDER_SECTIONS:]) * math.pi * MU0 * thickness / sheet
+    return tuple(np.exp(result.x[:LADDER_SECTIONS])), tuple(corners)
 
 
 def ladder(kit, geometry, style):
@@ -145,7 +179,7 @@ def ladder(kit, geometry, style):
     sheet = kit.SHEET_RESISTANCE["TopMetal2"][style]
     thickness = kit.THICKNESS["TopMetal2"] * 1e-6
     sections = []
-    for weight, corner in zip(*ladder_fit()):
+    for weight, corner in zip(*ladder_fit(kit, geometry)):
         # corner in hertz from (t/delta)^2 = pi f mu0 t / sheet
         frequency = corner * sheet / (math.pi * MU0 * thickness)
         resistance = weight * r_winding
@@ -157,12 +191,12 @@ def series_inductor(kit, geometry):
     """The series inductor, less what the ladder adds at the clock frequency.
 
     Below its corner a ladder section looks inductive, so the ladder adds reactance. The
-    series inductor is lowered by that much (at the typical style) so that the branch
-    shows the current-sheet inductance at MATCH_FREQUENCY.
+    series inductor is lowered by that much (at FIT_STYLE) so that the branch shows the
+    current-sheet inductance at MATCH_FREQUENCY.
     """
     omega = 2 * math.pi * MATCH_FREQUENCY
     added = sum((resistance * 1j * omega * inductor / (resistance + 1j * omega * inductor)).imag
-                for resistance, inductor in ladder(kit, geometry, "typical")) / omega
+                for resistance, inductor in ladder(kit, geometry, FIT_STYLE)) / omega
     return inductance(geometry.d_out / 1000, geometry.d_in / 1000, geometry.turns) - added
 
 
@@ -174,6 +208,24 @@ def series_impedance(kit, geometry, style, frequency):
     for resistance, inductor in ladder(kit, geometry, style):
         impedance = impedance + resistance * 1j * omega * inductor / (resistance + 1j * omega * inductor)
     return impedance
+
+
+def branch_inductance(kit, geometry, style, frequency):
+    """Inductance of the series branch in henry; at DC the ladder's inductors add in full."""
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * math.pi * frequency
+    total = series_inductor(kit, geometry)
+    for resistance, inductor in ladder(kit, geometry, style):
+        total = total + inductor * resistance ** 2 / (resistance ** 2 + (omega * inductor) ** 2)
+    return total
+
+
+def inductance_spread(kit, geometry, style):
+    """Least and greatest branch inductance from DC to FLAT_LIMIT, relative to MATCH_FREQUENCY."""
+    frequency = np.linspace(0, FLAT_LIMIT, FLAT_POINTS)
+    ratio = branch_inductance(kit, geometry, style, frequency) / branch_inductance(
+        kit, geometry, style, MATCH_FREQUENCY) - 1
+    return float(ratio.min()), float(ratio.max())
 
 
 def ladder_resistance(kit, geometry, style, frequency):
@@ -349,7 +401,8 @@ def main(argv=None):
         kit = design["kit_module"]
         name, geometry = spiral_of(design)
         text = subckt_text(kit, geometry)
-    except (DesignError, KitError, SizeError, ModelError, KeyError, TypeError) as error:
+    except (DesignError, KitError, SizeError, ModelError, filament.SolveError, KeyError,
+            TypeError) as error:
         print(f"ormer_bridge.models.spiral: {error}", file=sys.stderr)
         return 2
 
@@ -360,6 +413,15 @@ def main(argv=None):
     print(f"L      {inductance(geometry.d_out / 1000, geometry.d_in / 1000, geometry.turns) * 1e9:.4f} nH")
     for style in CORNER_RSIL:
         print(f"R_dc   {dc_resistance(kit, geometry, style):.4f} ohm ({style})")
+    frequencies = np.array(filament.REPORT_FREQUENCIES)
+    listed = ", ".join(f"{value / 1e9:g}" for value in frequencies)
+    for style in CORNER_RSIL:
+        ratios = ladder_resistance(kit, geometry, style, frequencies) / dc_resistance(kit, geometry, style)
+        print(f"R_ac   {' '.join(f'{value:.3f}' for value in ratios)} x R_dc at {listed} GHz ({style})")
+    for style in CORNER_RSIL:
+        values = branch_inductance(kit, geometry, style, np.concatenate([[0.0], frequencies]))
+        print(f"L_br   {' '.join(f'{value * 1e9:.3f}' for value in values)} nH at DC, {listed} GHz "
+              f"({style})")
     print(f"C_ox   {oxide_capacitance(kit, geometry) * 1e15:.2f} fF")
     print(f"C_p    {underpass_capacitance(kit, geometry) * 1e15:.2f} fF")
     print(f"wrote  {path}")
