@@ -90,8 +90,8 @@ that no pin touches. The generator computes these with the deck's own KLayout ca
        and the 25 TopVia2 cuts; tc1 = 3800 ppm/K from "SG13G2 Process Specification",
        section 2.13
    * - AC excess
-     - three R||L sections in series, which add nothing at DC and follow
-       (t/δ)/(1 - exp(-t/δ)) for the 3 um strip within 0.7 % from 1 to 4 GHz
+     - three R||L sections in series, which add nothing at DC, fitted to the filament
+       solve of the drawn winding (below) from 0.5 to 6 GHz
    * - C_ox
      - the turns as one plate over the shield (9.77 um of oxide at εr = 4.1), with fringe on
        the outer and inner edges from Sakurai and Tamaru, "Simple formulas for two- and
@@ -103,28 +103,117 @@ that no pin touches. The generator computes these with the deck's own KLayout ca
 The subcircuit picks the extraction style from ``rsh_rsil``, which the kit's resistor corner
 library sets (6.02, 7.0 and 7.98 for bcs, typical and wcs). Each ladder section looks
 inductive below its corner, so the series inductor is lowered by the ladder's reactance at
-2 GHz, and the branch shows 8.03 nH there. It shows 8.5 nH near 1 GHz and more at DC, which
-the driver's benches should keep in mind at 1.5 GHz.
+2 GHz in the typical style, and the branch shows the current-sheet 8.03 nH there. The
+ladder's inductors carry the fall of L with frequency that the filament solve shows, so the
+branch rises only to 8.14 nH at DC and stays within 3 % of its 2 GHz value from DC to 4 GHz
+in every style. A section's resistor scales with the style's sheet resistance and its corner
+moves with it, as the winding's own skin and proximity effect do, so one fit serves every
+style and temperature.
 
-.. list-table:: Model figures (``make models``)
+.. list-table:: Model figures at 27 C (``make models``)
    :header-rows: 1
 
    * - Style
-     - R_dc at 27 C
-     - R_ac/R_dc at 1, 2, 4 GHz
+     - R_dc
+     - R_ac/R_dc at 1, 1.5, 2, 4 GHz
+     - Branch L at DC, 1, 1.5, 2, 4 GHz
    * - typical
      - 4.39 Ω
-     - 1.61, 1.91, 2.37
+     - 1.131, 1.235, 1.333, 1.646
+     - 8.14, 8.09, 8.06, 8.03, 7.97 nH
    * - wcs
      - 5.99 Ω
-     - 1.51, 1.76, 2.14
+     - 1.078, 1.151, 1.228, 1.490
+     - 8.14, 8.11, 8.09, 8.06, 8.00 nH
    * - bcs
      - 2.81 Ω
-     - 1.79, 2.19, 2.81
+     - 1.248, 1.395, 1.520, 1.935
+     - 8.14, 8.06, 8.02, 7.99, 7.93 nH
 
-The skin-effect ratio was compared with the analytic value in ``tests/test_spiral_model.py``.
-L was compared with a hand calculation there too. No field solver is available on this
-machine, so no field solver checked L, the ladder or the capacitances.
+Filament solve
+~~~~~~~~~~~~~~
+
+The ladder and the current-sheet L are compared with a second method of our own, a filament
+partial-inductance solve of the drawn winding (``ormer_bridge.models.filament``). It chains
+the generator's polygons from LA: the lead from the cell edge to the outer turn's centre
+line, the nine pieces of each turn and the three jogs on TopMetal2, and the TopMetal1
+underpass from the via's centre to the cell edge. Each of these 41 pieces is split into 12
+filaments across its width and 5 through its thickness, on a cosine grid that is finest at
+the faces, and every filament ends on the piece's drawn ends, mitred at the octagon's
+corners. A filament's partial self inductance is that of its rectangle through the
+rectangle's geometric mean distance. Parallel filaments couple through Neumann's integral in
+closed form, filaments at 45 degrees through the closed-form integral along one and Gauss
+quadrature along the other, and perpendicular ones not at all. Each filament's resistance
+comes from the style's sheet resistance. The filaments of a piece are in parallel, the
+pieces are in series, and the TopVia2 cuts add their resistance.
+
+The solve is not a field solver. It is quasi-static and magnetic only, in free space, so it
+has no substrate, no shield, no eddy loss in either, and no capacitance. Against hand
+values it gives Rosa's inductance of a straight bar and Grover's of a square loop within the
+1 and 2 % that ``tests/test_filament.py`` allows.
+
+.. list-table:: Series branch, typical, 27 C (``build/venv/bin/python -m ormer_bridge.models.filament design/sg13g2/primitives.toml spiral``)
+   :header-rows: 1
+
+   * - f
+     - R solve
+     - L solve
+     - Q solve
+     - R model
+     - L model
+     - Q model
+   * - DC
+     - 4.389 Ω
+     - 7.702 nH
+     -
+     - 4.391 Ω
+     - 8.140 nH
+     -
+   * - 1 GHz
+     - 4.963 Ω
+     - 7.656 nH
+     - 9.69
+     - 4.965 Ω
+     - 8.094 nH
+     - 10.24
+   * - 1.5 GHz
+     - 5.420 Ω
+     - 7.623 nH
+     - 13.26
+     - 5.422 Ω
+     - 8.060 nH
+     - 14.01
+   * - 2 GHz
+     - 5.849 Ω
+     - 7.594 nH
+     - 16.32
+     - 5.851 Ω
+     - 8.032 nH
+     - 17.25
+   * - 4 GHz
+     - 7.225 Ω
+     - 7.530 nH
+     - 26.19
+     - 7.227 Ω
+     - 7.968 nH
+     - 27.71
+
+Each Q is 2πfL/R with its own L: the model's Q uses the model's L, which is the current-sheet
+L at 2 GHz, and the solve's Q uses the solve's L. The model's R follows the solve within
+0.05 % at every frequency, and its L is the solve's plus a constant 0.44 nH, so the
+model's Q is 5.7 % above the solve's at 2 GHz, all of it from L. The same command prints
+the branch's L from DC to 4 GHz within -0.80 % and +1.34 % of its 2 GHz value. At 2 GHz
+the solve gives R_ac/R_dc = 1.33. The one-sided skin factor of a 3 um strip,
+(t/δ)/(1 - exp(-t/δ)) with t/δ = 1.467 (``tests/test_spiral_model.py``), would give 1.91,
+but the current crowds to both faces and to the edges of every strip rather than into one
+face.
+
+The current-sheet L is 5.8 % above the solve's partial inductance of the open path from LA
+to LB. No field solver is available on this machine, so no field solver checked L, the
+ladder or the capacitances, and the difference between the two methods stays open.
+``tests/test_spiral_model.py`` recomputes both, checks the figures above, and requires the
+model's R within 2 % of the solve at 1, 1.5, 2 and 4 GHz, R and Q within 10 % at 2 GHz, and
+the branch L within 3 % of its 2 GHz value from DC to 4 GHz in every style.
 
 Extraction and LVS
 ------------------

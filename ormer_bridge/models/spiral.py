@@ -149,7 +149,7 @@ def ladder_fit(kit, geometry):
     winding = resistance_parts(kit, geometry, FIT_STYLE)["TopMetal2"]
     r_dc = dc_resistance(kit, geometry, FIT_STYLE)
     r_target = r_dc + solve.resistance[1:] - solve.resistance[0]
-    l_drop = solve.inductance - solve.inductance[1 + match]
+    l_change = solve.inductance - solve.inductance[1 + match]
     level = inductance(geometry.d_out / 1000, geometry.d_in / 1000, geometry.turns)
 
     def residuals(parameters):
@@ -158,8 +158,8 @@ def ladder_fit(kit, geometry):
         corners = np.exp(parameters[LADDER_SECTIONS:])
         added = impedance.imag / (2 * math.pi * frequency)
         at_dc = np.sum(weights / (2 * math.pi * corners))
-        drop = np.concatenate([[at_dc], added]) - added[match]
-        return np.concatenate([(r_dc + impedance.real) / r_target - 1, (drop - l_drop) / level])
+        change = np.concatenate([[at_dc], added]) - added[match]
+        return np.concatenate([(r_dc + impedance.real) / r_target - 1, (change - l_change) / level])
 
     start = np.concatenate([np.full(LADDER_SECTIONS, math.log(0.3)),
                             np.log(np.geomspace(FIT_FREQUENCIES[0], FIT_FREQUENCIES[-1],
