@@ -1,5 +1,7 @@
 import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -165,3 +167,28 @@ def test_winding_with_a_missing_polygon_is_refused():
 def test_winding_in_an_unknown_style_is_refused():
     with pytest.raises(filament.SolveError, match="unknown extraction style 'slow'"):
         filament.winding_pieces(KIT, spiral_geometry(KIT, **SIGNOFF_SIZES), "slow")
+
+
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "sg13g2" / "primitives.toml"
+
+
+def test_command_prints_the_solve_beside_the_model(capsys):
+    assert filament.main([str(DESIGN), "spiral"]) == 0
+    printed = capsys.readouterr().out
+    rows = {float(line.split()[0]): line.split() for line in printed.splitlines()
+            if re.match(r"^\s*\d+\.\d\d\s", line)}
+    assert sorted(rows) == [0.0, 1.0, 1.5, 2.0, 4.0]
+    assert rows[0.0][3] == "-" and rows[2.0][3] != "-"
+    assert re.search(r"^model L from DC to 4 GHz: [-+]\d+\.\d\d % to [-+]\d+\.\d\d % of its "
+                     r"value at 2 GHz$", printed, re.M)
+
+
+@pytest.mark.parametrize("arguments", [
+    [str(DESIGN), "nocell"],
+    [str(DESIGN), "inverter"],
+    ["/nonexistent/design.toml", "spiral"],
+    [str(DESIGN), "spiral", "--style", "slow"],
+])
+def test_command_refuses_a_cell_that_is_no_spiral(capsys, arguments):
+    assert filament.main(arguments) == 2
+    assert "ormer_bridge.models.filament:" in capsys.readouterr().err
