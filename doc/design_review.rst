@@ -35,8 +35,8 @@ Findings
    * - DR-4
      - Magic's extresist crashed (exit 139) on a TopMetal2 wire cell without MOS devices. The first model used R at 2 GHz, 1.4 to 1.9 times the DC value that Magic reports, so r_ratio could never fall inside 0.8 to 1.2, and Magic's TopMetal2 sheet resistance also moves with the extraction style (11, 15 and 7 mΩ/sq).
      - high
-     - The model's series R is R_dc in the corner's own extraction style, scaled with temperature in simulation. An R-L ladder that reduces to R_dc at DC carries the AC excess and is compared once with the analytic skin effect. Magic's R route must work on the spiral cell, and if it cannot, spiral_r stays pending with the reason while R from the drawn polygons stands in. The bench reads ``$SIGNOFF_NETLIST``.
-     - The spiral_model bench at all three primitives corners, and ``tests/test_spiral_extract.py`` and ``tests/test_spiral_model.py``: a corner mismatch, a crashed extraction (a real Magic crash and a stand-in), a garbled netlist and missing variables all fail, and the ladder is compared with the analytic skin effect. Magic's R route runs but misreads the octagon's diagonals (r_ratio 0.335), so spiral_r stays pending and the drawn polygons stand in (1.015, ``tests/test_spiral_standin.py``). The ratio cases at 0.79 and 1.21 are not written, because signoff judges the ratio against the locked bounds.
+     - The model's series R is R_dc in the corner's own extraction style, scaled with temperature in simulation. An R-L ladder that reduces to R_dc at DC carries the AC excess and is fitted to our own filament solve of the drawn winding and compared with it at 1, 1.5, 2 and 4 GHz. Magic's R route must work on the spiral cell, and if it cannot, spiral_r stays pending with the reason while R from the drawn polygons stands in. The bench reads ``$SIGNOFF_NETLIST``.
+     - The spiral_model bench at all three primitives corners, and ``tests/test_spiral_extract.py`` and ``tests/test_spiral_model.py``: a corner mismatch, a crashed extraction (a real Magic crash and a stand-in), a garbled netlist and missing variables all fail, and the model is compared with the filament solve (R within 2 %, R and Q at 2 GHz within 10 %, branch L within 3 % from DC to 4 GHz), and the solve with Rosa's bar and Grover's square loop. Magic's R route runs but misreads the octagon's diagonals (r_ratio 0.335), so spiral_r stays pending and the drawn polygons stand in (1.015, ``tests/test_spiral_standin.py``). The ratio cases at 0.79 and 1.21 are not written, because signoff judges the ratio against the locked bounds.
    * - DR-5
      - The plan's run counts (6 corners by 3 benches, 30 mismatch samples, the saving deck and two fault runs at every corner, each rebuilt and re-extracted) add up to about 330 CPU-minutes. That cannot finish in 60 minutes on 2 cores.
      - high
