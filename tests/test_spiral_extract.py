@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import numpy as np
 import pytest
 
 from cases import spiral_wires
@@ -152,37 +153,39 @@ def test_garbled_capacitance_line_fails(line):
         spiral_extract.parse_capacitors(f"* ext2spice\nC9 lb vss 1f\n{line}\n")
 
 
-# Magic's resistance
+# extresist
 
-def test_magic_counts_the_squares_of_a_straight_wire(tmp_path):
+def test_extresist_counts_the_squares_of_a_straight_wire(tmp_path):
     gds = spiral_wires.straight(tmp_path / "wire.gds")
-    result = spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+    result = spiral_extract.extresist_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
     # from the port's centre (x = 1) to the label of lb (x = 249), 10 um wide
     assert result.ohm == pytest.approx(0.011 * 248 / 10, rel=0.01)
 
 
-def test_magic_and_polygons_agree_on_a_manhattan_bend_with_vias(tmp_path):
+def test_extresist_and_polygons_agree_on_a_manhattan_bend_with_vias(tmp_path):
     gds = spiral_wires.bend_with_underpass(tmp_path / "bend.gds", two_ports=True)
-    magic = spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+    magic = spiral_extract.extresist_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
     polygons = spiral_extract.polygon_resistance(gds, "wire", "typical", KIT)
     assert magic.ohm == pytest.approx(polygons.ohm, rel=0.02)
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError,
+@pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="Magic's extresist takes each tile's current along its longer "
                    "spread of breakpoints, and the 45 degree sides are cut into thin "
-                   "horizontal tiles, so it reads about three times the drawn resistance "
-                   "(13.1 against 4.35 ohm at typical)")
-def test_magic_and_polygons_agree_on_the_spiral(tmp_path, spiral_gds):
-    magic = spiral_extract.magic_resistance(spiral_gds, "spiral", "typical", tmp_path / "r", KIT)
+                   "tiles, so it reads about three times the drawn resistance "
+                   "(13.1 against 4.33 ohm at typical)")
+def test_extresist_and_polygons_agree_on_the_spiral(tmp_path, spiral_gds):
+    magic = spiral_extract.extresist_resistance(spiral_gds, "spiral", "typical", tmp_path / "r",
+                                                KIT)
     polygons = spiral_extract.polygon_resistance(spiral_gds, "spiral", "typical", KIT,
                                                  pixel_um=0.5)
     assert magic.ohm == pytest.approx(polygons.ohm, rel=0.05)
 
 
-def test_magic_resistance_follows_the_style(tmp_path):
+def test_extresist_follows_the_style(tmp_path):
     gds = spiral_wires.straight(tmp_path / "wire.gds")
-    values = {style: spiral_extract.magic_resistance(gds, "wire", style, tmp_path / style, KIT).ohm
+    values = {style: spiral_extract.extresist_resistance(gds, "wire", style, tmp_path / style,
+                                                         KIT).ohm
               for style in ("typical", "wcs", "bcs")}
     assert values["wcs"] / values["typical"] == pytest.approx(15 / 11, rel=1e-3)
     assert values["bcs"] / values["typical"] == pytest.approx(7 / 11, rel=1e-3)
@@ -201,13 +204,15 @@ def test_magic_killed_by_a_signal_fails(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\nkill -SEGV $$\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
     with pytest.raises(ExtractionError, match="crashed"):
         spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+    with pytest.raises(ExtractionError, match="crashed"):
+        spiral_extract.extresist_resistance(gds, "wire", "typical", tmp_path / "x", KIT)
 
 
 def test_magic_past_its_time_limit_fails(tmp_path):
-    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
     with pytest.raises(ExtractionError, match="did not finish"):
         spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT,
                                         timeout=0.01)
@@ -290,6 +295,225 @@ def test_kit_sheet_values_equal_magic_styles():
         assert KIT.SHEET_RESISTANCE["TopMetal2"][style] == pytest.approx(metal7)
         assert KIT.SHEET_RESISTANCE["TopMetal1"][style] == pytest.approx(metal6)
         assert KIT.VIA_RESISTANCE["TopVia2"][style] == pytest.approx(via6)
+
+
+# Magic's lumped resistance
+
+def lumped_ext(printed=3, area=100000000, perimeter=104000, extra=""):
+    # a 250 x 10 um rectangle in 5 nm units, 25 squares of the 110 mohm class
+    return ("timestamp 1626491335\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice()\n"
+            "scale 1000 1 0.5\nresistclasses 110 11\n"
+            'port "la" 1 0 0 400 2000 m1\n'
+            f'node "la" {printed} 120000 0 0 m1 {area} {perimeter} 0 0\n'
+            'equiv "la" "lb"\n'
+            'substrate "sub!" 0 0 -1073741817 -1073741817 space 0 0 0 0\n' + extra)
+
+
+def test_lumped_resistance_of_a_rectangle_is_its_squares():
+    assert spiral_extract.lumped_resistance(lumped_ext(), 2500.0) == pytest.approx(2750.0)
+
+
+@pytest.mark.parametrize("printed", [2, 4])
+def test_lumped_resistance_off_magic_own_rounding_fails(printed):
+    with pytest.raises(ExtractionError, match="does not round"):
+        spiral_extract.lumped_resistance(lumped_ext(printed=printed), 2500.0)
+
+
+@pytest.mark.parametrize("scale", [1 + 0.9e-4, 1 - 0.9e-4])
+def test_lumped_area_just_inside_the_drawn_area_passes(scale):
+    assert spiral_extract.lumped_resistance(lumped_ext(), 2500.0 * scale) == pytest.approx(2750.0)
+
+
+@pytest.mark.parametrize("scale", [1 + 1.1e-4, 1 - 1.1e-4])
+def test_lumped_area_just_past_the_drawn_area_fails(scale):
+    with pytest.raises(ExtractionError, match="drawn layers cover"):
+        spiral_extract.lumped_resistance(lumped_ext(), 2500.0 * scale)
+
+
+def test_lumped_area_that_fits_no_rectangle_fails():
+    with pytest.raises(ExtractionError, match="fit no rectangle"):
+        spiral_extract.lumped_resistance(lumped_ext(area=700000000), 17500.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (lumped_ext().replace('equiv "la" "lb"\n', ""), "no node named lb"),
+    (lumped_ext().replace('equiv "la" "lb"\n', 'node "lb" 0 1 0 0 m1 1 4 0 0\n'),
+     "two nets, so the winding is open"),
+    (lumped_ext(extra='node "stray" 0 1 0 0 m1 1 4 0 0\n'), "finds 2 nets"),
+])
+def test_lumped_net_that_is_not_one_winding_fails(text, message):
+    with pytest.raises(ExtractionError, match=message):
+        spiral_extract.lumped_resistance(text, 2500.0)
+
+
+@pytest.mark.parametrize("text", [
+    lumped_ext().replace(" 0 0\nequiv", "\nequiv"),
+    lumped_ext().replace("104000", "104e3"),
+    lumped_ext(extra='device mosfet sg13_lv_nmos 0 0 1 1 "la" 1 0 "lb" 1 0\n'),
+    lumped_ext().replace('equiv "la" "lb"', "equiv la lb"),
+])
+def test_garbled_extraction_line_fails(text):
+    with pytest.raises(ExtractionError, match="not understood"):
+        spiral_extract.lumped_resistance(text, 2500.0)
+
+
+def test_extraction_without_resistance_classes_fails():
+    with pytest.raises(ExtractionError, match="no scale or no resistclasses"):
+        spiral_extract.parse_ext("timestamp 1\nscale 1000 1 0.5\n")
+
+
+@pytest.mark.parametrize("style, expected", [("typical", 0.011 * 10 + 0.018 * 10 + 1.1 / 4),
+                                             ("wcs", 0.015 * 10 + 0.021 * 10 + 2.2 / 4),
+                                             ("bcs", 0.007 * 10 + 0.015 * 10 + 0.5 / 4)])
+def test_lumped_route_counts_each_layer_and_the_cuts(tmp_path, style, expected):
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
+    result = spiral_extract.magic_resistance(gds, "wire", style, tmp_path / "r", KIT)
+    assert result.ohm == pytest.approx(expected, rel=1e-4)
+    assert "plus 4 TopVia2 cuts in parallel" in result.source
+
+
+@pytest.mark.parametrize("style", ["typical", "wcs", "bcs"])
+def test_lumped_route_and_polygons_agree_on_the_spiral(tmp_path, spiral_gds, style):
+    lumped = spiral_extract.magic_resistance(spiral_gds, "spiral", style, tmp_path / "r", KIT)
+    polygons = spiral_extract.polygon_resistance(spiral_gds, "spiral", style, KIT, pixel_um=0.5)
+    assert lumped.ohm == pytest.approx(polygons.ohm, rel=0.03)
+
+
+def test_lumped_route_with_both_terminals_on_one_metal_fails(tmp_path):
+    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    with pytest.raises(ExtractionError, match="both on TopMetal2"):
+        spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+
+
+def test_lumped_route_on_an_open_winding_fails(tmp_path):
+    gds = spiral_wires.build(tmp_path / "open.gds", top_metal2=[(0, 0, 40, 10), (50, 0, 100, 10)],
+                             top_metal1=[(88, 0, 188, 10)],
+                             cuts=[(90.5, 1.5), (92.5, 1.5), (90.5, 3.5), (92.5, 3.5)],
+                             pins={"la": ("TopMetal2", (0, 0, 2, 10)),
+                                   "lb": ("TopMetal1", (186, 0, 188, 10))})
+    with pytest.raises(ExtractionError, match="two nets, so the winding is open"):
+        spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+
+
+def test_lumped_route_with_two_cut_arrays_fails(tmp_path):
+    gds = spiral_wires.build(tmp_path / "two.gds", top_metal2=[(0, 0, 100, 10)],
+                             top_metal1=[(88, 0, 188, 10), (20, 0, 30, 10)],
+                             cuts=[(90.5, 1.5), (92.5, 1.5), (22.5, 1.5)],
+                             pins={"la": ("TopMetal2", (0, 0, 2, 10)),
+                                   "lb": ("TopMetal1", (186, 0, 188, 10))})
+    with pytest.raises(ExtractionError, match="not one array"):
+        spiral_extract.magic_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+
+
+def fake_magic(tmp_path, monkeypatch, body):
+    fake = tmp_path / "bin" / "magic"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n" + body)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_magic_that_writes_no_extraction_fails(tmp_path, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, "echo 'Extraction style is now \"ngspice()\"'\n")
+    folder = tmp_path / "r"
+    folder.mkdir()
+    (folder / "wire.ext").write_text(lumped_ext())
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
+    with pytest.raises(ExtractionError, match="wrote no wire.ext"):
+        spiral_extract.magic_resistance(gds, "wire", "typical", folder, KIT)
+
+
+def test_command_line_prints_the_lumped_route(tmp_path, capsys):
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
+    assert spiral_extract.main([str(gds), "wire", "typical", "--work", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "r_ohm = 0.565\n" in out
+    assert "source of r_ohm: Magic's lumped resistance" in out
+
+
+def test_command_line_failure_is_reported(tmp_path, capsys):
+    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    assert spiral_extract.main([str(gds), "wire", "typical", "--work", str(tmp_path)]) == 1
+    assert "both on TopMetal2" in capsys.readouterr().err
+
+
+# extresist on the winding as drawn and turned by 45 degrees
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="every bend joins a Manhattan side to a diagonal one in either "
+                   "frame, and extresist's error at the bends stays (6.05 against 4.33 ohm "
+                   "at typical)")
+def test_turned_route_and_polygons_agree_on_the_spiral(tmp_path, spiral_gds):
+    turned = spiral_extract.turned_resistance(spiral_gds, "spiral", "typical", tmp_path / "r",
+                                              KIT)
+    polygons = spiral_extract.polygon_resistance(spiral_gds, "spiral", "typical", KIT,
+                                                 pixel_um=0.5)
+    assert turned.ohm == pytest.approx(polygons.ohm, rel=0.05)
+
+
+def test_resistor_powers_add_up_to_the_resistance():
+    positions = {name: (index, 0) for index, name in enumerate(["la", "n1", "n2", "lb",
+                                                                   "stub"])}
+    network = spiral_extract.Network(positions, BRIDGE, 5.0)
+    power, middle = spiral_extract.resistor_powers(network)
+    assert power.sum() == pytest.approx(spiral_extract.reduce_network(BRIDGE, "la", "lb"))
+    assert power[-1] == 0
+    assert middle[0].tolist() == [2.5, 0.0]
+
+
+def test_resistor_powers_without_a_node_position_fail():
+    network = spiral_extract.Network({"la": (0, 0), "lb": (1, 0)}, BRIDGE, 5.0)
+    with pytest.raises(ExtractionError, match="no position for node n1"):
+        spiral_extract.resistor_powers(network)
+
+
+def test_turned_copy_is_the_winding_at_45_degrees(tmp_path):
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
+    turned = tmp_path / "turned.gds"
+    spiral_extract.write_turned_copy(KIT, gds, "wire", turned)
+    layout = kdb.Layout()
+    layout.read(str(turned))
+    top = layout.top_cell()
+    metal2 = kdb.Region(top.shapes(layout.find_layer(*KIT.GDS["TopMetal2"]))).merged()
+    metal1 = kdb.Region(top.shapes(layout.find_layer(*KIT.GDS["TopMetal1"]))).merged()
+    # The turn scales by sqrt(2), so areas double. lb's stub is an 11 um square of the
+    # turned frame that reaches 1 um back over the end of TopMetal1, so 2 um2 of it overlap.
+    assert metal2.area() * 1e-6 == pytest.approx(2 * 100 * 10)
+    assert metal1.area() * 1e-6 == pytest.approx(2 * 100 * 10 + 11 * 11 - 2)
+    assert all(abs(edge.dx()) == abs(edge.dy()) for edge in metal2.edges().each())
+    texts = {shape.text.string: shape.text.position() for index in layout.layer_indexes()
+             for shape in top.shapes(index).each() if shape.is_text()}
+    assert set(texts) == {"la", "lb"}
+    assert not metal1.merged().interacting(
+        kdb.Region(kdb.Box(texts["lb"], texts["lb"]).enlarged(1, 1))).is_empty()
+
+
+def test_turned_route_on_a_winding_without_45_degree_sides_fails(tmp_path):
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
+    with pytest.raises(ExtractionError, match="no 45 degree edge"):
+        spiral_extract.turned_resistance(gds, "wire", "typical", tmp_path / "r", KIT)
+
+
+def test_turned_copy_with_lb_inside_the_winding_fails(tmp_path):
+    gds = spiral_wires.build(tmp_path / "inside.gds", top_metal2=[(0, 0, 100, 10)],
+                             top_metal1=[(88, 0, 188, 10)],
+                             cuts=[(90.5, 1.5), (92.5, 1.5), (90.5, 3.5), (92.5, 3.5)],
+                             pins={"la": ("TopMetal2", (0, 0, 2, 10)),
+                                   "lb": ("TopMetal1", (150, 0, 152, 10))})
+    with pytest.raises(ExtractionError, match="touches no one side"):
+        spiral_extract.write_turned_copy(KIT, gds, "wire", tmp_path / "turned.gds")
+
+
+def test_diagonal_regions_of_the_spiral(spiral_gds):
+    layout, cell = spiral_extract.load_flat(spiral_gds, "spiral")
+    points = {"north side": (0, 150), "north-east side": (106, 106), "jog band": (140, 0),
+              "east side under the band": (140, -20), "south-west side": (-106, -106),
+              "west side": (-150, 0)}
+    mask = spiral_extract.diagonal_mask(KIT, layout, cell,
+                                        np.array(list(points.values()), float) * 1000)
+    assert dict(zip(points, mask)) == {"north side": False, "north-east side": True,
+                                       "jog band": True, "east side under the band": False,
+                                       "south-west side": True, "west side": False}
 
 
 # Resistance from the polygons
@@ -405,8 +629,23 @@ def test_bench_prints_ratios_of_model_over_extraction(bench, spiral_gds, capsys)
     assert values["r_ratio"] == pytest.approx(4.0 / values["r_extracted_ohm"], rel=1e-4)
     assert values["c_ratio"] == pytest.approx(140.0 / values["c_extracted_ff"], rel=1e-4)
     assert "measured at 27 C" in out
-    assert "source of r_extracted_ohm: Magic extresist in style ngspice()" in out
+    assert "source of r_extracted_ohm: Magic's lumped resistance in style ngspice()" in out
     assert "source of c_extracted_ff: Magic extract in style ngspice()" in out
+
+
+@pytest.mark.parametrize("top_metal2_length", [4196.0, 2600.0])
+def test_bench_ratio_just_past_each_bound(bench, tmp_path, capsys, top_metal2_length):
+    # A two-layer wire stands in for the spiral's layout. Against the stand-in's 4 ohm,
+    # 4196 um of TopMetal2 puts r_ratio at 0.789, under the row's 0.8, and 2600 um at
+    # 1.207, over its 1.2.
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds", cell="spiral",
+                                  top_metal2_length=top_metal2_length)
+    assert spiral_model.main(["--gds", str(gds)]) == 0
+    values = figures(capsys.readouterr().out)
+    hand = 0.011 * top_metal2_length / 10 + 0.018 * 10 + 1.1 / 4
+    assert values["r_extracted_ohm"] == pytest.approx(hand, rel=1e-4)
+    assert values["r_ratio"] == pytest.approx(4.0 / hand, rel=1e-4)
+    assert not 0.8 <= values["r_ratio"] <= 1.2
 
 
 def test_bench_with_polygon_resistance_names_it(bench, spiral_gds, capsys, monkeypatch):

@@ -1,7 +1,8 @@
-"""Stand-in for spiral_r while Magic's extresist misreads the octagon's diagonal sides.
+"""The model's DC resistance against the drawn polygons, beside Magic's lumped figure.
 
-The model's DC resistance must lie within the specification's bounds of the resistance
-of the drawn polygons, in every extraction style the primitives corners use.
+Magic's lumped resistance counts squares along the centre line as the model does, so the
+model must also lie within the specification's bounds of the resistance of the drawn
+polygons, in every extraction style the primitives corners use.
 """
 
 from pathlib import Path

@@ -1,11 +1,13 @@
 """Magic's resistance and capacitance of a spiral winding, and its resistance from the polygons.
 
 Magic extracts a scratch copy of the cell in one of the kit's extraction styles. For R the
-copy holds only the winding, extresist writes its resistor network, and a nodal solve
-reduces the network to one DC resistance between la and lb. For C the copy holds the
-whole cell with its shield, and ext2spice's capacitors from the winding to the shield and
-substrate are summed. The polygon route rasterises the same winding and solves the nodal
-problem on the pixels, for use where Magic's resistance cannot be trusted.
+copy holds only the winding, and Magic's lumped resistance of the winding net, worked out
+from the area and perimeter of each resistance class, is added to that of the TopVia2 cuts.
+Two other routes run extresist, on the winding as drawn and on a copy turned by 45 degrees,
+and reduce its resistor network by a nodal solve. For C the copy holds the whole cell with
+its shield, and ext2spice's capacitors from the winding to the shield and substrate are
+summed. The polygon route rasterises the same winding and solves the nodal problem on the
+pixels.
 """
 
 import argparse
@@ -51,6 +53,16 @@ class ExtractionError(Exception):
 class Network:
     nodes: dict          # name -> (x, y) in Magic's internal units
     resistors: list      # (node, node, ohm)
+    unit_nm: float = 0.0
+
+
+@dataclass
+class ExtNets:
+    milliohm_per_unit: float     # the file's resistance unit
+    unit_nm: float               # the file's length unit
+    sheets: list                 # milliohm per square of each resistance class
+    nodes: dict                  # name -> (resistance in file units, [(area, perimeter)])
+    equivalences: list           # (name, name)
 
 
 @dataclass
@@ -249,6 +261,7 @@ def parse_res_ext(text):
     """Nodes and resistors of an extresist network (.res.ext), every line accounted for."""
     nodes = {}
     resistors = []
+    unit_nm = 0.0
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -257,6 +270,7 @@ def parse_res_ext(text):
             if fields[0] == "scale" and len(fields) == 4:
                 for value in fields[1:]:
                     float(value)
+                unit_nm = float(fields[3]) * 10
             elif fields[0] == "rnode" and len(fields) == 7:
                 nodes[unquote(fields[1])] = (int(fields[4]), int(fields[5]))
             elif fields[0] == "resist" and len(fields) == 4:
@@ -269,7 +283,7 @@ def parse_res_ext(text):
         except ValueError as error:
             raise ExtractionError(f"resistor network line {number} is not understood: "
                                   f"'{line.strip()}'") from error
-    return Network(nodes, resistors)
+    return Network(nodes, resistors, unit_nm)
 
 
 def unquote(text):
@@ -278,8 +292,8 @@ def unquote(text):
     return text[1:-1]
 
 
-def reduce_network(resistors, node_a, node_b):
-    """DC resistance between two nodes of a resistor network, by a nodal solve."""
+def network_arrays(resistors, node_a, node_b):
+    """Node numbers and the two ends and conductance of every resistor of a network."""
     names = {}
     for first, second, _ in resistors:
         names.setdefault(first, len(names))
@@ -292,12 +306,23 @@ def reduce_network(resistors, node_a, node_b):
     first = np.array([names[a] for a, _, _ in resistors])
     second = np.array([names[b] for _, b, _ in resistors])
     conductance = 1.0 / np.array([ohm for _, _, ohm in resistors])
+    return names, first, second, conductance
+
+
+def reduce_network(resistors, node_a, node_b):
+    """DC resistance between two nodes of a resistor network, by a nodal solve."""
+    names, first, second, conductance = network_arrays(resistors, node_a, node_b)
     return solve_between(len(names), first, second, conductance,
                          [names[node_a]], [names[node_b]])
 
 
 def solve_between(count, first, second, conductance, terminal_a, terminal_b):
     """Resistance between two sets of tied nodes of a conductance graph."""
+    return solve_voltages(count, first, second, conductance, terminal_a, terminal_b)[1]
+
+
+def solve_voltages(count, first, second, conductance, terminal_a, terminal_b):
+    """Node voltages with terminal a at 1 V and b at 0 V, and the resistance between them."""
     rows = np.concatenate([first, second, first, second])
     columns = np.concatenate([first, second, second, first])
     values = np.concatenate([conductance, conductance, -conductance, -conductance])
@@ -323,10 +348,170 @@ def solve_between(count, first, second, conductance, terminal_a, terminal_b):
     current = (matrix @ voltage)[terminal_a].sum()
     if not np.isfinite(current) or current <= 0:
         raise ExtractionError("the nodal solve gave no finite current between the terminals")
-    return 1.0 / current
+    return voltage, 1.0 / current
+
+
+# Magic's lumped resistance
+
+EXT_NODE_FIELDS = 7          # node "name" R C x y type, then area and perimeter per class
+EXT_IGNORED = ("timestamp", "version", "tech", "style", "port", "cap")
+
+
+def parse_ext(text):
+    """Resistance classes, nodes and equivalences of a .ext, every line accounted for."""
+    scale = sheets = None
+    nodes = {}
+    equivalences = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "scale" and len(fields) == 4:
+                scale = [float(value) for value in fields[1:]]
+            elif fields[0] == "resistclasses":
+                sheets = [int(value) for value in fields[1:]]
+            elif fields[0] in ("node", "substrate"):
+                if sheets is None or len(fields) != EXT_NODE_FIELDS + 2 * len(sheets):
+                    raise ValueError(fields[0])
+                counts = [int(value) for value in fields[EXT_NODE_FIELDS:]]
+                resistance = int(fields[2])
+                float(fields[3])
+                if fields[0] == "node":
+                    nodes[unquote(fields[1])] = (resistance, list(zip(counts[::2], counts[1::2])))
+            elif fields[0] == "equiv" and len(fields) == 3:
+                equivalences.append((unquote(fields[1]), unquote(fields[2])))
+            elif fields[0] not in EXT_IGNORED:
+                raise ValueError(fields[0])
+        except ValueError as error:
+            raise ExtractionError(f"extraction file line {number} is not understood: "
+                                  f"'{line.strip()}'") from error
+    if scale is None or sheets is None:
+        raise ExtractionError("the extraction file has no scale or no resistclasses line")
+    return ExtNets(scale[0], scale[2] * 10, sheets, nodes, equivalences)
+
+
+def winding_node(nets):
+    """The one node of the winding copy, which la and lb must both name."""
+    names = {name: name for name in nets.nodes}
+
+    def root(name):
+        while names.setdefault(name, name) != name:
+            name = names[name]
+        return name
+
+    for first, second in nets.equivalences:
+        names[root(first)] = root(second)
+    owners = {root(name): name for name in nets.nodes}
+    terminals = {terminal: owners.get(root(terminal)) for terminal in TERMINALS}
+    for terminal, node in terminals.items():
+        if node is None:
+            raise ExtractionError(f"Magic's extraction has no node named {terminal}")
+    if terminals["la"] != terminals["lb"]:
+        raise ExtractionError("Magic extracts la and lb as two nets, so the winding is open")
+    if len(nets.nodes) != 1:
+        raise ExtractionError(f"Magic finds {len(nets.nodes)} nets in the winding copy, not one")
+    return terminals["la"]
+
+
+def lumped_milliohm(sheets, pairs):
+    """Magic's lumped resistance: each class as the rectangle of its area and perimeter."""
+    total = 0.0
+    for sheet, (area, perimeter) in zip(sheets, pairs):
+        if area == 0 and perimeter == 0:
+            continue
+        discriminant = float(perimeter) ** 2 - 16.0 * area
+        if area < 0 or perimeter <= 0 or discriminant <= 0:
+            raise ExtractionError(f"area {area} and perimeter {perimeter} of a resistance class "
+                                  f"fit no rectangle")
+        root = np.sqrt(discriminant)
+        total += sheet * (perimeter + root) / (perimeter - root)
+    return total
+
+
+def lumped_resistance(ext_text, drawn_um2):
+    """Magic's lumped resistance of the winding net in milliohm, from a .ext.
+
+    The value is checked against the one Magic prints, rounded to its resistance unit, and
+    the net's area against the drawn area of its layers.
+    """
+    nets = parse_ext(ext_text)
+    printed, pairs = nets.nodes[winding_node(nets)]
+    milliohm = lumped_milliohm(nets.sheets, pairs)
+    if abs(milliohm / nets.milliohm_per_unit - printed) > 0.5 + 1e-4 * printed:
+        raise ExtractionError(f"the lumped resistance worked out from Magic's areas and "
+                              f"perimeters, {milliohm / 1000:.4g} ohm, does not round to the "
+                              f"{printed * nets.milliohm_per_unit / 1000:g} ohm Magic prints")
+    extracted_um2 = sum(area for area, _ in pairs) * (nets.unit_nm * 1e-3) ** 2
+    if abs(extracted_um2 - drawn_um2) > 1e-4 * drawn_um2:
+        raise ExtractionError(f"Magic's winding net covers {extracted_um2:.6g} um2, but its "
+                              f"drawn layers cover {drawn_um2:.6g} um2")
+    return milliohm
+
+
+def via_array(kit, winding_gds, cell_name):
+    """Cut count of the copy's TopVia2 array, and the drawn area of its two metals."""
+    layout, cell = load_flat(winding_gds, cell_name)
+    regions = {name: layer_shapes(layout, cell, *kit.GDS[name])[0].merged()
+               for name in WINDING_LAYERS}
+    cuts = regions["TopVia2"]
+    landing = (regions["TopMetal2"] & regions["TopMetal1"]).merged()
+    if not (cuts - landing).is_empty():
+        raise ExtractionError("a TopVia2 cut is not covered by both TopMetal1 and TopMetal2")
+    if landing.interacting(cuts).count() != 1:
+        raise ExtractionError("the TopVia2 cuts are not one array between the winding and "
+                              "the underpass")
+    drawn_um2 = (regions["TopMetal2"].area() + regions["TopMetal1"].area()) * layout.dbu ** 2
+    return cuts.count(), drawn_um2
 
 
 def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
+    """Magic's lumped resistance of the winding and the resistance of its via array.
+
+    Magic fits one rectangle to the area and perimeter of each resistance class of a net.
+    For a band of constant width that is the band's centre-line length over its width,
+    whatever its bends, so unlike extresist it does not depend on how the 45 degree sides
+    are cut into tiles. The value counts all of the net's metal, so it stands for the
+    resistance between la and lb only when they sit at the two ends of the winding.
+    Magic prints it rounded to whole ohms, so it is worked out again here from the same
+    areas and perimeters. It leaves out contacts, so the cuts are added at the style's
+    value, which holds only when la and lb are on different metals.
+    """
+    kit = kit or load_kit("sg13g2")
+    style_name = magic_style(kit, style)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    winding = folder / "winding.gds"
+    write_winding_copy(kit, gds, cell_name, winding)
+    layout, cell = load_flat(gds, cell_name)
+    metals = {find_terminal(kit, layout, cell, name)[0] for name in TERMINALS}
+    if len(metals) != 2:
+        raise ExtractionError(f"la and lb are both on {metals.pop()}, so the TopVia2 cuts are "
+                              f"not in series between them")
+    cut_count, drawn_um2 = via_array(kit, winding, cell_name)
+
+    script = "\n".join([
+        f"gds read {{{winding.resolve()}}}",
+        f"load {cell_name}",
+        "select top cell",
+        f"extract style {style_name}",
+        "extract all",
+        "quit -noprompt",
+        ""])
+    log = run_magic(kit, script, folder, cell_name, timeout)
+    ext_path = folder / f"{cell_name}.ext"
+    check_style_taken(log, ext_path, style_name)
+    milliohm = lumped_resistance(ext_path.read_text(), drawn_um2)
+    source = (f"Magic's lumped resistance in style {style_name} of the winding alone "
+              f"(TopMetal2, TopVia2, TopMetal1), from the area and perimeter of each "
+              f"resistance class, plus {cut_count} TopVia2 cuts in parallel")
+    return Resistance(milliohm / 1000 + kit.VIA_RESISTANCE["TopVia2"][style] / cut_count,
+                      source)
+
+
+# extresist
+
+def extresist_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
     kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
     folder = Path(folder)
@@ -334,13 +519,163 @@ def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECO
     winding = folder / "winding.gds"
     write_winding_copy(kit, gds, cell_name, winding)
     # Magic takes the current in each tile along its longer spread of breakpoints, and
-    # it cuts a 45 degree side into thin horizontal tiles, so those sides read several
-    # times their drawn resistance. polygon_resistance is the stand-in for such windings.
+    # it cuts a 45 degree side into thin tiles, so those sides read several times their
+    # drawn resistance.
     network = magic_network(kit, winding, cell_name, style, folder, timeout)
     ohm = reduce_network(network.resistors, *TERMINALS)
     source = (f"Magic extresist in style {style_name} on the winding alone (TopMetal2, "
               f"TopVia2, TopMetal1), {len(network.resistors)} resistors reduced between la and lb")
     return Resistance(ohm, source)
+
+
+def turn(point):
+    """45 degrees counter-clockwise at a scale of sqrt(2), which keeps every vertex on the
+    grid and every 45 degree edge exact. A sheet's squares do not change with the scale."""
+    return kdb.Point(point.x - point.y, point.x + point.y)
+
+
+def write_turned_copy(kit, gds, cell_name, path):
+    """The winding turned by 45 degrees, with la as a port and lb on an upright stub.
+
+    A point label on a split tile gives extresist no node, so lb moves onto a TopMetal1
+    stub that sticks out of the end of its metal, past the side of the copy its pin
+    touches, where the turned frame leaves the stub upright.
+    """
+    layout, cell = load_flat(gds, cell_name)
+    copy = kdb.Layout()
+    copy.dbu = layout.dbu
+    target = copy.create_cell(cell_name)
+    for name in ("TopMetal2", "TopMetal1"):
+        shapes = target.shapes(copy.layer(*kit.GDS[name]))
+        for polygon in layer_shapes(layout, cell, *kit.GDS[name])[0].merged().each():
+            turned = kdb.Polygon([turn(point) for point in polygon.each_point_hull()])
+            for hole in range(polygon.holes()):
+                turned.insert_hole([turn(point) for point in polygon.each_point_hole(hole)])
+            shapes.insert(turned)
+    # each cut stays an upright square of its own size at its turned centre
+    cuts, _ = layer_shapes(layout, cell, *kit.GDS["TopVia2"])
+    for cut in cuts.each():
+        box = cut.bbox()
+        centre = turn(box.center())
+        half = kdb.Vector(box.width() // 2, box.height() // 2)
+        target.shapes(copy.layer(*kit.GDS["TopVia2"])).insert(
+            kdb.Box(centre - half, centre + half))
+
+    outline = layer_shapes(layout, cell, *kit.GDS["TopMetal2"])[0].bbox() + \
+        layer_shapes(layout, cell, *kit.GDS["TopMetal1"])[0].bbox()
+    metal, point, box = find_terminal(kit, layout, cell, "la")
+    layer = kit.GDS[metal][0]
+    centre = turn(point)
+    half = kdb.Vector(round(1.0 / layout.dbu), round(1.0 / layout.dbu))
+    target.shapes(copy.layer(layer, TEXT_DATATYPE)).insert(kdb.Text("la", kdb.Trans(centre)))
+    target.shapes(copy.layer(layer, PIN_DATATYPE)).insert(kdb.Box(centre - half, centre + half))
+
+    metal, point, box = find_terminal(kit, layout, cell, "lb")
+    sides = {(1, 0): box.right == outline.right, (-1, 0): box.left == outline.left,
+             (0, 1): box.top == outline.top, (0, -1): box.bottom == outline.bottom}
+    outward = [side for side, touches in sides.items() if touches]
+    if len(outward) > 1:
+        # a pin on a straight lead also touches the lead's sides; its end is its short side
+        outward = [(dx, dy) for dx, dy in outward if (dx != 0) == (box.width() < box.height())]
+    if len(outward) != 1:
+        raise ExtractionError("the pin of lb touches no one side of the winding copy")
+    dx, dy = outward[0]
+    across = box.height() if dx else box.width()
+    face = kdb.Point(box.right if dx > 0 else box.left if dx < 0 else box.center().x,
+                     box.top if dy > 0 else box.bottom if dy < 0 else box.center().y)
+    direction = turn(kdb.Point(dx, dy))
+    # the stub reaches a tenth of the pin's width back over the metal to join it
+    inside, outside = across // 10, across
+    corner = turn(face) - kdb.Vector(direction.x * inside, direction.y * inside)
+    far = turn(face) + kdb.Vector(direction.x * outside, direction.y * outside)
+    layer = kit.GDS[metal]
+    target.shapes(copy.layer(*layer)).insert(kdb.Box(corner, far))
+    label = turn(face) + kdb.Vector(direction.x * outside // 2, direction.y * outside // 2)
+    target.shapes(copy.layer(layer[0], TEXT_DATATYPE)).insert(kdb.Text("lb", kdb.Trans(label)))
+    copy.write(str(path))
+
+
+def resistor_powers(network):
+    """Each resistor's share of the la to lb resistance, and its midpoint in nm."""
+    names, first, second, conductance = network_arrays(network.resistors, *TERMINALS)
+    missing = [name for name in names if name not in network.nodes]
+    if missing:
+        raise ExtractionError(f"the resistor network has no position for node {missing[0]}")
+    voltage, total = solve_voltages(len(names), first, second, conductance,
+                                    [names["la"]], [names["lb"]])
+    position = np.array([network.nodes[name] for name in names], float) * network.unit_nm
+    middle = (position[first] + position[second]) / 2
+    # at one ampere the power of a resistor is its share of the total resistance
+    return (voltage[first] - voltage[second]) ** 2 * conductance * total ** 2, middle
+
+
+def diagonal_mask(kit, layout, cell, points):
+    """Points on the 45 degree sides or in the jogs, cut from the rest at the bisectors.
+
+    The 45 degree edges of the winding are centred on the octagon, and a corner's bisector
+    runs at an odd multiple of 22.5 degrees from that centre. Those of the edges that lie
+    in a straight side's sector belong to jogs, and their bounding box is the jog band.
+    """
+    scale = layout.dbu * 1000
+    edges = [edge for edge in layer_shapes(layout, cell, *kit.GDS["TopMetal2"])[0]
+             .merged().edges().each() if edge.dx() and abs(edge.dx()) == abs(edge.dy())]
+    if not edges:
+        raise ExtractionError("the winding has no 45 degree edge")
+    ends = np.array([[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in edges],
+                    float) * scale
+    corners = np.concatenate([ends[:, :2], ends[:, 2:]])
+    centre = (corners.min(axis=0) + corners.max(axis=0)) / 2
+    angles = np.arange(8) * np.pi / 4
+    normals = np.stack([np.cos(angles), np.sin(angles)], 1)
+
+    def sector(where):
+        return np.argmax((where - centre) @ normals.T, axis=1)
+
+    mask = sector(points) % 2 == 1
+    edge_sector = sector((ends[:, :2] + ends[:, 2:]) / 2)
+    for straight in range(0, 8, 2):
+        jogs = ends[edge_sector == straight]
+        if not len(jogs):
+            continue
+        low = np.minimum(jogs[:, :2], jogs[:, 2:]).min(axis=0)
+        high = np.maximum(jogs[:, :2], jogs[:, 2:]).max(axis=0)
+        mask |= np.all((points >= low) & (points <= high), axis=1)
+    return mask
+
+
+def turned_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
+    """extresist on the winding as drawn for its straight sides, lead, underpass and vias,
+    and on a copy turned by 45 degrees for its diagonal sides and jogs, summed in series.
+
+    Each network is solved for one ampere, and every resistor's power goes to the region
+    of its midpoint. The regions are cut at the corners' bisectors, which are
+    equipotentials of a bend between two sides of equal width.
+    """
+    kit = kit or load_kit("sg13g2")
+    style_name = magic_style(kit, style)
+    folder = Path(folder)
+    drawn_folder, turned_folder = folder / "drawn", folder / "turned"
+    for path in (drawn_folder, turned_folder):
+        path.mkdir(parents=True, exist_ok=True)
+    drawn_gds = drawn_folder / "winding.gds"
+    write_winding_copy(kit, gds, cell_name, drawn_gds)
+    layout, cell = load_flat(gds, cell_name)
+    diagonal_mask(kit, layout, cell, np.zeros((0, 2)))
+    turned_gds = turned_folder / "winding.gds"
+    write_turned_copy(kit, gds, cell_name, turned_gds)
+
+    drawn_power, drawn_middle = resistor_powers(
+        magic_network(kit, drawn_gds, cell_name, style, drawn_folder, timeout))
+    turned_power, turned_middle = resistor_powers(
+        magic_network(kit, turned_gds, cell_name, style, turned_folder, timeout))
+    turned_middle = np.stack([turned_middle[:, 0] + turned_middle[:, 1],
+                              turned_middle[:, 1] - turned_middle[:, 0]], 1) / 2
+    straight = drawn_power[~diagonal_mask(kit, layout, cell, drawn_middle)].sum()
+    diagonal = turned_power[diagonal_mask(kit, layout, cell, turned_middle)].sum()
+    source = (f"Magic extresist in style {style_name}, {straight:.4g} ohm of straight sides, "
+              f"lead, underpass and vias from the winding as drawn and {diagonal:.4g} ohm of "
+              f"diagonal sides and jogs from the winding turned by 45 degrees")
+    return Resistance(straight + diagonal, source)
 
 
 def parse_capacitors(text):
@@ -526,21 +861,27 @@ def polygon_resistance(gds, cell_name, style, kit=None, pixel_um=PIXEL_UM):
     return PolygonResistance(ohm, fine, coarse, source)
 
 
+ROUTES = ("lumped", "extresist", "turned", "polygons")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.measure.spiral_extract")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("style", help="typical, wcs or bcs")
     parser.add_argument("--work", default="build/spiral_extract", help="scratch folder")
-    parser.add_argument("--r-from-polygons", action="store_true",
-                        help="R from the drawn polygons in place of Magic's extresist")
+    parser.add_argument("--r-route", choices=ROUTES, default="lumped",
+                        help="Magic's lumped resistance (the bench's), extresist on the winding "
+                        "as drawn, extresist on it and on a turned copy, or the drawn polygons")
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
-        if args.r_from_polygons:
+        if args.r_route == "polygons":
             resistance = polygon_resistance(args.gds, args.cell, args.style)
         else:
-            resistance = magic_resistance(args.gds, args.cell, args.style, work / "r")
+            route = {"lumped": magic_resistance, "extresist": extresist_resistance,
+                     "turned": turned_resistance}[args.r_route]
+            resistance = route(args.gds, args.cell, args.style, work / "r")
         capacitance = magic_capacitance(args.gds, args.cell, args.style, work / "c")
     except ExtractionError as error:
         print(f"spiral_extract: {error}", file=sys.stderr)

@@ -259,7 +259,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/spiral.gds")
     parser.add_argument("--cell", default="spiral")
     parser.add_argument("--r-from-polygons", action="store_true",
-                        help="take the extracted R from the drawn polygons, not from extresist")
+                        help="take the extracted R from the drawn polygons, not from Magic")
     args = parser.parse_args(argv)
     try:
         lines = measure(args.gds, args.cell, args.r_from_polygons)

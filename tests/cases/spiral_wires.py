@@ -67,3 +67,17 @@ def bend_with_underpass(path, two_ports=False):
     return build(path, top_metal2=[(0, 0, 100, 10)], top_metal1=[(88, -2, 98, 102)],
                  cuts=[(90.5, 1.5), (92.5, 1.5), (90.5, 3.5), (92.5, 3.5)],
                  pins=pins, texts=texts)
+
+
+def two_layers(path, cell="wire", top_metal2_length=100.0, top_metal1_length=100.0):
+    """TopMetal2 from la to a 2x2 array of cuts, then TopMetal1 on to lb, both 10 um wide.
+
+    Each metal is one rectangle, so its squares are its length over 10 um.
+    """
+    start = top_metal2_length - 12
+    end = start + top_metal1_length
+    cuts = [(start + x, y) for x in (2.5, 4.5) for y in (1.5, 3.5)]
+    return build(path, cell, top_metal2=[(0, 0, top_metal2_length, 10)],
+                 top_metal1=[(start, 0, end, 10)], cuts=cuts,
+                 pins={"la": ("TopMetal2", (0, 0, 2, 10)),
+                       "lb": ("TopMetal1", (end - 2, 0, end, 10))})
