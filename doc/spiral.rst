@@ -152,9 +152,12 @@ Calibration
 
 The spiral_model bench measures the model with ngspice at 27 C (Magic's values are nominal),
 the DC resistance from LA to LB and the capacitance of LA and LB tied to SUB, and divides by
-Magic's extraction in the corner's style.
+Magic's extraction in the corner's style. Magic's resistance is its lumped resistance of the
+winding (see "Resistance of the winding in Magic" below), and the bench prints the
+resistance of the drawn polygons beside it, from a nodal solve on 0.25 and 0.5 um pixels
+extrapolated to zero size.
 
-.. list-table:: ``signoff run signoff/primitives.toml``, at the landing of the spiral
+.. list-table:: ``signoff run signoff/primitives.toml --only spec``
    :header-rows: 1
 
    * - Corner
@@ -170,8 +173,8 @@ Magic's extraction in the corner's style.
    * - typical
      - ngspice()
      - 4.391 Ω
-     - 13.10 Ω
-     - 0.335
+     - 4.385 Ω
+     - 1.001
      - 4.327 Ω
      - 1.015
      - 275.4 fF
@@ -180,8 +183,8 @@ Magic's extraction in the corner's style.
    * - slow_hot
      - ngspice(hrhc)
      - 5.994 Ω
-     - 17.80 Ω
-     - 0.337
+     - 5.984 Ω
+     - 1.002
      - 5.908 Ω
      - 1.015
      - 302.9 fF
@@ -190,24 +193,122 @@ Magic's extraction in the corner's style.
    * - fast_cold
      - ngspice(lrlc)
      - 2.808 Ω
-     - 8.41 Ω
-     - 0.334
+     - 2.806 Ω
+     - 1.001
      - 2.766 Ω
      - 1.015
      - 247.9 fF
      - 291.9 fF
      - 0.849
 
-spiral_c is met at every corner. spiral_r is not: Magic's extresist runs on the winding, but
-it takes each diagonal side of the octagon as a stack of thin horizontal tiles, each read as
-a sideways resistor, and reports about three times the drawn resistance. On Manhattan test
-wires it agrees with a nodal solve within 0.7 %. Two workarounds were needed to get that
-far: extresist crashes (exit 139) when LA and LB are both ports of one net, so LB is given
-as a plain label, and Magic reads the no-fill markers as obstructions that remove the
-fringe capacitance, so they are dropped from the copy it extracts. spiral_r stays in
-``signoff/pending``, and the resistance of the drawn polygons stands in, from a nodal solve
-on 0.25 and 0.5 um pixels extrapolated to zero size, which the model matches within 1.5 %.
+spiral_r and spiral_c are met at every corner. The model and Magic's lumped value both count
+the winding's squares along its centre line, so they agree within 0.2 %. The drawn polygons
+read 1.5 % less, because the current crowds to the inside of every bend, and r_ratio cannot
+see that difference. r_ratio_polygons does.
 
-The model's C_ox sits 12 to 15 % under Magic's. Magic gives each turn's edges their own
-fringe, while the model treats the closely spaced turns as one plate. No field solver
-decides between them.
+Magic reads the no-fill markers as obstructions that remove the fringe capacitance, so they
+are dropped from the copy it extracts for C. The model's C_ox sits 12 to 15 % under Magic's.
+Magic gives each turn's edges their own fringe, while the model treats the closely spaced
+turns as one plate. No field solver decides between them.
+
+Resistance of the winding in Magic
+----------------------------------
+
+Three ways of getting the winding's resistance out of Magic 8.3.629 were tried. Each works
+on a copy of the cell that holds only TopMetal2, TopVia2 and TopMetal1, with LA as a port
+and LB as a plain label, because extresist crashes (exit 139) when two ports of one net are
+shorted, and to Magic LA and LB are one net. The figures come from ::
+
+    build/venv/bin/python -m ormer_bridge.measure.spiral_extract build/gds/spiral.gds spiral STYLE --r-route ROUTE
+
+with STYLE typical, wcs and bcs, and each r_ratio is the bench's R model above over the
+figure.
+
+.. list-table:: Magic's resistance of the winding, by route
+   :header-rows: 1
+
+   * - Route
+     - typical
+     - wcs
+     - bcs
+     - r_ratio
+   * - ``extresist``
+     - 13.10 Ω
+     - 17.80 Ω
+     - 8.415 Ω
+     - 0.335, 0.337, 0.334
+   * - ``lumped``
+     - 4.385 Ω
+     - 5.984 Ω
+     - 2.806 Ω
+     - 1.001, 1.002, 1.001
+   * - ``turned``
+     - 6.046 Ω
+     - 8.207 Ω
+     - 3.905 Ω
+     - 0.726, 0.730, 0.719
+   * - ``polygons``
+     - 4.327 Ω
+     - 5.908 Ω
+     - 2.766 Ω
+     - 1.015, 1.015, 1.015
+
+Only the lumped route reaches the row, and the bench uses it.
+
+extresist on split tiles
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic already keeps the 45 degree edges as split tiles when it reads the GDS. After
+``gds read``, ``load spiral`` and ``save``, the copy's metal7 holds 786 triangles (``tri``)
+and 674 rectangles. The route runs ``extract all``, ``extresist tolerance 1``,
+``extresist simplify off`` and ``extresist all``, and a nodal solve reduces the 5829
+resistors of the network between LA and LB. The only GDS input option that concerns
+non-Manhattan polygons, ``gds polygon subcells yes`` given before ``gds read``, puts them into
+subcells and gives 12.79 Ω at typical (run by hand on the route's copy).
+
+The figure is three times too high because extresist gives every tile, split or not, one
+resistor along x or y of its bounding box between its breakpoints. Current along a 45
+degree side crosses the tiles diagonally, and the four parallel diagonals of the winding
+cut each other's tiles into strips down to 0.3 um high, each read as a resistor across
+its width. On Manhattan wires the same route agrees with the polygons within 2 %
+(``tests/test_spiral_extract.py``).
+
+Lumped resistance
+~~~~~~~~~~~~~~~~~
+
+``extract all`` alone writes, for each net, the area A and perimeter P of every resistance
+class and a lumped resistance that takes each class as the one rectangle with that area and
+perimeter, (P + √(P² − 16A)) / (P − √(P² − 16A)) squares. For a band of constant width this
+is its centre-line length over its width whatever its bends, so the 45 degree sides count
+at their true length and the way they are cut into tiles does not matter. Magic prints the
+result in whole ohms (4 Ω at typical). The route works it out again from the same areas
+and perimeters, requires that it rounds to Magic's figure, that LA and LB are one net and
+the only one, and that the net's area equals the drawn area of TopMetal2 and TopMetal1. The
+lumped value leaves contacts out, so the route adds the 25 TopVia2 cuts in parallel at the
+style's value per cut (1.1, 2.2 and 0.5 Ω).
+
+The lumped value counts all of the net's metal, so it stands for the resistance between LA
+and LB only when they sit at the two ends of the winding, and the cuts are in series only
+when LA and LB are on different metals, which the route checks. A local neck changes the
+area and perimeter little, so the lumped value counts only part of its resistance. The
+polygons beside it in the bench would show one.
+
+Turned copy
+~~~~~~~~~~~
+
+The winding is extracted with extresist twice, as drawn and turned by 45 degrees, so that
+in the turned copy the diagonal sides and the jogs are Manhattan. The turn maps (x, y) to
+(x − y, x + y). It scales the layout by √2 but keeps every vertex on the 5 nm grid and every
+edge at exactly 0 or 45 degrees, and a sheet's squares do not change with the scale. Each
+network is solved for one ampere from LA to LB, and the power of every resistor goes to the
+region of its midpoint. The straight sides, the lead, the underpass and the vias are taken
+from the drawn copy, the diagonal sides and the jogs from the turned one. The regions are cut
+at the corners' bisectors, which are equipotentials of a bend between two sides of equal
+width, so the pieces need no ports of their own along the slanted cut faces, where Magic
+could not place one. In the turned copy LB moves onto an upright TopMetal1 stub past the end
+of the underpass, because a point label on a split tile gives extresist no node.
+
+The sum, 6.05 Ω at typical, is 2.86 Ω from the straight regions and 3.19 Ω from the diagonal
+ones, where each should hold about half of the polygons' 4.33 Ω. Every bend joins a
+Manhattan side to a diagonal one in either frame, and extresist's error sits in the split
+tiles at the bends, so turning the copy cannot remove it.
