@@ -203,8 +203,9 @@ extrapolated to zero size.
 
 spiral_r and spiral_c are met at every corner. The model and Magic's lumped value both count
 the winding's squares along its centre line, so they agree within 0.2 %. The drawn polygons
-read 1.5 % less, because the current crowds to the inside of every bend, and r_ratio cannot
-see that difference. r_ratio_polygons does.
+read 1.5 % under the model, mostly because the current takes the inside of each bend, which
+a centre-line count does not see. r_ratio cannot show that difference, r_ratio_polygons
+does.
 
 Magic reads the no-fill markers as obstructions that remove the fringe capacitance, so they
 are dropped from the copy it extracts for C. The model's C_ox sits 12 to 15 % under Magic's.
