@@ -20,19 +20,26 @@ build/venv/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 	touch $@
 
+# Each stage removes its earlier output first, so that a refused design file leaves no
+# file of any cell looking current. Magic draws into build/layout.new, which takes the
+# place of build/tcl, build/mag and build/gds only when every cell is drawn and marked.
 netlists: venv
+	rm -rf build/cells build/klayout/*.cdl
 	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_SG13G2) build
 
 layout: venv
-	$(PYTHON) -m ormer_bridge.build tcl $(DESIGN_SG13G2) build
-	mkdir -p build/mag build/gds
+	rm -rf build/tcl build/mag build/gds build/layout.new
+	$(PYTHON) -m ormer_bridge.build tcl $(DESIGN_SG13G2) build/layout.new
+	mkdir -p build/layout.new/mag build/layout.new/gds
 	set -e; for cell in $$($(PYTHON) -m ormer_bridge.build cells $(DESIGN_SG13G2)); do \
-	  rm -f build/gds/$$cell.gds build/mag/$$cell.mag; \
-	  (cd build/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl \
-	    > $$cell.log 2>&1 < /dev/null) || { tail -20 build/mag/$$cell.log; exit 1; }; \
-	  test -s build/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; tail -20 build/mag/$$cell.log; exit 1; }; \
+	  (cd build/layout.new/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl \
+	    > $$cell.log 2>&1 < /dev/null) || { tail -20 build/layout.new/mag/$$cell.log; exit 1; }; \
+	  test -s build/layout.new/gds/$$cell.gds || { echo "magic wrote no GDS for $$cell"; \
+	    tail -20 build/layout.new/mag/$$cell.log; exit 1; }; \
 	done
-	$(PYTHON) -m ormer_bridge.build marks $(DESIGN_SG13G2) build
+	$(PYTHON) -m ormer_bridge.build marks $(DESIGN_SG13G2) build/layout.new
+	mv build/layout.new/tcl build/layout.new/mag build/layout.new/gds build/
+	rmdir build/layout.new
 
 rings: layout netlists
 	$(PYTHON) -m ormer_bridge.build rings $(DESIGN_SG13G2) build

@@ -7,6 +7,26 @@ code draws everything else: rings, straps, vias, rails and ports. Magic in batch
 Tcl into ``build/mag`` and ``build/gds``, and the schematic of each cell is rendered from the same
 design file by a Jinja2 template.
 
+Design file
+-----------
+
+Each generator module declares the keys of its cell table once (``PARAMETERS``), each with
+its type, unit, the kit rule or minimum that bounds it and the grid it must sit on, and
+gives ``layout(design, name)`` and ``schematic(design, name)``. The registry
+(``ormer_bridge/generators.py``) maps the generator name of a cell table to its module, and
+``ormer_bridge.build`` finds every cell's generator there. The ``[guard_ring]`` table (ring
+width, contact pitch and device gap) is declared by the guard ring module and read by every
+generator that places a device in a ring.
+
+When a design file is read, the top level may hold only ``kit``, ``guard_ring`` and
+``cells``, and every table is checked against its declaration before anything is drawn or
+rendered. An unknown or missing key, a boolean or a fraction where a count belongs, a string
+where a number belongs, and a length off the grid or below its rule are refused, with the
+table and the key named. ``make layout`` and ``make netlists`` make both views of every cell
+before they write any file, so they refuse the same design files. Each stage first removes
+its earlier output, and ``make layout`` draws into ``build/layout.new``, which replaces
+``build/tcl``, ``build/mag`` and ``build/gds`` only when every cell is drawn.
+
 Inverter
 --------
 
@@ -52,9 +72,19 @@ there is a contact on every corner and the spacing is the same all the way round
 The ring check (``make rings``) reads the GDS with KLayout. It takes the number of NMOS and PMOS
 gate fingers from the schematic and the contact pitch from the design file, requires exactly
 that many gate regions of each type, requires each gate to lie in the hole of a closed ring of
-its own type, and measures the contact gaps along the ring's contact row. The guard ring
-sign-off cells, which hold no transistor, are checked as a ring alone: exactly one closed ring
-of the kind, contacts at the pitch.
+its own type, and measures the contact gaps along the ring's contact row.
+
+The sign-off cells guard_ring_n and guard_ring_p each draw the ring around one small device of
+its type (an sg13_lv_nmos, and an sg13_lv_pmos in its NWell), with the device's body on the
+ring's net. The drain, gate and source are labelled d, g and s on their Metal2, and the ring's
+net (vss or vdd) on its Metal1, so LVS shows that the ring is the body, and the ring check
+treats these cells like every other.
+
+A device sits at least the ``device_gap`` of the design file inside its ring. An NMOS
+device's Activ reaches the edge of its generated box, so the gap must hold the Activ space
+(Act.b) and the space from the ring's pSD, which Magic draws pSD.c1 beyond the ring's Activ,
+to the N+ Activ (pSD.d). Both give 0.21 um, which every generator that places a device in a
+ring checks.
 
 Switch arrays
 -------------
@@ -147,13 +177,13 @@ Sign-off cells
      - 37.9
      - 4.1
    * - guard_ring_n
-     - p+ ring around a 4.0 by 3.0 um box
-     - 20.5
-     - 0
+     - p+ ring around one 1.0/0.13 um NMOS
+     - 10.8
+     - GUARD_N_WIRING
    * - guard_ring_p
-     - n+ ring in NWell around a 4.0 by 3.0 um box
-     - 25.7
-     - 0.6
+     - n+ ring in NWell around one 1.0/0.13 um PMOS
+     - 16.1
+     - GUARD_P_WIRING
    * - header_array
      - Mph, 2500 um PMOS, L = 0.13 um, 4 by 5 groups of 25 fingers of 5 um
      - 3735
@@ -172,10 +202,9 @@ Sign-off cells
      - 914.9
 
 The areas and capacitances are the figures of ``signoff run signoff/primitives.toml`` at the
-landing of the switch arrays, decap and sink load. DRC and extraction pass for every cell, and
-LVS for all but the two ring cells and the spiral. Signoff's LVS refuses a schematic that
-holds no device, so the two ring cells stand in ``signoff/pending`` with a 'tool:' reason, and
-the ring-alone check stands in for their LVS (the spiral is in "Spiral inductor"). The faults
+landing of the switch arrays, decap and sink load, and for the two ring cells at the landing
+of their devices. DRC and extraction pass for every cell, and LVS for all but the spiral (see
+"Spiral inductor"). The faults
 guard_ring_gap (one ring side not drawn), guard_ring_deleted (no ring around Mns) and
 shield_segment are planted in copies of the project, and the ring and shield checks catch
 each one.

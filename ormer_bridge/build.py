@@ -4,99 +4,68 @@
     python3 -m ormer_bridge.build netlists DESIGN OUT  writes OUT/cells/CELL.spice
     python3 -m ormer_bridge.build marks DESIGN OUT     draws what Magic cannot on OUT/gds/CELL.gds
     python3 -m ormer_bridge.build rings DESIGN OUT     ring and shield checks of every cell
+
+Every cell's generator is found in the registry (ormer_bridge.generators).
 """
 
 import argparse
-import importlib
 import sys
 from pathlib import Path
 
+from . import generators
 from .design import DesignError, load_design
 from .kits import KitError
 from .layout.cell import SizeError
-from .layout.guard_ring import guard_ring_cell
-from .layout.inverter import inverter_cell, split_fingers
 from .layout.marks import add_marks
-from .layout.spiral import deck_parameters, spiral_cell, spiral_geometry
-from .render import TEMPLATES
-
-# Generators in modules of their own; each module has layout(design, name) returning a
-# Cell and schematic(design, name) returning the schematic's text.
-MODULES = {
-    "header_array": "ormer_bridge.layout.header",
-    "decap_array": "ormer_bridge.layout.decap",
-    "sink_load": "ormer_bridge.blocks.sink_load",
-}
 
 
-def generator_module(generator):
-    return importlib.import_module(MODULES[generator])
+def in_cell(name, make, *arguments):
+    """Run one generator step, naming the cell in a size error."""
+    try:
+        return make(*arguments)
+    except SizeError as error:
+        if str(error).startswith((f"{name}:", f"cell {name}:")):
+            raise
+        raise SizeError(f"cell {name}: {error}") from None
 
 
 def make_layout(design, name):
-    kit = design["kit_module"]
-    spec = dict(design["cells"][name])
-    ring = design["guard_ring"]
-    generator = spec.pop("generator")
-    if generator == "inverter":
-        return inverter_cell(kit, name, ring_width=ring["width"], contact_pitch=ring["contact_pitch"],
-                             device_gap=ring["device_gap"], **spec)
-    if generator == "guard_ring":
-        return guard_ring_cell(kit, name, width=ring["width"], pitch=ring["contact_pitch"], **spec)
-    if generator == "spiral":
-        return spiral_cell(kit, name, **spec)
-    if generator in MODULES:
-        return generator_module(generator).layout(design, name)
-    raise DesignError(f"cell {name}: unknown generator '{generator}'")
+    return in_cell(name, generators.of_cell(design, name).layout, design, name)
 
 
-def make_schematic(design, name, spiral_template="spiral.spice.j2"):
-    kit = design["kit_module"]
-    spec = design["cells"][name]
-    generator = spec["generator"]
-    if generator == "inverter":
-        groups = spec["groups"]
-        nmos = split_fingers("nmos", round(spec["nmos_width"] * 1000),
-                             round(spec["nmos_finger_width"] * 1000), groups)
-        pmos = split_fingers("pmos", round(spec["pmos_width"] * 1000),
-                             round(spec["pmos_finger_width"] * 1000), groups)
-        values = dict(name=name, groups=groups, length=f"{spec['length']:g}",
-                      nmos_model=kit.DEVICES["nmos"]["model"],
-                      pmos_model=kit.DEVICES["pmos"]["model"],
-                      nmos_fingers=nmos, pmos_fingers=pmos,
-                      nmos_group_width=f"{spec['nmos_width'] / groups:g}",
-                      pmos_group_width=f"{spec['pmos_width'] / groups:g}")
-        return TEMPLATES.get_template("inverter.spice.j2").render(**values)
-    if generator == "guard_ring":
-        return TEMPLATES.get_template("guard_ring.spice.j2").render(
-            name=name, kind=spec["kind"], port=spec["port"])
-    if generator == "spiral":
-        sizes = {key: value for key, value in spec.items() if key != "generator"}
-        deck = {key: f"{value:g}" for key, value in
-                deck_parameters(spiral_geometry(kit, **sizes)).items()}
-        return TEMPLATES.get_template(spiral_template).render(name=name, deck=deck, **sizes)
-    if generator in MODULES:
-        return generator_module(generator).schematic(design, name)
-    raise DesignError(f"cell {name}: unknown generator '{generator}'")
+def make_schematic(design, name):
+    return in_cell(name, generators.of_cell(design, name).schematic, design, name)
+
+
+def make_views(design, name):
+    """Further files of a cell beside its schematic, by path under the build folder."""
+    views = getattr(generators.of_cell(design, name), "views", None)
+    return in_cell(name, views, design, name) if views else {}
+
+
+def default_check(design, name, out):
+    from .layout.guard_ring import ring_values
+    from .measure import ring_check
+
+    pitch = ring_values(design, [name])["contact_pitch"]
+    return ring_check.check(Path(out, "gds", f"{name}.gds"), name,
+                            Path(out, "cells", f"{name}.spice"), pitch)
 
 
 def check_rings(design, names, out):
-    from .measure import ring_check, shield_check
-
     failed = 0
-    pitch = design["guard_ring"]["contact_pitch"]
     for name in names:
-        spec = design["cells"][name]
-        gds = Path(out, "gds", f"{name}.gds")
-        if spec["generator"] == "spiral":
-            result = shield_check.check(gds, name, design["path"], name)
-        elif spec["generator"] == "guard_ring":
-            result = ring_check.check_ring_alone(gds, name, spec["kind"], pitch)
-        else:
-            result = ring_check.check(gds, name, Path(out, "cells", f"{name}.spice"), pitch)
+        check = getattr(generators.of_cell(design, name), "check", default_check)
+        result = check(design, name, out)
         print("\n".join(result.lines))
         failed += not result.ok
     return 1 if failed else 0
+
+
+def write_all(files):
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 def main(argv=None):
@@ -124,20 +93,21 @@ def main(argv=None):
                     add_marks(Path(args.out, "gds", f"{name}.gds"), name, design["kit_module"],
                               cell.marks)
             return 0
+
+        # Both views of every cell are made before any file is written, so that tcl and
+        # netlists refuse the same design files and a refusal leaves no file half written.
+        files = {}
         for name in names:
+            layout = make_layout(design, name)
+            schematic = make_schematic(design, name)
             if args.what == "tcl":
-                path = Path(args.out, "tcl", f"{name}.tcl")
-                text = make_layout(design, name).tcl()
+                files[Path(args.out, "tcl", f"{name}.tcl")] = layout.tcl()
             else:
-                path = Path(args.out, "cells", f"{name}.spice")
-                text = make_schematic(design, name)
-                if design["cells"][name]["generator"] == "spiral":
-                    cdl = Path(args.out, "klayout", f"{name}.cdl")
-                    cdl.parent.mkdir(parents=True, exist_ok=True)
-                    cdl.write_text(make_schematic(design, name, "spiral.cdl.j2"))
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-    except (DesignError, KitError, SizeError, KeyError, TypeError) as error:
+                files[Path(args.out, "cells", f"{name}.spice")] = schematic
+                for path, text in make_views(design, name).items():
+                    files[Path(args.out, path)] = text
+        write_all(files)
+    except (DesignError, KitError, SizeError) as error:
         print(f"ormer_bridge.build: {error}", file=sys.stderr)
         return 2
     return 0

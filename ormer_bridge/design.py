@@ -10,7 +10,11 @@ class DesignError(ValueError):
     pass
 
 
+TOP_KEYS = ("kit", "guard_ring", "cells")
+
+
 def load_design(path):
+    """Read a design file and check every table against its generator's parameters."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"design file {path} does not exist")
@@ -18,8 +22,44 @@ def load_design(path):
         design = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} cannot be read: {error}") from error
-    if "kit" not in design or "cells" not in design:
-        raise DesignError(f"design file {path} needs 'kit' and a [cells] table")
-    design["kit_module"] = load_kit(design["kit"])
+    try:
+        check_top(design)
+        design["kit_module"] = load_kit(design["kit"])
+        check_design(design)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
     design["path"] = path
     return design
+
+
+def check_top(design):
+    unknown = sorted(set(design) - set(TOP_KEYS))
+    if unknown:
+        raise DesignError(f"unknown top-level keys: {', '.join(unknown)} "
+                          f"(known: {', '.join(TOP_KEYS)})")
+    if "kit" not in design or "cells" not in design:
+        raise DesignError("a design file needs 'kit' and a [cells] table")
+    if not isinstance(design["kit"], str):
+        raise DesignError(f"kit = {design['kit']!r}: must be a kit name")
+    cells = design["cells"]
+    if not isinstance(cells, dict) or not cells:
+        raise DesignError("[cells] must be a table of at least one cell table")
+
+
+def check_design(design):
+    """Check every cell table, and [guard_ring] where a generator reads it, before drawing."""
+    from . import generators
+    from .layout.guard_ring import ring_values
+    from .parameters import check_table
+
+    kit = design["kit_module"]
+    readers = []
+    for name, table in design["cells"].items():
+        if not isinstance(table, dict):
+            raise DesignError(f"[cells.{name}] must be a table")
+        module = generators.of_cell(design, name)
+        check_table(kit, table, module.PARAMETERS, f"[cells.{name}]", skip=("generator",))
+        if getattr(module, "USES_RING", False):
+            readers.append(name)
+    if readers or "guard_ring" in design:
+        ring_values(design, readers)

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from ormer_bridge.build import main as build_main, make_schematic
-from ormer_bridge.design import load_design
+from ormer_bridge.design import DesignError, load_design
 from ormer_bridge.kits import KitError, load_kit
 from ormer_bridge.layout.cell import SizeError
 from ormer_bridge.layout.decap import decap_cell, layout, schematic
@@ -146,11 +146,11 @@ def test_fixed_spacings_must_hold_the_kit_rules(rule, limit, what):
 
 
 def test_section_with_a_missing_or_unknown_key_is_refused():
-    with pytest.raises(SizeError, match="missing bus_width"):
+    with pytest.raises(DesignError, match=r"\[cells.decap\] has no value for bus_width"):
         layout(design_with(bus_width=None), "decap")
-    with pytest.raises(SizeError, match="unknown keys guard"):
+    with pytest.raises(DesignError, match=r"\[cells.decap\] has unknown keys: guard"):
         schematic(design_with(guard=1), "decap")
-    with pytest.raises(SizeError, match="rows must be"):
+    with pytest.raises(DesignError, match=r"\[cells.decap\] rows = 0: must be at least 1"):
         schematic(design_with(rows=0), "decap")
 
 

@@ -5,7 +5,7 @@ from ormer_bridge.design import DesignError, load_design
 from ormer_bridge.kits import KitError, load_kit
 from ormer_bridge.layout.cell import Box, Cell, SizeError
 from ormer_bridge.layout.fet import fet_size
-from ormer_bridge.layout.guard_ring import guard_ring_cell, ring_geometry
+from ormer_bridge.layout.guard_ring import draw_ring, guard_ring_cell, ring_geometry
 from ormer_bridge.layout.inverter import inverter_cell
 
 KIT = load_kit("sg13g2")
@@ -74,12 +74,12 @@ def test_unknown_strap_metal_is_refused():
 
 
 def test_ring_narrower_than_a_contact_is_refused():
-    with pytest.raises(SizeError, match="below a contact"):
+    with pytest.raises(SizeError, match=r"ring width 0.29 um is below Cnt.a \+ 2 Cnt.c \(0.3 um\)"):
         ring_geometry(KIT, Box(0, 0, 4000, 3000), 290, 360)
 
 
 def test_contact_pitch_below_rules_is_refused():
-    with pytest.raises(SizeError, match="pitch 0.33 um is below"):
+    with pytest.raises(SizeError, match=r"pitch 0.33 um is below Cnt.a \+ Cnt.b"):
         ring_geometry(KIT, Box(0, 0, 4000, 3000), 360, 330)
 
 
@@ -93,7 +93,8 @@ def test_ring_centre_line_is_whole_pitches():
 
 
 def test_ring_contacts_sit_at_the_pitch():
-    cell = guard_ring_cell(KIT, "ring", "n", 4.0, 3.0, 0.36, 0.36, "vss")
+    cell = Cell("ring", KIT)
+    draw_ring(cell, KIT, "n", Box(0, 0, 4000, 3000), 360, 360)
     contacts = [cell.lines[i - 1] for i, line in enumerate(cell.lines) if line == "paint psc"]
     # centre line 4.68 by 3.6 um: 13 and 10 pitches, 2 * (13 + 10) contacts
     assert len(contacts) == 46
@@ -200,3 +201,26 @@ def test_switch_schematic_carries_the_total_width():
                    if line.startswith("XM")]
         assert all(d[5] == model and d[2] == "g" and d[3] == d[4] == "s" for d in devices)
         assert sum(float(d[6][2:-1]) for d in devices) == pytest.approx(total)
+
+
+@pytest.mark.parametrize("kind, port, model", [("n", "vss", "sg13_lv_nmos"), ("p", "vdd", "sg13_lv_pmos")])
+def test_guard_ring_cell_holds_one_device_with_its_body_on_the_ring(kind, port, model):
+    cell = guard_ring_cell(KIT, "ring", kind, 1.0, 0.13, 0.36, 0.36, 0.5, port)
+    assert cell.ports == ["d", "g", "s", port]
+    text = cell.tcl()
+    assert text.count("magic::gencell") == 1
+    assert f"magic::gencell sg13g2::{model} xm0 w 1 l 0.13 nf 1 " in text
+    design = load_design("design/sg13g2/primitives.toml")
+    name = f"guard_ring_{kind}"
+    lines = [line.split() for line in make_schematic(design, name).splitlines()]
+    assert [".subckt", name, "d", "g", "s", port] in lines
+    assert ["XM0", "d", "g", "s", port, model, "w=1u", "l=0.13u", "ng=1"] in lines
+
+
+def test_guard_ring_cell_refusals():
+    with pytest.raises(SizeError, match="ring kind 'x'"):
+        guard_ring_cell(KIT, "ring", "x", 1.0, 0.13, 0.36, 0.36, 0.5, "vss")
+    with pytest.raises(SizeError, match="port 'd' is also a device port"):
+        guard_ring_cell(KIT, "ring", "n", 1.0, 0.13, 0.36, 0.36, 0.5, "d")
+    with pytest.raises(SizeError, match="no room for the drain vias"):
+        guard_ring_cell(KIT, "ring", "n", 0.5, 0.13, 0.36, 0.36, 0.5, "vss")

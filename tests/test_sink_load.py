@@ -9,7 +9,7 @@ import pytest
 
 from ormer_bridge.blocks import sink_load
 from ormer_bridge.build import main as build_main, make_layout, make_schematic
-from ormer_bridge.design import load_design
+from ormer_bridge.design import DesignError, load_design
 from ormer_bridge.kits import KitError
 from ormer_bridge.layout.cell import SizeError
 
@@ -29,18 +29,18 @@ def changed(design, **changes):
 
 
 def test_zero_sinks_are_refused(design):
-    with pytest.raises(SizeError, match="sink count 0 must be a whole number of at least 1"):
+    with pytest.raises(DesignError, match=r"\[cells.sink_load\] sinks = 0: must be at least 1"):
         sink_load.layout(changed(design, sinks=0), "sink_load")
-    with pytest.raises(SizeError, match="sink count 0"):
+    with pytest.raises(DesignError, match=r"\[cells.sink_load\] sinks = 0"):
         sink_load.schematic(changed(design, sinks=0), "sink_load")
 
 
 def test_off_grid_sizes_are_refused(design):
-    with pytest.raises(SizeError, match="NMOS width 120.002 um is off the 0.005 um grid"):
+    with pytest.raises(DesignError, match="nmos_width = 120.002: off the 0.005 um grid"):
         sink_load.layout(changed(design, nmos_width=120.002), "sink_load")
-    with pytest.raises(SizeError, match="load length 0.402 um is off"):
+    with pytest.raises(DesignError, match="load_length = 0.402: off"):
         sink_load.layout(changed(design, load_length=0.402), "sink_load")
-    with pytest.raises(SizeError, match="mesh width 2.005 um must be an even number"):
+    with pytest.raises(DesignError, match="mesh_width = 2.005: must be an even number"):
         sink_load.layout(changed(design, mesh_width=2.005), "sink_load")
 
 
@@ -63,11 +63,11 @@ def test_sizes_that_do_not_split_into_fingers_are_refused(design):
 
 
 def test_unknown_and_missing_keys_are_refused(design):
-    with pytest.raises(SizeError, match="unknown keys mesh_metal"):
+    with pytest.raises(DesignError, match=r"\[cells.sink_load\] has unknown keys: mesh_metal"):
         sink_load.layout(changed(design, mesh_metal="metal5"), "sink_load")
     other = changed(design)
     del other["cells"]["sink_load"]["mesh_width"]
-    with pytest.raises(SizeError, match="no value for mesh_width"):
+    with pytest.raises(DesignError, match=r"\[cells.sink_load\] has no value for mesh_width"):
         sink_load.schematic(other, "sink_load")
 
 

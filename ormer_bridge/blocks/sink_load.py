@@ -11,10 +11,11 @@ clk pin at the tree's root.
 
 from ..layout.cell import Box, Cell, SizeError, to_nm
 from ..layout.fet import fet_size, place_fet
-from ..layout.guard_ring import WELL_MARGIN, draw_ring, ring_geometry
+from ..layout.guard_ring import WELL_MARGIN, check_device_gap, draw_ring, ring_geometry, ring_values
 from ..layout.inverter import (COLUMN_SPACE, RISER_PITCH, RISER_WIDTH,
                                WELL_GAP, inverter_cell, split_fingers)
 from ..layout.wiring import RAIL_CLEARANCE, tie_to_ring
+from ..parameters import COUNT, LENGTH, Parameter, cell_values
 from ..render import render
 
 STRAP_METAL = "metal4"
@@ -25,9 +26,24 @@ ROW_SPACE = 2000        # from one row's NWell to the next row's vss rail
 TAP_GAP = 800           # input tap to the rails and rings of its own sink
 SUPPLY_WIDTH = 3000
 SUPPLY_SPACE = 1500
-KEYS = {"generator", "sinks", "columns", "nmos_width", "pmos_width", "length",
-        "nmos_finger_width", "pmos_finger_width", "groups", "load_nmos_width",
-        "load_pmos_width", "load_length", "load_groups", "mesh_width"}
+
+# The mesh is centred on the kit grid, so its width is an even number of grid steps.
+PARAMETERS = (
+    Parameter("sinks", COUNT),
+    Parameter("columns", COUNT),
+    Parameter("nmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("pmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("length", LENGTH, "um", least=("MOS_LENGTH_MIN",)),
+    Parameter("nmos_finger_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("pmos_finger_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("groups", COUNT),
+    Parameter("load_nmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("load_pmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("load_length", LENGTH, "um", least=("MOS_LENGTH_MIN",)),
+    Parameter("load_groups", COUNT),
+    Parameter("mesh_width", LENGTH, "um", least=("Mn.a",), steps=2),
+)
+USES_RING = True
 
 
 def power_of_two(value):
@@ -37,16 +53,9 @@ def power_of_two(value):
 def sizes(design, name):
     """Read and check the cell's sizes; all lengths in nm from here on."""
     kit = design["kit_module"]
-    spec = design["cells"][name]
+    spec = cell_values(design, name, PARAMETERS)
     grid = round(kit.GRID * 1000)
-    if set(spec) - KEYS:
-        raise SizeError(f"{name}: unknown keys {', '.join(sorted(set(spec) - KEYS))}")
-    if KEYS - set(spec):
-        raise SizeError(f"{name}: no value for {', '.join(sorted(KEYS - set(spec)))}")
     sinks, columns = spec["sinks"], spec["columns"]
-    for what, value in (("sink", sinks), ("column", columns)):
-        if int(value) != value or value < 1:
-            raise SizeError(f"{name}: {what} count {value} must be a whole number of at least 1")
     if sinks % columns:
         raise SizeError(f"{name}: {sinks} sinks do not fill rows of {columns}")
     rows = sinks // columns
@@ -56,7 +65,7 @@ def sizes(design, name):
                         f"must be powers of two within a factor of two of each other for every "
                         f"leaf of the H-tree to be the same length")
 
-    ring = design["guard_ring"]
+    ring = ring_values(design, [name])
     values = dict(
         sinks=sinks, columns=columns, rows=rows, groups=spec["groups"],
         load_groups=spec["load_groups"],
@@ -71,7 +80,7 @@ def sizes(design, name):
         mesh_width=to_nm(spec["mesh_width"], grid, "mesh width"),
         ring_width=to_nm(ring["width"], grid, "ring width"),
         pitch=to_nm(ring["contact_pitch"], grid, "contact pitch"),
-        gap=to_nm(ring["device_gap"], grid, "device gap"))
+        gap=check_device_gap(kit, to_nm(ring["device_gap"], grid, "device gap")))
     values["nmos_fingers"] = split_fingers("nmos", values["nmos_width"], values["nmos_finger"],
                                            values["groups"])
     values["pmos_fingers"] = split_fingers("pmos", values["pmos_width"], values["pmos_finger"],
@@ -80,12 +89,6 @@ def sizes(design, name):
                                                 values["nmos_finger"], values["load_groups"])
     values["load_pmos_fingers"] = split_fingers("load pmos", values["load_pmos_width"],
                                                 values["pmos_finger"], values["load_groups"])
-    if values["mesh_width"] < to_nm(kit.RULES["Mn.a"], grid):
-        raise SizeError(f"{name}: mesh width {spec['mesh_width']} um is below the kit's "
-                        f"minimum Metal5 width (Mn.a)")
-    if values["mesh_width"] % (2 * grid):
-        raise SizeError(f"{name}: mesh width {spec['mesh_width']} um must be an even number of "
-                        f"grid steps, so that the mesh centres on the kit grid")
     return values
 
 

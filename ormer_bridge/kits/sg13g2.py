@@ -59,6 +59,7 @@ RULES = {
     "NW.f": 0.24,    # NWell space to a substrate tie
     "NW.d": 0.31,    # NWell space to external N+Activ
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
+    "pSD.d": 0.18,   # pSD space to unrelated N+Activ in PWell
     "pSD.j": 0.30,   # pSD space to an NFET gate
     "M1.a": 0.16,    # Metal1 width
     "M1.b": 0.18,    # Metal1 space

@@ -7,13 +7,22 @@ A TopMetal1 strap as wide as the top plates runs up each column across the MIM e
 a TopMetal1 bus above the array (top).
 """
 
+from ..parameters import COUNT, LENGTH, Parameter, cell_values
 from ..render import render
 from .cell import Box, Cell, SizeError, to_nm
 
 NEEDED_RULES = ("MIM.a", "MIM.b", "MIM.c", "MIM.e", "Mn.f", "TM1.a", "TM1.b")
 
 COLUMN_GAP = 600
-KEYS = ("rows", "columns", "unit_width", "unit_length", "bus_width")
+
+# The unit sides also stay within the generator's range, checked with the kit's device table.
+PARAMETERS = (
+    Parameter("rows", COUNT),
+    Parameter("columns", COUNT),
+    Parameter("unit_width", LENGTH, "um", least=("MIM.a",), steps=2),
+    Parameter("unit_length", LENGTH, "um", least=("MIM.a",), steps=2),
+    Parameter("bus_width", LENGTH, "um", least=("TM1.a",)),
+)
 
 
 def um_text(nm):
@@ -97,14 +106,7 @@ def checked_sizes(kit, rows, columns, unit_width, unit_length, bus_width):
 
 
 def section(design, name):
-    spec = design["cells"][name]
-    missing = [key for key in KEYS if key not in spec]
-    if missing:
-        raise SizeError(f"decap_array {name}: missing {', '.join(missing)}")
-    unknown = sorted(set(spec) - set(KEYS) - {"generator"})
-    if unknown:
-        raise SizeError(f"decap_array {name}: unknown keys {', '.join(unknown)}")
-    return {key: spec[key] for key in KEYS}
+    return cell_values(design, name, PARAMETERS)
 
 
 def decap_cell(kit, name, rows, columns, unit_width, unit_length, bus_width):

@@ -11,18 +11,30 @@ meet in a Metal2 spine on the left. Metal strips stay under the kit's 30 um widt
 slits (Slt.c).
 """
 
+from ..parameters import CHOICE, COUNT, LENGTH, Parameter, cell_values
+from ..render import render
 from .cell import Box, Cell, SizeError, to_nm
 from .fet import fet_size, place_fet
-from .guard_ring import WELL_MARGIN, draw_ring, ring_geometry
+from .guard_ring import WELL_MARGIN, check_device_gap, draw_ring, ring_geometry, ring_values
 from .inverter import COLUMN_SPACE, RISER_PITCH, RISER_WIDTH, check_spacings, split_fingers
 from .wiring import tie_to_ring
-from ..render import render
 
 BUS_HEIGHT = 1500
 BUS_GAP = 600          # gate bus to ring, and between rows
 SPINE_WIDTH = 3000
 SPINE_GAP = 1000
 STRIPE_MAX = 20000     # Metal4 stripes stay well under Slt.c
+
+PARAMETERS = (
+    Parameter("kind", CHOICE, choices=("nmos", "pmos")),
+    Parameter("width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("finger_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("fingers_per_group", COUNT),
+    Parameter("rows", COUNT),
+    Parameter("columns", COUNT),
+    Parameter("length", LENGTH, "um", least=("MOS_LENGTH_MIN",)),
+)
+USES_RING = True
 
 
 def switch_cell(kit, name, kind, width, finger_width, fingers_per_group, rows, columns, length,
@@ -43,7 +55,7 @@ def switch_cell(kit, name, kind, width, finger_width, fingers_per_group, rows, c
                         f"{nf} fingers a group, not {fingers_per_group}")
     ring_width = to_nm(ring_width, grid, "ring width")
     pitch = to_nm(contact_pitch, grid, "contact pitch")
-    gap = to_nm(device_gap, grid, "device gap")
+    gap = check_device_gap(kit, to_nm(device_gap, grid, "device gap"))
 
     size = fet_size(kit, kind, wf, length, nf)[0]
     grown, outer = ring_geometry(kit, Box(0, 0, *size).grown(gap), ring_width, pitch)
@@ -123,23 +135,20 @@ def switch_cell(kit, name, kind, width, finger_width, fingers_per_group, rows, c
     return cell
 
 
-def _spec(design, name):
-    spec = {key: value for key, value in design["cells"][name].items() if key != "generator"}
-    ring = design["guard_ring"]
-    return spec, dict(ring_width=ring["width"], contact_pitch=ring["contact_pitch"],
-                      device_gap=ring["device_gap"])
-
-
 def layout(design, name):
-    spec, ring = _spec(design, name)
-    return switch_cell(design["kit_module"], name, **spec, **ring)
+    spec = cell_values(design, name, PARAMETERS)
+    ring = ring_values(design, [name])
+    return switch_cell(design["kit_module"], name, **spec, ring_width=ring["width"],
+                       contact_pitch=ring["contact_pitch"], device_gap=ring["device_gap"])
 
 
 def schematic(design, name):
     kit = design["kit_module"]
-    spec, _ = _spec(design, name)
+    spec = cell_values(design, name, PARAMETERS)
+    grid = round(kit.GRID * 1000)
     groups = spec["rows"] * spec["columns"]
-    nf = split_fingers(spec["kind"], round(spec["width"] * 1000), round(spec["finger_width"] * 1000), groups)
+    nf = split_fingers(spec["kind"], to_nm(spec["width"], grid, "width"),
+                       to_nm(spec["finger_width"], grid, "finger width"), groups)
     return render("header_array.spice.j2", name=name, kind=spec["kind"], groups=groups,
                   model=kit.DEVICES[spec["kind"]]["model"], length=f"{spec['length']:g}",
                   group_width=f"{spec['width'] / groups:g}", fingers=nf)

@@ -8,9 +8,11 @@ drop on Metal2 to the ring on the outer side of the column, which is tied by a v
 the Metal3 rail (vss at the bottom, vdd at the top).
 """
 
+from ..parameters import CHOICE, COUNT, LENGTH, Parameter, cell_values
+from ..render import render
 from .cell import Box, Cell, SizeError, to_nm
 from .fet import fet_size, place_fet
-from .guard_ring import WELL_MARGIN, draw_ring, ring_geometry
+from .guard_ring import WELL_MARGIN, check_device_gap, draw_ring, ring_geometry, ring_values
 from .wiring import RAIL_CLEARANCE, tie_to_ring
 
 STRAP_METALS = ("metal4", "metal5")
@@ -19,6 +21,18 @@ WELL_GAP = 600          # NMOS ring to NWell edge (NW.f needs 0.24)
 BUS_HEIGHT = 500
 RISER_WIDTH = 300       # under 0.39 um so that Mn.e does not apply at the gate bar
 RISER_PITCH = 600
+
+
+PARAMETERS = (
+    Parameter("nmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("pmos_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("length", LENGTH, "um", least=("MOS_LENGTH_MIN",)),
+    Parameter("nmos_finger_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("pmos_finger_width", LENGTH, "um", least=("MOS_WIDTH_MIN",)),
+    Parameter("groups", COUNT),
+    Parameter("strap_metal", CHOICE, choices=STRAP_METALS),
+)
+USES_RING = True
 
 
 def check_spacings(kit):
@@ -69,7 +83,7 @@ def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
     nf_p = split_fingers("pmos", to_nm(pmos_width, grid, "PMOS width"), wp, groups)
     ring_width = to_nm(ring_width, grid, "ring width")
     pitch = to_nm(contact_pitch, grid, "contact pitch")
-    gap = to_nm(device_gap, grid, "device gap")
+    gap = check_device_gap(kit, to_nm(device_gap, grid, "device gap"))
 
     # ring boxes of one column, with the NMOS ring's outer corner at the origin
     size_n = fet_size(kit, "nmos", wn, length, nf_n)[0]
@@ -170,3 +184,26 @@ def inverter_cell(kit, name, nmos_width, pmos_width, length, nmos_finger_width,
     cell.port("vss", "metal3", vss_rail)
     cell.groups = {"nmos_fingers": nf_n, "pmos_fingers": nf_p}
     return cell
+
+
+def layout(design, name):
+    spec = cell_values(design, name, PARAMETERS)
+    ring = ring_values(design, [name])
+    return inverter_cell(design["kit_module"], name, **spec, ring_width=ring["width"],
+                         contact_pitch=ring["contact_pitch"], device_gap=ring["device_gap"])
+
+
+def schematic(design, name):
+    kit = design["kit_module"]
+    spec = cell_values(design, name, PARAMETERS)
+    groups = spec["groups"]
+    grid = round(kit.GRID * 1000)
+    fingers = {kind: split_fingers(kind, to_nm(spec[f"{kind}_width"], grid, f"{kind} width"),
+                                   to_nm(spec[f"{kind}_finger_width"], grid, f"{kind} finger width"),
+                                   groups)
+               for kind in ("nmos", "pmos")}
+    return render("inverter.spice.j2", name=name, groups=groups, length=f"{spec['length']:g}",
+                  nmos_model=kit.DEVICES["nmos"]["model"], pmos_model=kit.DEVICES["pmos"]["model"],
+                  nmos_fingers=fingers["nmos"], pmos_fingers=fingers["pmos"],
+                  nmos_group_width=f"{spec['nmos_width'] / groups:g}",
+                  pmos_group_width=f"{spec['pmos_width'] / groups:g}")

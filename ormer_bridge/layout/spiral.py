@@ -15,11 +15,54 @@ the ring nor its diffusion is a shorted turn around the spiral.
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
+from ..parameters import COUNT, LENGTH, Parameter, cell_values, check_nm, grid_nm, kit_value
+from ..render import render
 from .cell import Box, Cell, SizeError, to_nm
 
 CONTACT_PITCH = 360
 PIN_LENGTH = 2000
+
+
+def slot_least(kit):
+    """Least slot (nm). A strip's corner meets the next quadrant's strip across the diagonal
+    a slot away in both x and y, so the corners are the slot times sqrt(2) apart (M1.b)."""
+    return math.ceil(kit_value(kit, "M1.b") * 1000 / math.sqrt(2)), "M1.b over sqrt(2)"
+
+
+def ring_width_least(kit):
+    """Least width (nm) of the shield's ring.
+
+    It holds a contact and its Activ enclosure (Cnt.a, Cnt.c). Where two sides meet, the
+    row of the side that runs through the corner lies half a ring width outside the end of
+    the other side, whose first contact starts Cnt.c inside that end. The two rows keep
+    Cnt.b apart, whatever their offset along the sides, from Cnt.a + 2 Cnt.b - 2 Cnt.c on.
+    """
+    def rule(name):
+        return round(kit_value(kit, name) * 1000)
+
+    needs = [(rule("Cnt.a") + 2 * rule("Cnt.c"), "Cnt.a + 2 Cnt.c"),
+             (rule("Cnt.a") + 2 * rule("Cnt.b") - 2 * rule("Cnt.c"), "Cnt.a + 2 Cnt.b - 2 Cnt.c")]
+    return max(needs)
+
+
+# Width and space also hold on the 45 degree jogs, which the generator checks.
+PARAMETERS = (
+    Parameter("turns", COUNT),
+    Parameter("width", LENGTH, "um", least=("TM2.a",)),
+    Parameter("space", LENGTH, "um", least=("TM2.b",)),
+    Parameter("d_out", LENGTH, "um", steps=2),
+    Parameter("underpass_width", LENGTH, "um", least=("TM1.a",)),
+    Parameter("keepout", LENGTH, "um", zero=True),
+    Parameter("ring_width", LENGTH, "um", least=ring_width_least, steps=2),
+    Parameter("ring_gap", LENGTH, "um"),
+    Parameter("strip_width", LENGTH, "um", least=("M1.a",), steps=2),
+    Parameter("strip_pitch", LENGTH, "um"),
+    Parameter("slot", LENGTH, "um", least=slot_least),
+    Parameter("corner_clear", LENGTH, "um"),
+)
+SHIELD = {parameter.key: parameter for parameter in PARAMETERS}
 
 
 @dataclass(frozen=True)
@@ -121,6 +164,21 @@ def spiral_geometry(kit, turns, width, space, d_out, underpass_width, keepout, r
                   ring_inner, Box(-edge, -edge, edge, edge), int(round(length)), jog_squares)
 
 
+def check_shield(kit, ring_width, strip_width, strip_pitch, slot):
+    """The shield's sizes (nm) against the kit's rules.
+
+    Every strip ends on the ring, so the space between two strips is a notch of one
+    Metal1 shape, which M1.b bounds (M1.e covers the space between separate lines).
+    """
+    check_nm(kit, SHIELD["ring_width"], ring_width, "shield ring width")
+    check_nm(kit, SHIELD["strip_width"], strip_width, "strip width")
+    check_nm(kit, SHIELD["slot"], slot, "slot")
+    least = round(kit_value(kit, "M1.b") * 1000)
+    if strip_pitch - strip_width < least:
+        raise SizeError(f"shield: strip space {(strip_pitch - strip_width) / 1000:g} um (strip "
+                        f"pitch less strip width) is below M1.b ({least / 1000:g} um)")
+
+
 def shield_strips(ring_inner, strip_width, strip_pitch, slot, corner_clear):
     """Metal1 strips of the four quadrants, as (quadrant, Box), all sizes in nm.
 
@@ -154,6 +212,7 @@ def spiral_cell(kit, name, turns, width, space, d_out, underpass_width, keepout,
         for value in (ring_gap, strip_width, strip_pitch, slot, corner_clear, ring_width))
     if ring_gap >= corner_clear:
         raise SizeError("shield: the ring's cut must be shorter than the strips' corner clearance")
+    check_shield(kit, ring_width, strip_width, strip_pitch, slot)
     cell = Cell(name, kit)
 
     for points in geometry.winding:
@@ -236,3 +295,29 @@ def deck_parameters(geometry, dbu=0.001):
     free = extents.not_interacting(extents.interacting(pins))
     diameter = free.length() - 2 * (turns - 1) * space - 2 * turns * width
     return {"w": width * dbu, "s": space * dbu, "d": max(diameter, 0) * dbu, "nr_r": turns}
+
+
+def sizes_of(design, name):
+    return cell_values(design, name, PARAMETERS)
+
+
+def layout(design, name):
+    return spiral_cell(design["kit_module"], name, **sizes_of(design, name))
+
+
+def schematic(design, name, template="spiral.spice.j2"):
+    sizes = sizes_of(design, name)
+    geometry = spiral_geometry(design["kit_module"], **sizes)
+    deck = {key: f"{value:g}" for key, value in deck_parameters(geometry).items()}
+    return render(template, name=name, deck=deck, **sizes)
+
+
+def views(design, name):
+    """The CDL that the kit's KLayout LVS deck reads, beside the SPICE schematic."""
+    return {Path("klayout", f"{name}.cdl"): schematic(design, name, "spiral.cdl.j2")}
+
+
+def check(design, name, out):
+    from ..measure import shield_check
+
+    return shield_check.check(Path(out, "gds", f"{name}.gds"), name, design["path"], name)
