@@ -54,6 +54,14 @@ Metal1 and its diffusion, is cut at the south-west corner. Closed, it would be a
 shorted secondary around the spiral (case R2-3 of the design review). Strips stay 4 um away
 from the ring's corners so that none lands in the cut.
 
+The generator holds the shield to the kit's Metal1 and contact rules. A strip is at least
+M1.a wide. Every strip ends on the ring, so the space between two strips is a notch of one
+shape and must be M1.b. Across a diagonal the corners of two strips are a slot apart in x
+and in y, so the slot must be M1.b over the square root of two (0.13 um on the grid). The
+ring must hold a contact with its Activ enclosure, and where two sides meet, the contact
+row of one side comes within half a ring width plus Cnt.c of the other's, so the ring is at
+least Cnt.a + 2·Cnt.b - 2·Cnt.c (0.38 um) wide.
+
 The cell carries the kit's inductor recognition: IND over the whole cell, which Magic writes
 together with the no-RC marker and every no-fill layer, a PWell block inside the ring, and
 the pin rectangles (IND:pin) and texts (LA, LB on IND:text, inductor2 on TEXT) that
@@ -61,7 +69,8 @@ KLayout adds to Magic's GDS.
 
 The shield check (``make rings``) counts the strips of each quadrant against its own formula
 from the design file, 2·floor((R - corner_clear - strip_width/2)/strip_pitch) + 1 with R the
-ring's inner half size (179 per quadrant here), requires each strip to end on the ring, and
+ring's inner half size (179 per quadrant here), requires each strip to end on the ring and
+every side of the ring to hold contacts to p+ diffusion (Activ and pSD outside NWell), and
 rejects any hole in a conductor layer under or around IND, and any loop that closes through
 vias. The shield_segment fault drops one strip from the generator, and the check catches it.
 

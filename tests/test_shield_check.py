@@ -169,6 +169,52 @@ def test_ind_short_of_the_ring_fails(tmp_path, design):
     ]
 
 
+# Substrate tie under the ring
+
+@pytest.mark.parametrize(
+    "tie, missing",
+    [((), "Activ and no pSD and no Cont"), (("pSD", "Cont"), "Activ"),
+     (("Activ", "Cont"), "pSD"), (("Activ", "pSD"), "Cont")],
+    ids=["all", "activ", "psd", "cont"],
+)
+def test_ring_without_its_substrate_tie_fails(tmp_path, design, tie, missing):
+    result = run(tmp_path, design, tie=tie)
+    assert not result.ok
+    assert problems(result) == [f"the vss ring has no substrate tie: no {missing} under its Metal1"]
+
+
+@pytest.mark.parametrize("sides", [("east",), ("north", "west")], ids=["one", "two"])
+def test_ring_side_without_contacts_fails(tmp_path, design, sides):
+    gds = shield_layouts.build(tmp_path / "shieldtest.gds")
+    inner = shield_layouts.RING_INNER
+
+    def bare(layout, top):
+        shapes = top.shapes(layout.layer(*shield_layouts.CONT))
+        centre = {"north": lambda box: box.center().y > inner, "east": lambda box: box.center().x > inner,
+                  "south": lambda box: box.center().y < -inner, "west": lambda box: box.center().x < -inner}
+        for shape in list(shapes.each()):
+            if any(centre[side](shape.dbbox()) for side in sides):
+                shapes.erase(shape)
+
+    shield_layouts.edit(gds, bare)
+    result = shield_check.check(gds, CELL, design, CELL)
+    plural = "s" if len(sides) > 1 else ""
+    assert problems(result) == [f"the vss ring has no contact to p+ diffusion on its "
+                                f"{', '.join(sides)} side{plural}"]
+
+
+def test_ring_tie_in_an_nwell_fails(tmp_path, design):
+    gds = shield_layouts.build(tmp_path / "shieldtest.gds")
+
+    def well(layout, top):
+        top.shapes(layout.layer(31, 0)).insert(kdb.DBox(-16, -16, 16, 16))
+
+    shield_layouts.edit(gds, well)
+    result = shield_check.check(gds, CELL, design, CELL)
+    assert problems(result) == ["the vss ring has no contact to p+ diffusion on its north, "
+                                "east, south, west sides"]
+
+
 # Closed loops
 
 def test_closed_metal1_ring_fails(tmp_path, design):

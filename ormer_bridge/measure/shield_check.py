@@ -2,7 +2,8 @@
 
 The strip count of each shield quadrant is worked out from the design file's sizes, and
 the Metal1 pieces inside the vss ring's inner square must match it quadrant by quadrant,
-each ending on the ring. Under or around an inductor any closed conductor is a shorted
+each ending on the ring. Every side of the ring must be tied to the substrate through
+contacts to p+ diffusion (Activ and pSD outside NWell) under its Metal1. Under or around an inductor any closed conductor is a shorted
 turn, so every conductor layer is searched for a hole, and the vias for a loop that
 closes through more than one layer.
 """
@@ -44,6 +45,8 @@ VIAS = [
 ]
 
 IND = (27, 0)
+TIE = {"Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0)}
+NWELL = (31, 0)
 
 SIZES = ("d_out", "keepout", "corner_clear", "strip_width", "strip_pitch")
 QUADRANTS = ("north", "east", "south", "west")
@@ -190,6 +193,39 @@ def check_strips(layout, metal1, ind, shield):
     return problems
 
 
+# Substrate tie
+
+def check_tie(layout, cell, metal1, ind, shield):
+    """Problems of the vss ring's substrate tie: contacts to p+ diffusion on every side."""
+    r = to_dbu(shield.ring_inner, layout.dbu)
+    ring = ((metal1 & ind) - kdb.Region(kdb.Box(-r, -r, r, r))).merged()
+    if ring.is_empty():
+        return []
+    layers = {}
+    missing = []
+    for name, layer in TIE.items():
+        region = layer_region(layout, cell, layer)
+        if region is None or (region & ring).is_empty():
+            missing.append(name)
+        layers[name] = region if region is not None else kdb.Region()
+    if missing:
+        return [f"the vss ring has no substrate tie: no {' and no '.join(missing)} under its Metal1"]
+
+    nwell = layer_region(layout, cell, NWELL) or kdb.Region()
+    diffusion = (layers["Activ"] & layers["pSD"] & ring) - nwell
+    contacts = layers["Cont"].inside(diffusion)
+    far = ind.bbox().enlarged(1, 1)
+    sides = {"north": kdb.Box(far.left, r, far.right, far.top),
+             "east": kdb.Box(r, far.bottom, far.right, far.top),
+             "south": kdb.Box(far.left, far.bottom, far.right, -r),
+             "west": kdb.Box(far.left, far.bottom, -r, far.top)}
+    bare = [side for side, box in sides.items() if contacts.inside(kdb.Region(box)).is_empty()]
+    if bare:
+        return [f"the vss ring has no contact to p+ diffusion on its {', '.join(bare)} "
+                f"side{'s' if len(bare) > 1 else ''}"]
+    return []
+
+
 # Loops
 
 def near(region, ind):
@@ -320,7 +356,8 @@ def check(gds_path, cell_name, design_path, cell_in_design=None):
         layout, cell = load_cell(gds_path, cell_name)
         ind = required_region(layout, cell, "IND", IND)
         metal1 = required_region(layout, cell, "Metal1", CONDUCTORS["Metal1"])
-        problems = check_strips(layout, metal1, ind, shield) + check_loops(layout, cell, ind)
+        problems = (check_strips(layout, metal1, ind, shield)
+                    + check_tie(layout, cell, metal1, ind, shield) + check_loops(layout, cell, ind))
     except InputError as error:
         lines = [f"input error: {error}", verdict(cell_name, ["input"])]
         return Result(False, lines, input_error=True)

@@ -7,6 +7,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 VIA1 = (19, 0)
+PSD = (14, 0)
 IND = (27, 0)
 TOP_METAL1 = (126, 0)
 TOP_VIA2 = (133, 0)
@@ -103,7 +104,7 @@ def shortened(quadrant, box, length):
 
 def build(path, cell_name=CELL, dropped=(), extra=(), short=None, ring_cuts=(("south-west", 3.0),),
           ring_offset=0.0, activ_cuts=(("south-west", 3.0),), ind=True, metal1=True,
-          ind_inner=None, loops=(), bridge=False, diagonal=False):
+          ind_inner=None, loops=(), bridge=False, diagonal=False, tie=("Activ", "pSD", "Cont")):
     """Write the test cell: winding, shield, vss ring on p+ diffusion, IND.
 
     dropped holds (quadrant, index) strips left out, extra the quadrants that get one
@@ -112,7 +113,8 @@ def build(path, cell_name=CELL, dropped=(), extra=(), short=None, ring_cuts=(("s
     the corners named with their gap lengths; no cuts close them. ring_offset moves the
     ring's inner edge outward, away from the strips' ends. loops adds closed square rings
     as (layer, inner half size, width), bridge joins the Metal1 ring across its cut on
-    Metal2, and diagonal adds a Metal1 piece centred on the north-east diagonal.
+    Metal2, and diagonal adds a Metal1 piece centred on the north-east diagonal. tie names
+    the layers of the ring's substrate tie that are drawn.
     """
     drawing = Drawing(cell_name)
     short = short or {}
@@ -148,7 +150,12 @@ def build(path, cell_name=CELL, dropped=(), extra=(), short=None, ring_cuts=(("s
         drawing.frame(METAL1, inner, width, ring_cuts)
     if activ_cuts is not None:
         drawing.frame(ACTIV, inner, width, activ_cuts)
-        drawing.contacts(inner + width / 2)
+        drawing.frame(PSD, inner, width, activ_cuts)
+        if "Cont" in tie:
+            drawing.contacts(inner + width / 2)
+        for name, layer in (("Activ", ACTIV), ("pSD", PSD)):
+            if name not in tie:
+                drawing.top.shapes(drawing.layout.layer(*layer)).clear()
     outer = inner + width
     if bridge:
         drawing.box(METAL2, -outer, -outer, -inner + 3.0, -inner)
