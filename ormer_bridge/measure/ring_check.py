@@ -496,70 +496,17 @@ def check(gds_path, cell_name, schematic_path, pitch_um):
     return Result(not problems, lines)
 
 
-def check_ring_alone(gds_path, cell_name, kind, pitch_um):
-    """A ring drawn around an empty box: exactly one closed ring of the kind, at the pitch.
-
-    kind is "n" for the p+ substrate ring around NMOS and "p" for the n+ well ring
-    around PMOS, as the design file names them.
-    """
-    try:
-        if kind not in ("n", "p"):
-            raise InputError(f"ring kind '{kind}' is not n or p")
-        if not 0 < pitch_um < math.inf:
-            raise InputError(f"contact pitch {pitch_um} um is not a positive length")
-        layout, cell = load_cell(gds_path, cell_name)
-    except InputError as error:
-        lines = [f"input error: {error}", f"ring_check {cell_name}: FAIL (1 problem)"]
-        return Result(False, lines, input_error=True)
-
-    device = "nmos" if kind == "n" else "pmos"
-    problems = []
-    required = {"Activ", "Cont"} | ({"pSD"} if kind == "n" else {"NWell"})
-    regions = layer_regions(layout, cell, required, problems)
-    activ, gatpoly, nwell, psd = (regions[name] for name in ("Activ", "GatPoly", "NWell", "pSD"))
-    if not (gatpoly & activ).is_empty():
-        problems.append("the cell holds a gate, but a ring alone was expected")
-    rings = {"nmos": ((activ & psd) - nwell).merged(), "pmos": ((activ & nwell) - psd).merged()}
-    closed = [(polygon, index) for polygon in rings[device].each()
-              for index in range(polygon.holes())]
-    if len(closed) != 1:
-        problems.append(f"{len(closed)} closed {RING_NAMES[device]}s found, one expected")
-    other = rings["pmos" if device == "nmos" else "nmos"]
-    if not other.is_empty():
-        problems.append(f"the cell also holds {RING_NAMES['pmos' if device == 'nmos' else 'nmos']} diffusion")
-    if len(closed) == 1:
-        polygon, index = closed[0]
-        inside = regions["Cont"].merged().inside(kdb.Region(polygon))
-        centres = [box_centre(contact.bbox()) for contact in inside.each()]
-        problems += check_loop(layout, polygon, index, centres, round(pitch_um / layout.dbu),
-                               round(PITCH_TOLERANCE_UM / layout.dbu), RING_NAMES[device])
-
-    lines = [f"{cell_name}: one closed {RING_NAMES[device]} expected around an empty box"]
-    lines += problems
-    if problems:
-        noun = "problem" if len(problems) == 1 else "problems"
-        lines.append(f"ring_check {cell_name}: FAIL ({len(problems)} {noun})")
-    else:
-        lines.append(f"ring_check {cell_name}: PASS")
-    return Result(not problems, lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="ring_check", description="Check the guard rings of a GDS cell against its schematic."
     )
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
-    expectation = parser.add_mutually_exclusive_group(required=True)
-    expectation.add_argument("--schematic")
-    expectation.add_argument("--alone", choices=["n", "p"], help="a ring of this kind alone")
+    parser.add_argument("--schematic", required=True)
     parser.add_argument("--pitch", required=True, type=float, help="contact pitch in um")
     arguments = parser.parse_args(argv)
 
-    if arguments.alone:
-        result = check_ring_alone(arguments.gds, arguments.cell, arguments.alone, arguments.pitch)
-    else:
-        result = check(arguments.gds, arguments.cell, arguments.schematic, arguments.pitch)
+    result = check(arguments.gds, arguments.cell, arguments.schematic, arguments.pitch)
     for line in result.lines:
         print(line)
     if result.input_error:
