@@ -179,11 +179,11 @@ Sign-off cells
    * - guard_ring_n
      - p+ ring around one 1.0/0.13 um NMOS
      - 10.8
-     - GUARD_N_WIRING
+     - 0.8
    * - guard_ring_p
      - n+ ring in NWell around one 1.0/0.13 um PMOS
      - 16.1
-     - GUARD_P_WIRING
+     - 1.2
    * - header_array
      - Mph, 2500 um PMOS, L = 0.13 um, 4 by 5 groups of 25 fingers of 5 um
      - 3735

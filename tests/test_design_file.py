@@ -1,4 +1,7 @@
 import copy
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -229,3 +232,23 @@ def test_design_file_past_a_generator_rule_is_refused(tmp_path, table, key, valu
 
     where = "[guard_ring]" if table == "guard_ring" else f"[cells.{table}]"
     assert f"{where} {key} = {value}: {message}" in refusal(tmp_path, change)
+
+
+def test_refused_make_stages_leave_no_earlier_output(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "ormer_bridge", tree / "ormer_bridge",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", tree)
+    write_design(tree / "bad.toml", lambda tables: tables["cells"]["sink_load"].update(groups=True))
+    earlier = {"gds": "inverter.gds", "mag": "inverter.mag", "tcl": "inverter.tcl",
+               "cells": "inverter.spice"}
+    for folder, name in earlier.items():
+        (tree / "build" / folder).mkdir(parents=True)
+        (tree / "build" / folder / name).write_text("from an earlier run")
+    for target in ("layout", "netlists"):
+        finished = subprocess.run(["make", "-o", "build/venv/.done", target,
+                                   f"PYTHON={sys.executable}", "DESIGN_SG13G2=bad.toml"],
+                                  cwd=tree, capture_output=True, text=True)
+        assert finished.returncode != 0
+        assert "[cells.sink_load] groups = True" in finished.stderr
+    assert sorted(path.name for path in (tree / "build").iterdir()) == []
