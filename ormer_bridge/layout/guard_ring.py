@@ -23,8 +23,9 @@ def device_gap_least(kit):
 
     An NMOS device's Activ reaches the sides of its box, so the gap is its Activ space to
     the ring (Act.b), and the ring's pSD, which Magic draws pSD.c1 beyond the ring's Activ,
-    must stay pSD.d from that N+ Activ. The device's Metal1 (M1.e) and gate (pSD.j) sit
-    further inside the box, and every PMOS layer is further in still.
+    must stay pSD.d from that N+ Activ. The device's Metal1 (M1.e) and its gate (pSD.j) sit
+    far enough inside the box to need a smaller gap, and so does every layer of a PMOS
+    device in its NWell.
     """
     def rule(name):
         return round(kit_value(kit, name) * 1000)
