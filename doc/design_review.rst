@@ -66,7 +66,7 @@ Findings
      - A shield_segment patch that drops a strip from the generator's list also lowered the count the check expected, so the check passed. Deleting the whole ring around Mns left LVS and extraction clean, and a check that tests only the rings it finds passes as well.
      - medium
      - The geometric check takes its expectations from the design file and the schematic, never from the drawing. It computes the strip count with its own formula and requires every MOS region of the schematic's device list to sit inside one closed ring of the right type, with contacts at the ring's pitch. One fault deletes a whole ring.
-     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard_ring_deleted fault (no ring around Mns, the shorting_switch cell) came with the switch arrays and is caught by the ring check.
+     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard-ring sign-off cells each hold one device with its body on the ring's net, so signoff's LVS judges them (``signoff run signoff/primitives.toml``), and the ring check judges them from their schematics like every other cell. The guard_ring_deleted fault (no ring around Mns, the shorting_switch cell) came with the switch arrays and is caught by the ring check.
    * - DR-11
      - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
      - medium

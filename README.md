@@ -20,7 +20,7 @@ with Magic's sg13g2 device generator and wired by our code; no kit standard cell
 | Cell | What it draws | Status |
 |---|---|---|
 | inverter | multi-finger inverter, fingers in groups along an output strap, each device group in its own guard ring | drawn |
-| guard_ring_n, guard_ring_p | closed p+ substrate ring (NMOS) and closed n+ well ring (PMOS), contacts at a fixed pitch | drawn |
+| guard_ring_n, guard_ring_p | closed p+ substrate ring (NMOS) and closed n+ well ring (PMOS), contacts at a fixed pitch; each sign-off cell holds one small device whose body is the ring's net | drawn |
 | header_array | wide PMOS switch array (Mph, 2500 um); the same generator in NMOS gives the shorting switch (Mns, 250 um) | drawn |
 | decap_array | cap_cmim array with strapped plates (C_F, 50.3 pF) | drawn |
 | sink_array | sink inverters on a clock mesh, each loaded by four times its input; the cell sink_load holds 2.25 pF | drawn |
@@ -69,10 +69,11 @@ venv` installs them into `build/venv` from PyPI.
 
 `signoff run signoff/NAME.toml` judges a configuration: DRC with the kit's KLayout deck, LVS
 with Magic and Netgen, extraction, and the specification rows over corners. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands in
-`signoff/pending`, the one list of what is not met or not built yet. Each configuration
-includes its locked limits, `signoff/NAME.limits.toml`, which are copies of the
-specification's and never change.
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, with exit 0, means that everything that
+failed stands in `signoff/pending`, the one list of what is not met or not built yet. While
+that list holds rows, OPEN is the normal verdict of `make` and of CI, and each verdict sits on
+the last line of its run. Each configuration includes its locked limits,
+`signoff/NAME.limits.toml`, which are copies of the specification's and never change.
 
 | Configuration | Cells | Release |
 |---|---|---|
@@ -83,7 +84,35 @@ specification's and never change.
 
 `.ci/run` is what CI runs: it sets up, runs `make test`, composes the spiral's netlist,
 measures the load, signs off every configuration with its time, and prints
-`signoff/pending`.
+`signoff/pending`. The project expects the shared folder of the specification (`../shared`,
+with `lock/signoff/`) beside its root, because `signoff run` compares the limits with the
+locked copies there.
+
+## Results
+
+| What | Where |
+|---|---|
+| verdict, figures and every check's items of a sign-off run | `build/signoff/NAME/report.json`, and the run's tool scripts and logs beside it |
+| the specification table of the last run, for datasheets | `spec/table.md` and `spec/values.csv` |
+| netlists that sign-off simulates | `build/extracted/CELL.spice` |
+| the load measurement, its decks and logs | `build/load_cap/` |
+| the kit's KLayout LVS run on the spiral | `build/klayout/` |
+| layouts | `build/gds/CELL.gds` and `build/mag/CELL.mag` |
+| schematics | `build/cells/CELL.spice` |
+
+To look at a layout in KLayout with the kit's layer colours:
+
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/spiral.gds
+
+and in Magic with the kit's technology:
+
+    cd build/mag && magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc spiral.mag
+
+Every deck a run wrote stays in its run folder and can be rerun by hand with `ngspice -b
+DECK` from that folder. The kit's `.spiceinit` loads its compact models (OSDI files) by the
+variable `PDK`, which names another kit on some machines, so set it first:
+
+    cd build/load_cap/sink_load-typical && PDK=ihp-sg13g2 ngspice -b load_cap.sp
 
 ## Documents
 
