@@ -5,11 +5,12 @@ PYTHON = build/venv/bin/python
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN_SG13G2 = design/sg13g2/primitives.toml
+DESIGN_DRIVER = design/sg13g2/clock_driver.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings load signoff test clean
+.PHONY: all venv layout netlists models extract rings load benches signoff test clean
 
-all: layout netlists load signoff
+all: layout netlists load benches signoff
 
 # The project runs from its own tree (PYTHONPATH), so the venv holds only the packages
 # that pyproject.toml names; a patched copy of the tree then runs its own code.
@@ -55,7 +56,13 @@ load: layout netlists
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-typical \
 	  --hand $(DESIGN_SG13G2)
 
-signoff: extract
+# The driver's schematics and L_F model, its bench decks, and the wrappers that run each
+# deck by hand at every corner (build/benches/hand/BENCH-CORNER).
+benches: netlists
+	$(PYTHON) -m ormer_bridge.blocks.clock_driver $(DESIGN_DRIVER) build
+	$(PYTHON) -m ormer_bridge.benches.decks $(DESIGN_DRIVER) build
+
+signoff: extract benches
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
 
 test: rings

@@ -1,0 +1,1 @@
+"""Benches: the ngspice runner, the readers of what ngspice writes, and each bench's figures."""

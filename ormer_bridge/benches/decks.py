@@ -1,0 +1,167 @@
+"""Bench decks of the clock driver, and the wrappers that run them by hand.
+
+    python3 -m ormer_bridge.benches.decks DESIGN [OUT] [--limits FILE]
+
+writes OUT/benches/steady.sp, steady_probe.sp and saving.sp from the design file. signoff
+supplies models, cells, temperature and vdd to these decks; for a run by hand, each
+OUT/benches/hand/BENCH-CORNER/ holds a deck.sp that loads the kit's corner libraries, the
+cells and the L_F model and then includes the bench deck, beside a .spiceinit that loads
+the kit's OSDI models on one thread.
+"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from ..blocks import reference_chain
+from ..blocks.clock_driver import pair, positive, table
+from ..design import DesignError, load_design
+from ..kits import KitError
+from ..layout.cell import SizeError
+from ..render import render
+from .runner import BenchError, corners, model_lines, spiceinit_text
+
+LIMITS = "signoff/clock_driver.limits.toml"
+BENCHES = ("steady", "saving")
+CELLS = ("clock_driver", "reference_chain", "matched_chain")
+# the driver, the FO4 reference and the matched chain all invert clk_in
+INVERTING = 1
+
+
+def tag(frequency):
+    """2e9 -> 2g, 1.5e9 -> 1g5."""
+    text = f"{frequency / 1e9:g}"
+    return text.replace(".", "g") if "." in text else text + "g"
+
+
+def pulse(design, frequency):
+    """Ideal input: high at the start, first falling a quarter period in."""
+    period = 1 / positive(frequency, "bench frequency")
+    edge = positive(table(design, "benches").get("input_edge"), "benches.input_edge")
+    if not edge < period / 4:
+        raise SizeError(f"benches.input_edge {edge:g} s is not below a quarter period")
+    return {"period": f"{period:.6g}", "first": f"{period / 4:.6g}", "edge": f"{edge:.6g}",
+            "width": f"{period / 2 - edge:.6g}", "ghz": f"{frequency / 1e9:g}",
+            "tag": tag(frequency), "seconds": period}
+
+
+def run_settings(design, bench):
+    settings = table(design, "benches", bench)
+    counts = {}
+    for key in ("warmup_periods", "measured_periods"):
+        value = settings.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizeError(f"benches.{bench}.{key} must be a whole number of at least 1, not {value!r}")
+        counts[key] = value
+    return counts, positive(settings.get("max_step"), f"benches.{bench}.max_step")
+
+
+def grid(design):
+    values = table(design, "grid")
+    reason = values.get("reason", "")
+    if not isinstance(reason, str) or not reason.strip():
+        raise DesignError(f"{design['path']}: [grid] needs its reason")
+    words, lines = reason.split(), [""]
+    for word in words:
+        if len(lines[-1]) + len(word) > 86:
+            lines.append("")
+        lines[-1] = f"{lines[-1]} {word}".strip()
+    return {"resistance": f"{positive(values.get('resistance'), 'grid.resistance'):g}",
+            "inductance": f"{positive(values.get('inductance'), 'grid.inductance'):g}",
+            "reason": lines}
+
+
+def common(design):
+    inverters = table(design, "benches").get("input_inverters")
+    if not isinstance(inverters, list) or len(inverters) != 2:
+        raise SizeError("benches.input_inverters must be two [nmos, pmos] stages")
+    load = table(design, "load")
+    return {"design": str(design["path"]), "grid": grid(design), "load": load.get("cell"),
+            "inverters": [pair(design, stage, f"benches.input_inverters[{index}]")
+                          for index, stage in enumerate(inverters)],
+            "inverting": INVERTING}
+
+
+def steady_deck(design, probes=False):
+    counts, max_step = run_settings(design, "steady")
+    frequency = table(design, "benches").get("frequency")
+    shape = pulse(design, frequency)
+    stop = (counts["warmup_periods"] + counts["measured_periods"]) * shape["seconds"]
+    arrangement = design["cells"]["clock_driver"].get("arrangement", "zvs")
+    return render("benches/steady.sp.j2", cell="clock_driver", pulse=shape,
+                  measured=counts["measured_periods"], step=f"{max_step / 2:g}",
+                  stop=f"{stop:.6g}", max_step=f"{max_step:g}", probes=probes,
+                  arrangement=arrangement, **common(design))
+
+
+def saving_deck(design):
+    counts, max_step = run_settings(design, "saving")
+    frequencies = table(design, "benches", "saving").get("frequencies")
+    if not isinstance(frequencies, list) or not frequencies:
+        raise SizeError("benches.saving.frequencies must list at least one frequency")
+    shapes = [pulse(design, frequency) for frequency in frequencies]
+    if len({shape["tag"] for shape in shapes}) != len(shapes):
+        raise SizeError("benches.saving.frequencies names a frequency twice")
+    stop = max((counts["warmup_periods"] + counts["measured_periods"]) * shape["seconds"]
+               for shape in shapes)
+    circuits = [{"name": "driver", "cell": "clock_driver", "stop": True},
+                {"name": "reference", "cell": "reference_chain", "stop": False},
+                {"name": "matched", "cell": "matched_chain", "stop": False}]
+    extra = reference_chain.clock_net_pf(design, load=0.0)
+    return render("benches/saving.sp.j2", circuits=circuits, pulses=shapes,
+                  measured=counts["measured_periods"], step=f"{max_step / 2:g}",
+                  stop=f"{stop:.6g}", max_step=f"{max_step:g}",
+                  reference_extra_pf=f"{extra:.6g}", **common(design))
+
+
+def hand_wrapper(bench, corner_name, corner, out, deck=None):
+    """A deck for a run by hand in OUT/benches/hand/BENCH-CORNER, and its .spiceinit."""
+    folder = Path(out, "benches", "hand", f"{bench}-{corner_name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    up = Path("..", "..", "..")
+    lines = [f"* {bench} at {corner_name} ({corner['process']}, {corner['vdd']:g} V, "
+             f"{corner['temp']:g} C), for a run by hand: cd here, then ngspice -b deck.sp",
+             "* Rendered by ormer_bridge.benches.decks; do not edit.",
+             *model_lines(corner),
+             *(f".include {up / 'cells' / (cell + '.spice')}" for cell in (*CELLS, "sink_load")),
+             f".include {up / 'models' / 'clock_driver' / 'inductor2.spice'}",
+             f".include {Path('..', '..', deck or bench + '.sp')}",
+             ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    return folder
+
+
+def write(design, out, limits=LIMITS):
+    folder = Path(out, "benches")
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {"steady.sp": steady_deck(design), "steady_probe.sp": steady_deck(design, probes=True),
+             "saving.sp": saving_deck(design)}
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    written = [folder / name for name in texts]
+    for corner_name, corner in corners(limits).items():
+        for bench in BENCHES:
+            written.append(hand_wrapper(bench, corner_name, corner, out) / "deck.sp")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.decks")
+    parser.add_argument("design")
+    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("--limits", default=LIMITS)
+    args = parser.parse_args(argv)
+    try:
+        written = write(load_design(args.design), args.out, args.limits)
+    except (BenchError, DesignError, KitError, SizeError, KeyError, TypeError,
+            tomllib.TOMLDecodeError) as error:
+        print(f"ormer_bridge.benches.decks: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {len(written)} decks under {Path(args.out, 'benches')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+"""Schematics of the clock driver and its matched chain, and the model of the driver's L_F.
+
+The driver's sizes live in its design file. Every transistor is an sg13_lv device at the
+file's length, split into fingers no wider than the file's finger widths, and the
+decaps are cap_cmim arrays. L_F is the kit's inductor2 device, whose pi model is written
+from the driver's own spiral geometry, so it can differ from the primitives' spiral.
+"""
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from ..design import DesignError, load_design
+from ..kits import KitError
+from ..layout.cell import SizeError
+from ..render import render
+
+ARRANGEMENTS = ("zvs", "simplified")
+GATE_N_KEYS = ("pull_down", "pull_up", "helper", "bypass")
+GATE_P_KEYS = ("pull_up", "pull_down", "helper", "bypass")
+
+
+def grid_nm(design):
+    return round(design["kit_module"].GRID * 1000)
+
+
+def table(design, *keys):
+    """A nested table of the design file, with the path in the error if it is missing."""
+    node = design
+    for depth, key in enumerate(keys):
+        if not isinstance(node, dict) or key not in node:
+            raise DesignError(f"{design['path']}: no [{'.'.join(keys[:depth + 1])}]")
+        node = node[key]
+    return node
+
+
+def positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizeError(f"{what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def fet(design, kind, width_um, what):
+    """Model, width, length and finger count of one transistor.
+
+    The finger count is the least one that keeps fingers within the design's finger width
+    and puts every finger on the kit grid.
+    """
+    devices = table(design, "devices")
+    kit = design["kit_module"]
+    grid = grid_nm(design)
+    width = positive(width_um, what)
+    width_nm = round(width * 1000)
+    if abs(width_nm - width * 1000) > 1e-6 or width_nm % grid:
+        raise SizeError(f"{what}: width {width_um} um is off the {grid / 1000:g} um grid")
+    length = positive(devices["length"], "devices.length")
+    finger = positive(devices[f"{kind}_finger"], f"devices.{kind}_finger")
+    least = max(1, math.ceil(width_nm / round(finger * 1000) - 1e-9))
+    fingers = next((count for count in range(least, 2 * least + 1)
+                    if width_nm % (count * grid) == 0), None)
+    if fingers is None:
+        raise SizeError(f"{what}: width {width_um} um does not split into {least} to "
+                        f"{2 * least} fingers on the {grid / 1000:g} um grid")
+    if width_nm / fingers < round(kit.RULES["Act.a"] * 1000):
+        raise SizeError(f"{what}: fingers of {width_nm / fingers / 1000:g} um are below Act.a")
+    return {"model": kit.DEVICES[kind]["model"], "w": f"{width_nm / 1000:g}",
+            "l": f"{length:g}", "ng": fingers, "width": width_nm / 1000}
+
+
+def pair(design, value, what):
+    """An [nmos, pmos] width pair as an inverter's two transistors."""
+    if not isinstance(value, list) or len(value) != 2:
+        raise SizeError(f"{what} must be [nmos, pmos] widths in um, not {value!r}")
+    return {"nmos": fet(design, "nmos", value[0], f"{what} nmos"),
+            "pmos": fet(design, "pmos", value[1], f"{what} pmos")}
+
+
+def decap(design, array, what):
+    for key in ("rows", "columns"):
+        value = array.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizeError(f"{what}.{key} must be a whole number of at least 1, not {value!r}")
+    device = design["kit_module"].DEVICES["cap_cmim"]
+    unit = round(positive(array.get("unit"), f"{what}.unit") * 1000)
+    if not device["unit_min"] <= unit <= device["unit_max"] or unit % grid_nm(design):
+        raise SizeError(f"{what}.unit {array['unit']} um is outside the cap_cmim generator's "
+                        f"{device['unit_min'] / 1000:g} to {device['unit_max'] / 1000:g} um "
+                        f"or off the grid")
+    return {"rows": array["rows"], "columns": array["columns"], "unit": f"{unit / 1000:g}",
+            "model": device["model"]}
+
+
+def spiral_geometry_of(design):
+    from ..layout.spiral import spiral_geometry
+
+    sizes = dict(table(design, "driver", "l_f"))
+    return spiral_geometry(design["kit_module"], **sizes)
+
+
+def spiral_parameters(design):
+    """w, s, d and nr_r of L_F as the kit's LVS deck measures the drawn spiral."""
+    from ..layout.spiral import deck_parameters
+
+    return {key: f"{value:g}" for key, value in deck_parameters(spiral_geometry_of(design)).items()}
+
+
+def driver_sizes(design):
+    driver = table(design, "driver")
+    arrangement = design["cells"].get("clock_driver", {}).get("arrangement", "zvs")
+    if arrangement not in ARRANGEMENTS:
+        raise DesignError(f"clock_driver: arrangement '{arrangement}' is not one of "
+                          f"{', '.join(ARRANGEMENTS)}")
+    gating = table(design, "driver", "gating")
+    buffer = gating.get("stop_buffer")
+    if not isinstance(buffer, list) or len(buffer) != 4:
+        raise SizeError("driver.gating.stop_buffer must list four [nmos, pmos] stages, so that "
+                        "park is taken after the second and the output has the polarity of stop")
+    sizes = {
+        "arrangement": arrangement,
+        "park_gate": pair(design, driver.get("park_gate"), "driver.park_gate"),
+        "park_latch": pair(design, driver.get("park_latch"), "driver.park_latch"),
+        "s1": pair(design, driver.get("s1"), "driver.s1"),
+        "s2": pair(design, driver.get("s2"), "driver.s2"),
+        "leg2": pair(design, driver.get("leg2"), "driver.leg2"),
+        "leg1": pair(design, driver.get("leg1"), "driver.leg1"),
+        "header": fet(design, "pmos", gating.get("header"), "driver.gating.header"),
+        "shorting": fet(design, "nmos", gating.get("shorting"), "driver.gating.shorting"),
+        "stop_buffer": [pair(design, stage, f"driver.gating.stop_buffer[{index}]")
+                        for index, stage in enumerate(buffer)],
+        "c_f": decap(design, table(design, "driver", "c_f"), "driver.c_f"),
+        "c_g": decap(design, table(design, "driver", "c_g"), "driver.c_g"),
+    }
+    gate_n, gate_p = table(design, "driver", "gate_n"), table(design, "driver", "gate_p")
+    kinds_n = {"pull_down": "nmos", "pull_up": "pmos", "helper": "pmos", "bypass": "pmos"}
+    kinds_p = {"pull_up": "pmos", "pull_down": "nmos", "helper": "nmos", "bypass": "nmos"}
+    sizes["gate_n"] = {key: fet(design, kinds_n[key], gate_n.get(key), f"driver.gate_n.{key}")
+                       for key in GATE_N_KEYS}
+    sizes["gate_p"] = {key: fet(design, kinds_p[key], gate_p.get(key), f"driver.gate_p.{key}")
+                       for key in GATE_P_KEYS}
+    return sizes
+
+
+def matched_sizes(design):
+    """The driver's chain with the park gate's clk_in pair as an inverter, and one gate
+    driver made of both drivers' devices, into leg 1."""
+    driver = table(design, "driver")
+    gate_n, gate_p = table(design, "driver", "gate_n"), table(design, "driver", "gate_p")
+    park = driver.get("park_gate")
+    if not isinstance(park, list) or len(park) != 2:
+        raise SizeError(f"driver.park_gate must be [nmos, pmos] widths in um, not {park!r}")
+    return {
+        # the park gate's pmos is one of a series pair, so an inverter has half of it
+        "s0": pair(design, [park[0], park[1] / 2], "matched s0"),
+        "s1": pair(design, driver.get("s1"), "driver.s1"),
+        "s2": pair(design, driver.get("s2"), "driver.s2"),
+        "gate": pair(design, [positive(gate_n.get("pull_down"), "driver.gate_n.pull_down")
+                              + positive(gate_p.get("pull_down"), "driver.gate_p.pull_down"),
+                              positive(gate_n.get("pull_up"), "driver.gate_n.pull_up")
+                              + positive(gate_p.get("pull_up"), "driver.gate_p.pull_up")],
+                     "matched gate driver"),
+        "leg1": pair(design, driver.get("leg1"), "driver.leg1"),
+    }
+
+
+def schematic(design, name):
+    generator = design["cells"][name]["generator"]
+    source = str(design["path"])
+    if generator == "clock_driver":
+        return render("cells/clock_driver.spice.j2", name=name, design=source,
+                      spiral=spiral_parameters(design), **driver_sizes(design))
+    if generator == "matched_chain":
+        return render("cells/matched_chain.spice.j2", name=name, design=source,
+                      **matched_sizes(design))
+    if generator == "reference_chain":
+        from . import reference_chain
+
+        return reference_chain.schematic(design, name)
+    raise DesignError(f"cell {name}: generator '{generator}' is not one of this module's")
+
+
+def inductor_model(design):
+    """The inductor2 subcircuit of the driver's own L_F."""
+    from ..models.spiral import subckt_text
+
+    return subckt_text(design["kit_module"], spiral_geometry_of(design))
+
+
+def load_design_of(design):
+    """The design file and cell of the load that every bench drives."""
+    load = table(design, "load")
+    path = Path(load.get("design", ""))
+    if not path.is_file():
+        raise DesignError(f"{design['path']}: the load's design file {path} does not exist")
+    return load_design(path), load.get("cell")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="ormer_bridge.blocks.clock_driver",
+        description="write the schematics of the clock driver's cells and the model of its L_F")
+    parser.add_argument("design")
+    parser.add_argument("out", nargs="?", default="build")
+    args = parser.parse_args(argv)
+    try:
+        design = load_design(args.design)
+        texts = {Path(args.out, "cells", f"{name}.spice"): schematic(design, name)
+                 for name in design["cells"]}
+        model = Path(args.out, "models", "clock_driver", "inductor2.spice")
+        texts[model] = (f"* Generated by ormer_bridge.blocks.clock_driver from {args.design} "
+                        f"(driver.l_f); do not edit.\n{inductor_model(design)}")
+    except (DesignError, KitError, SizeError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        print(f"ormer_bridge.blocks.clock_driver: {error}", file=sys.stderr)
+        return 2
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+{#- pieces every bench deck shares #}
+{%- macro grid_comment(grid) -%}
+* Grid model: {{ grid.resistance }} ohm and {{ grid.inductance }} H in series from each circuit's
+* ideal source to its vdd, the same for every circuit.
+{%- for line in grid.reason %}
+* {{ line }}
+{%- endfor %}
+{%- endmacro %}
+
+{#- ideal source, counted, and the grid model to the circuit's vdd #}
+{%- macro supply(tag, grid) -%}
+Vsupply{{ tag }} src{{ tag }} 0 dc {vdd}
+Rgrid{{ tag }} src{{ tag }} grid{{ tag }} {{ grid.resistance }}
+Lgrid{{ tag }} grid{{ tag }} vdd{{ tag }} {{ grid.inductance }}
+{%- endmacro %}
+
+{#- an ideal pulse on node, high at the start and falling a quarter period in, shaped by
+    two inverters on the bench supply into clk_in<tag> #}
+{%- macro input(tag, node, pulse, inverters, with_source) -%}
+{%- if with_source %}
+Vin_{{ node }} {{ node }} 0 pulse({vdd} 0 {{ pulse.first }} {{ pulse.edge }} {{ pulse.edge }} {{ pulse.width }} {{ pulse.period }})
+{%- endif %}
+XB1N{{ tag }} in_b{{ tag }} {{ node }} 0 0 {{ inverters[0].nmos.model }} w={{ inverters[0].nmos.w }}u l={{ inverters[0].nmos.l }}u ng={{ inverters[0].nmos.ng }}
+XB1P{{ tag }} in_b{{ tag }} {{ node }} vdd_bench vdd_bench {{ inverters[0].pmos.model }} w={{ inverters[0].pmos.w }}u l={{ inverters[0].pmos.l }}u ng={{ inverters[0].pmos.ng }}
+XB2N{{ tag }} clk_in{{ tag }} in_b{{ tag }} 0 0 {{ inverters[1].nmos.model }} w={{ inverters[1].nmos.w }}u l={{ inverters[1].nmos.l }}u ng={{ inverters[1].nmos.ng }}
+XB2P{{ tag }} clk_in{{ tag }} in_b{{ tag }} vdd_bench vdd_bench {{ inverters[1].pmos.model }} w={{ inverters[1].pmos.w }}u l={{ inverters[1].pmos.l }}u ng={{ inverters[1].pmos.ng }}
+{%- endmacro %}
