@@ -97,10 +97,13 @@ def duty(time, values, level, start, end):
     """Share of [start, end] that the waveform spends above the level."""
     time, values = check(time, values)
     start, end = window(time, start, end)
-    high = sample(time, values, start) > level
-    moments = [moment for moment, _ in crossings(time, values, level) if start < moment < end]
+    inside = [(moment, sense) for moment, sense in crossings(time, values, level)
+              if start <= moment < end]
+    # the state before the first crossing is the one it leaves, which also holds when
+    # that crossing lies exactly on the window's start
+    high = inside[0][1] < 0 if inside else sample(time, values, (start + end) / 2) > level
     above, last = 0.0, start
-    for moment in moments + [end]:
+    for moment in [moment for moment, _ in inside] + [end]:
         if high:
             above += moment - last
         high, last = not high, moment
@@ -114,7 +117,7 @@ def transition_times(time, values, low, high, start, end, direction, limit):
     low before it to the first crossing of high after it (the other way round for a
     falling edge). An edge that does not reach both levels within limit of its middle
     counts as limit, so a stalled edge gives a failing figure rather than none. An edge
-    closer than limit to either end of the run cannot be judged and is left out.
+    that the start or end of the run cuts off cannot be judged and is left out.
     """
     time, values = check(time, values)
     start, end = window(time, start, end)
@@ -126,11 +129,12 @@ def transition_times(time, values, low, high, start, end, direction, limit):
     for moment, sense in crossings(time, values, middle):
         if sense != direction or not start <= moment <= end:
             continue
-        if moment - limit < time[0] or moment + limit > time[-1]:
-            continue
         enter = [t for t, s in before if s == direction and moment - limit <= t <= moment]
         leave = [t for t, s in after if s == direction and moment <= t <= moment + limit]
-        result.append(min(leave[0] - enter[-1], limit) if enter and leave else limit)
+        if enter and leave:
+            result.append(min(leave[0] - enter[-1], limit))
+        elif (enter or moment - limit >= time[0]) and (leave or moment + limit <= time[-1]):
+            result.append(limit)
     return result
 
 
