@@ -91,3 +91,11 @@ def run(folder, deck, seconds=SECONDS):
         first = errors[0] if errors else f"exit {done.returncode}"
         raise BenchError(f"ngspice failed on {deck} ({first}); see {folder}")
     return output
+
+
+def run_all(folders, deck="deck.sp", jobs=2, seconds=SECONDS):
+    """Run the same deck name in several folders, jobs at a time; every one must pass."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda folder: run(folder, deck, seconds), folders))

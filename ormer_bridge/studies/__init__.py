@@ -1,0 +1,1 @@
+"""Studies of the clock driver: sweeps and comparisons run outside sign-off."""
