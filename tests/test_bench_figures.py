@@ -17,16 +17,20 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def steady_run(folder, rise=50e-12, fall=37.5e-12, high=PERIOD / 2, drop=0.02, power=0.03):
+def steady_run(folder, rise=50e-12, fall=37.5e-12, high=PERIOD / 2, drop=0.02, power=0.03,
+               load=2.4e-12, peak=VDD):
     """A run folder as the steady deck leaves it, with known figures."""
     time, (clk, clk_in) = together(
         clock(PERIOD, VDD, 8, rises=[rise], falls=[fall], high=high, delay=150e-12),
         clock(PERIOD, VDD, 8, rises=[30e-12], falls=[30e-12], start_high=True))
+    # a bump to the peak in the middle of each high phase
+    clk = clk + (peak - VDD) * np.maximum(0, 1 - np.abs(((time - 150e-12) % PERIOD) - PERIOD / 2)
+                                          / 20e-12)
     columns = {"time": time, "v(clk_in)": clk_in, "v(clk)": clk,
                "v(vdd)": np.full_like(time, VDD), "v(src)": np.full_like(time, VDD),
                "v(xdut.vg)": VDD - drop - 0.01 * np.sin(2 * np.pi * time / PERIOD),
                "i(vsupply)": np.full_like(time, -power / VDD),
-               "i(vload)": 2.4e-12 * np.gradient(clk, time)}
+               "i(vload)": load * np.gradient(clk, time)}
     write_table(folder / "steady.dat", columns)
     (folder / "steady.settings").write_text(
         f"period = {PERIOD}\nmeasured_periods = 4\ninverting = 1\n")
@@ -54,6 +58,15 @@ def test_steady_figures_of_a_known_run(tmp_path, capsys):
 def test_steady_figures_of_a_forty_percent_clock(tmp_path, capsys):
     assert steady.main(["--dir", str(steady_run(tmp_path, high=0.4 * PERIOD))]) == 0
     assert printed(capsys)["duty_pct"] == pytest.approx(40, abs=0.01)
+
+
+def test_steady_figures_just_past_their_rows(tmp_path, capsys):
+    assert steady.main(["--dir", str(steady_run(tmp_path, drop=0.0251, load=1.99e-12))]) == 0
+    values = printed(capsys)
+    assert values["header_drop_mv"] > 25
+    assert values["load_pf"] < 2.0
+    assert steady.main(["--dir", str(steady_run(tmp_path, peak=1.101 * VDD))]) == 0
+    assert printed(capsys)["overshoot_frac"] > 1.1
 
 
 def test_steady_run_with_a_missing_or_garbled_file_fails(tmp_path, capsys):
