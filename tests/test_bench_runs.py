@@ -81,3 +81,13 @@ def test_steady_deck_runs_by_hand_at_typical(built):
     assert values["load_pf"] > 2.0
     assert 0 < values["header_drop_mv"] < 50
     assert values["rise_ps"] < 100 and values["fall_ps"] < 100
+
+
+@needs_ngspice
+def test_per_um_values_of_the_design_are_the_devices_run(tmp_path):
+    from ormer_bridge.benches import devices
+
+    design = load_design("design/sg13g2/clock_driver.toml")
+    measured = devices.measure(design, "typical", tmp_path)
+    for name, value in design["reference_chain"]["per_um"].items():
+        assert measured[name] == pytest.approx(value, rel=0.005), name

@@ -72,7 +72,7 @@ def figures(folder, settings):
     tag, period, reference = first
     c_clk = reference["load"] + settings["reference_extra_pf"] * 1e-12
     estimate = hand.equation1(c_clk, reference["vdd"], 1 / period)
-    values[f"c_clk_pf"] = 1e12 * c_clk
+    values["c_clk_pf"] = 1e12 * c_clk
     values[f"equation1_{tag}_uw"] = 1e6 * estimate
     values["hand_ratio"] = hand.hand_ratio(estimate, reference["power"])
     return values
