@@ -112,7 +112,7 @@ Every deck a run wrote stays in its run folder and can be rerun by hand with `ng
 DECK` from that folder. The kit's `.spiceinit` loads its compact models (OSDI files) by the
 variable `PDK`, which names another kit on some machines, so set it first:
 
-    cd build/load_cap/sink_load-typical && PDK=ihp-sg13g2 ngspice -b load_cap.sp
+    cd build/load_cap/sink_load-extracted-typical && PDK=ihp-sg13g2 ngspice -b load_cap.sp
 
 ## Documents
 
