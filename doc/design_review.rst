@@ -21,7 +21,7 @@ Findings
      - With L_F at 8 nH the inductor current peaks near VDD/(4·L_F·f), about 15 to 17 mA at slow_hot, into a C_clk of about 3.5 pF. The inductor alone needs at least 63 ps to bring clk from 0.97 V down to 0.63 V, where Mp3 starts to conduct, so at tt clk never reached 10 % and duty was 58 %, and at slow_hot clk toggled at a third of the input rate.
      - high
      - Each helper gets a bypass device whose strength bounds the dead time, and leg 2 is sized for the peak inductor current. The K and helper study uses rise, fall, duty and overshoot at slow_hot, fast_cold and ss at −40 °C as pass marks before it minimises power.
-     - The steady bench at schematic level at those three corners, for both arrangements and K from 0.25 to 4, with a count of clk edges per input edge. It comes with the K and helper study and is not built yet.
+     - The steady bench counts clk edges against clk_in (edge_errors, a binding row of the project's own, 0 at all six corners on the schematic, ``signoff run signoff/clock_driver.toml``). The K sweep, both arrangements and ss at −40 °C come with the K and helper study and are not built yet.
    * - DR-2
      - Raising stop turned Mns on 140 to 310 ps before Mph was off, while clk_in kept running. When stop arrived with clk low, the next input edge pulled clk back to 1.21 V through Mp1 (about 240 mA against 100 mA in Mns), which failed gating_recross at 2 of 4 phases at tt and at 5 of 8 at ss.
      - high
@@ -41,22 +41,22 @@ Findings
      - The plan's run counts (6 corners by 3 benches, 30 mismatch samples, the saving deck and two fault runs at every corner, each rebuilt and re-extracted) add up to about 330 CPU-minutes. That cannot finish in 60 minutes on 2 cores.
      - high
      - A clock_driver sign-off gets 100 CPU-minutes of simulation, faults included. Benches start from a stored steady state (node voltages and inductor current) and run a fixed number of cycles. The load uses fewer and larger sinks at the same capacitance, and the composed netlist merges parallel fingers.
-     - The time of every configuration, printed by ``.ci/run`` at every landing. The sink load uses four large sinks (16 generated devices) for 2.25 pF. The stored steady state, the cycle counts and the merged fingers come with the driver's benches and are not built yet.
+     - The time of every configuration, printed by ``.ci/run`` at every landing. The sink load uses four large sinks (16 generated devices) for 2.25 pF. The driver's benches start from a computed state and run a fixed count of 8 periods, and the schematic sign-off of the driver takes about 2.2 CPU-minutes (``signoff run signoff/clock_driver.toml``). The merged fingers and the extracted runs wait for the driver's layout.
    * - DR-6
      - The first reference reused the driver's leg 1, which has a fan-out of about 1.7. It drew 17.7 mA where a true FO4 chain drew 9.1 mA, so the sign of the saving depended on the choice of reference.
      - medium
      - reference_chain is a true FO4 chain on the same extracted load, its last stage counting the load and the wiring, and no binding row applies to it. The saving against a chain with the driver's own leg 1 is recorded as a separate figure.
-     - The saving bench with both references, and the FO4 reference compared once with 4/3·C_clk·VDD²·f. It comes with the driver's layout and is not built yet.
+     - The saving bench runs the FO4 reference and the matched chain on their own sink_load copies, and the reference is FO4 by rule from the load. The hand_model row compares it with 4/3·C_clk·VDD²·f (0.933 at typical on the schematic). The extracted runs wait for the layout.
    * - DR-7
      - Against the first reference, equation (1) of "A 4 GHz Non-Resonant Clock Driver With Inductor-Assisted Energy Return to Power Grid" (Section IV) came to 0.41 to 0.62 of the simulated power, across the lower bound of 0.5.
      - medium
      - C_clk is all charge into the clock net per cycle over VDD (load, drains and wiring), and the ratio is formed against the true FO4 reference. The deck gave 0.89 there.
-     - hand_ratio printed at schematic level before layout, and unit cases at 0.49 and 0.51. It comes with the hand model and the K and helper study and is not built yet.
+     - hand_ratio is 0.933 on the schematic (``signoff run signoff/clock_driver.toml``), and ``tests/test_hand_model.py`` has cases at 0.49 and 0.51.
    * - DR-8
      - With C_F only on vdd, every edge current passed through Mph (1.17 Ω at slow_hot). The average drop was 12 mV, but vg dipped 58 mV at the edges and the rise grew from 47 to 56 ps. Mph cannot simply grow, because it already leaks 34 µA at fast_hot.
      - medium
      - A local decap C_G on vg carries the edge currents. Leg 1 and the chain are sized with Mph, C_G and the grid model in place.
-     - The steady bench at slow_hot, printing the minimum of vg beside the rise time. It comes with the driver's layout and is not built yet. The header array (Mph, 2500 um) and the decap array (C_F, 50.3 pF) are drawn and pass DRC, LVS and extraction in the primitives configuration, which is still OPEN for spiral_r; C_G uses the same decap generator.
+     - The steady bench prints vg_min beside the rise time: 1.009 V and 78.1 ps at slow_hot on the schematic at the starting sizes. The extracted runs wait for the layout. The header array (Mph, 2500 um) and the decap array (C_F, 50.3 pF) are drawn and pass DRC, LVS and extraction in the primitives configuration, which is still OPEN for spiral_r; C_G uses the same decap generator.
    * - DR-9
      - The kit's KLayout LVS deck gives inductor2 a third terminal for the substrate, reads the last net of the instance as that terminal, and compares w, s and d within 5 %. A two-pin instance (``X int clk inductor2``) would make clk the substrate.
      - medium
@@ -142,7 +142,7 @@ throwaway sign-off configurations, the others by counting and by the load's own 
      - A fault that voided one corner's run while the other corners printed 1014.7 and 979.6 mV against a 500 mV bound was answered "no item went from pass to fail (1 of 3 runs gave no value)". With Mns at a tenth the restart symptom is a partial clk pulse, which would void a bench that stops at it; with Mph at a twentieth a skipped edge would hide a header drop that is still defined.
      - high
      - Benches print every figure they can and never void their own run. Counts of misbehaviour (edge_errors, false_pulses, powerup_pulses) go to binding rows of the project's own, held to 0.
-     - Not built yet: the steady bench comes with the driver's schematic, the restart and contract benches and the two fault entries with the gating part.
+     - The steady bench never voids a run: a stalled edge counts as half a period, and edge_errors carries the misbehaviour to a binding row of the project's own. The restart and contract benches and the two fault entries come with the gating part and are not built yet.
    * - DS-2
      - Six corners by 8 gating cases, 6 by 16 restart cases, and two mns_tenth entries each rerunning the sweep come to about 163 CPU-minutes at half a steady run per case (283 at a full one), against a budget of 100.
      - high

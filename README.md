@@ -52,10 +52,11 @@ Two commands do all set-up on a fresh clone:
     make          # build every layout and schematic, then sign off every configuration
     make test     # set up the Python environment, run the ring check and the tests
 
-`make layout`, `make netlists`, `make rings`, `make models`, `make extract` and `make load`
-(the sink load's switched capacitance at 2 GHz) run single stages. Outputs go to `build/`
-(Tcl in `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in
-`build/cells`).
+`make layout`, `make netlists`, `make rings`, `make models`, `make extract`, `make load`
+(the sink load's switched capacitance at 2 GHz) and `make benches` (the driver's
+schematics, L_F's model and bench decks) run single stages. Outputs go to `build/` (Tcl in
+`build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in `build/cells`,
+bench decks in `build/benches`).
 
 ## Tools
 
@@ -114,10 +115,18 @@ variable `PDK`, which names another kit on some machines, so set it first:
 
     cd build/load_cap/sink_load-extracted-typical && PDK=ihp-sg13g2 ngspice -b load_cap.sp
 
+`make benches` also writes a wrapper for every driver bench and corner that includes the
+kit's corner libraries and the cells, so the driver's decks run by hand the same way, and the
+bench's post script reads what ngspice wrote:
+
+    cd build/benches/hand/steady-typical && PDK=ihp-sg13g2 ngspice -b deck.sp
+    build/venv/bin/python -m ormer_bridge.benches.steady --dir build/benches/hand/steady-typical
+
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/primitives.rst` | the inverter, guard rings, switch arrays, decap array and sink load, with their sign-off figures |
 | `doc/spiral.rst` | the spiral, its shield, model, composed extraction and calibration |
+| `doc/clock_driver.rst` | the driver, its reference chains, benches, sign-off figures, supply sweep and hand model |
 | `doc/design_review.rst` | the plan's review findings, with the fix and the test or run that covers each |
