@@ -489,8 +489,7 @@ def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECO
     """
     kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = scratch_folder(folder, gds)
     winding = folder / "winding.gds"
     write_winding_copy(kit, gds, cell_name, winding)
     layout, cell = load_flat(gds, cell_name)
