@@ -51,8 +51,8 @@ models: venv
 # The spiral's netlist for sign-off, and the kit's own LVS deck on the spiral, which
 # must recognise the inductor2 with the schematic's sizes.
 extract: layout netlists models
-	$(PYTHON) -m ormer_bridge.measure.compose $(DESIGN_SG13G2) build
-	$(PYTHON) -m ormer_bridge.measure.kit_lvs --gds build/gds/spiral.gds --cell spiral \
+	$(PYTHON) -m ormer_bridge.extract.compose $(DESIGN_SG13G2) build
+	$(PYTHON) -m ormer_bridge.checks.kit_lvs --gds build/gds/spiral.gds --cell spiral \
 	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
 
 # The sink load as signoff extracts it; the tests damage a copy of it.
@@ -63,10 +63,10 @@ extract_load: layout netlists
 # extraction, which the driver's benches use, and the schematic. Each fails under 2.0 pF
 # and outside 5 % of its own hand estimate.
 load: extract_load
-	$(PYTHON) -m ormer_bridge.measure.load_cap --view extracted \
+	$(PYTHON) -m ormer_bridge.benches.load --view extracted \
 	  --netlist build/extracted/sink_load.spice --design $(DESIGN_SG13G2) \
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-extracted-typical
-	$(PYTHON) -m ormer_bridge.measure.load_cap --view schematic \
+	$(PYTHON) -m ormer_bridge.benches.load --view schematic \
 	  --netlist build/cells/sink_load.spice --design $(DESIGN_SG13G2) \
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-schematic-typical
 

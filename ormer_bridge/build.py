@@ -45,7 +45,7 @@ def make_views(design, name):
 
 def default_check(design, name, out):
     from .layout.guard_ring import ring_values
-    from .measure import ring_check
+    from .checks import ring_check
 
     pitch = ring_values(design, [name])["contact_pitch"]
     return ring_check.check(Path(out, "gds", f"{name}.gds"), name,

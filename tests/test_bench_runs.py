@@ -9,7 +9,7 @@ from ormer_bridge.benches import waveform as wave
 from ormer_bridge.benches.reader import read_settings, read_table
 from ormer_bridge.blocks import clock_driver, sink_load
 from ormer_bridge.design import load_design
-from ormer_bridge.measure import load_cap
+from ormer_bridge.benches import load
 
 needs_ngspice = pytest.mark.skipif(
     shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
@@ -45,7 +45,7 @@ def test_load_charge_agrees_with_the_load_measurement(tmp_path):
     design = load_design("design/sg13g2/primitives.toml")
     netlist = tmp_path / "sink_load.spice"
     netlist.write_text(sink_load.schematic(design, "sink_load"))
-    reference = load_cap.measure(netlist, "sink_load", "typical", tmp_path / "load_cap")
+    reference = load.measure(netlist, "sink_load", "typical", tmp_path / "load_cap")
 
     corner = runner.corners("signoff/clock_driver.limits.toml")["typical"]
     lines = [*runner.model_lines(corner), f".include {netlist}", "Vsink vdd_sink 0 dc {vdd}",

@@ -7,7 +7,7 @@ from ormer_bridge.benches import decks
 from ormer_bridge.blocks import clock_driver, reference_chain
 from ormer_bridge.design import DesignError, load_design
 from ormer_bridge.layout.cell import SizeError
-from ormer_bridge.measure.spice_text import logical_lines
+from ormer_bridge.spice import logical_lines
 
 DESIGN = "design/sg13g2/clock_driver.toml"
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ormer_bridge.measure import kit_lvs
-from ormer_bridge.measure.scratch import ScratchError, clear_folder
+from ormer_bridge.checks import kit_lvs
+from ormer_bridge.scratch import ScratchError, clear_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "spiral.gds"

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from cases import ring_layouts
-from ormer_bridge.measure import ring_check
+from ormer_bridge.checks import ring_check
 
 PITCH = ring_layouts.PITCH
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,7 +259,7 @@ def test_unreadable_input_exits_2(tmp_path, schematic, capsys, case):
 @pytest.mark.parametrize("drawing, code", [({}, 0), ({"nmos_ring": None}, 1)], ids=["pass", "fail"])
 def test_command_line(tmp_path, schematic, drawing, code):
     gds = ring_layouts.build(tmp_path / "ringtest.gds", **drawing)
-    command = [sys.executable, "-m", "ormer_bridge.measure.ring_check"]
+    command = [sys.executable, "-m", "ormer_bridge.checks.ring_check"]
     finished = subprocess.run(command + arguments(gds, "ringtest", schematic), cwd=ROOT,
                               capture_output=True, text=True)
     assert finished.returncode == code
@@ -270,7 +270,7 @@ def test_command_line(tmp_path, schematic, drawing, code):
 def test_command_line_garbage_gds(tmp_path, schematic):
     gds = tmp_path / "garbage.gds"
     gds.write_bytes(b"\x00\x06\x00\x02" + b"\xff" * 60)
-    command = [sys.executable, "-m", "ormer_bridge.measure.ring_check"]
+    command = [sys.executable, "-m", "ormer_bridge.checks.ring_check"]
     finished = subprocess.run(command + arguments(gds, "ringtest", schematic), cwd=ROOT,
                               capture_output=True, text=True)
     assert finished.returncode == 2

@@ -9,7 +9,7 @@ import pytest
 
 from cases import shield_layouts
 from cases.shield_layouts import CELL, STRIPS
-from ormer_bridge.measure import shield_check
+from ormer_bridge.checks import shield_check
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sg13g2" / "primitives.toml"
@@ -368,7 +368,7 @@ def test_unreadable_input_exits_2(tmp_path, design, capsys, case):
 )
 def test_command_line(tmp_path, design, drawing, code, verdict):
     gds = shield_layouts.build(tmp_path / "shieldtest.gds", **drawing)
-    command = [sys.executable, "-m", "ormer_bridge.measure.shield_check"]
+    command = [sys.executable, "-m", "ormer_bridge.checks.shield_check"]
     finished = subprocess.run(command + arguments(gds, CELL, design), cwd=ROOT,
                               capture_output=True, text=True)
     assert finished.returncode == code

@@ -155,7 +155,7 @@ def test_schematic_holds_every_sink_and_its_load(design):
 
 @pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit for Magic")
 def test_built_cell_passes_the_ring_check(tmp_path):
-    from ormer_bridge.measure import ring_check
+    from ormer_bridge.checks import ring_check
 
     assert build_main(["tcl", DESIGN, str(tmp_path), "--cell", "sink_load"]) == 0
     assert build_main(["netlists", DESIGN, str(tmp_path), "--cell", "sink_load"]) == 0

@@ -10,8 +10,9 @@ import pytest
 
 from cases import spiral_wires
 from ormer_bridge.kits import load_kit
-from ormer_bridge.measure import spiral_extract, spiral_model
-from ormer_bridge.measure.spiral_extract import ExtractionError
+from ormer_bridge.benches import spiral_model
+from ormer_bridge.extract import spiral_extract
+from ormer_bridge.extract.spiral_extract import ExtractionError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sg13g2" / "primitives.toml"

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ormer_bridge.measure import spiral_model
-from ormer_bridge.measure.spiral_model import BenchError
+from ormer_bridge.benches import spiral_model
+from ormer_bridge.benches.spiral_model import BenchError
 from ormer_bridge.models import spiral as model
 
 ROOT = Path(__file__).resolve().parent.parent

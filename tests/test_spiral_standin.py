@@ -11,7 +11,7 @@ import pytest
 
 from ormer_bridge.design import load_design
 from ormer_bridge.layout.spiral import spiral_geometry
-from ormer_bridge.measure import spiral_extract
+from ormer_bridge.extract import spiral_extract
 from ormer_bridge.models import spiral as model
 
 ROOT = Path(__file__).resolve().parent.parent

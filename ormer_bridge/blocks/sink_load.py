@@ -297,7 +297,7 @@ def schematic(design, name):
     def um(nm):
         return f"{nm / 1000:g}"
 
-    return render("sink_load.spice.j2", name=name, sinks=size["sinks"], groups=groups,
+    return render("cells/sink_load.spice.j2", name=name, sinks=size["sinks"], groups=groups,
                   load_groups=load_groups,
                   nmos_model=kit.DEVICES["nmos"]["model"], pmos_model=kit.DEVICES["pmos"]["model"],
                   length=um(size["length"]), load_length=um(size["load_length"]),

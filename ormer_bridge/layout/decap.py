@@ -152,6 +152,6 @@ def layout(design, name):
 def schematic(design, name):
     kit = design["kit_module"]
     size = checked_sizes(kit, **section(design, name))
-    return render("decap_array.spice.j2", name=name, rows=size["rows"],
+    return render("cells/decap_array.spice.j2", name=name, rows=size["rows"],
                   columns=size["columns"], model=generator_of(kit)["model"],
                   width=um_text(size["width"]), length=um_text(size["length"]))

@@ -162,6 +162,6 @@ def layout(design, name):
 def schematic(design, name):
     spec = cell_values(design, name, PARAMETERS)
     device = DEVICES[spec["kind"]]
-    return render("guard_ring.spice.j2", name=name, kind=spec["kind"], port=spec["port"],
+    return render("cells/guard_ring.spice.j2", name=name, kind=spec["kind"], port=spec["port"],
                   model=design["kit_module"].DEVICES[device]["model"],
                   width=f"{spec['device_width']:g}", length=f"{spec['device_length']:g}")

@@ -149,6 +149,6 @@ def schematic(design, name):
     groups = spec["rows"] * spec["columns"]
     nf = split_fingers(spec["kind"], to_nm(spec["width"], grid, "width"),
                        to_nm(spec["finger_width"], grid, "finger width"), groups)
-    return render("header_array.spice.j2", name=name, kind=spec["kind"], groups=groups,
+    return render("cells/header_array.spice.j2", name=name, kind=spec["kind"], groups=groups,
                   model=kit.DEVICES[spec["kind"]]["model"], length=f"{spec['length']:g}",
                   group_width=f"{spec['width'] / groups:g}", fingers=nf)

@@ -202,7 +202,7 @@ def schematic(design, name):
                                    to_nm(spec[f"{kind}_finger_width"], grid, f"{kind} finger width"),
                                    groups)
                for kind in ("nmos", "pmos")}
-    return render("inverter.spice.j2", name=name, groups=groups, length=f"{spec['length']:g}",
+    return render("cells/inverter.spice.j2", name=name, groups=groups, length=f"{spec['length']:g}",
                   nmos_model=kit.DEVICES["nmos"]["model"], pmos_model=kit.DEVICES["pmos"]["model"],
                   nmos_fingers=fingers["nmos"], pmos_fingers=fingers["pmos"],
                   nmos_group_width=f"{spec['nmos_width'] / groups:g}",

@@ -305,7 +305,7 @@ def layout(design, name):
     return spiral_cell(design["kit_module"], name, **sizes_of(design, name))
 
 
-def schematic(design, name, template="spiral.spice.j2"):
+def schematic(design, name, template="cells/spiral.spice.j2"):
     sizes = sizes_of(design, name)
     geometry = spiral_geometry(design["kit_module"], **sizes)
     deck = {key: f"{value:g}" for key, value in deck_parameters(geometry).items()}
@@ -314,10 +314,10 @@ def schematic(design, name, template="spiral.spice.j2"):
 
 def views(design, name):
     """The CDL that the kit's KLayout LVS deck reads, beside the SPICE schematic."""
-    return {Path("klayout", f"{name}.cdl"): schematic(design, name, "spiral.cdl.j2")}
+    return {Path("klayout", f"{name}.cdl"): schematic(design, name, "cells/spiral.cdl.j2")}
 
 
 def check(design, name, out):
-    from ..measure import shield_check
+    from ..checks import shield_check
 
     return shield_check.check(Path(out, "gds", f"{name}.gds"), name, design["path"], name)

@@ -1,6 +1,6 @@
 """Damaged copies of a built sink load netlist, for the load measurement tests."""
 
-from ormer_bridge.measure.spice_text import logical_lines
+from ormer_bridge.spice import logical_lines
 
 NMOS = "sg13_lv_nmos"
 

@@ -1,5 +1,5 @@
 * spiral: the composed netlist of the design file's spiral in the form that
-* ormer_bridge.measure.compose writes, with Magic's typical winding capacitance
+* ormer_bridge.extract.compose writes, with Magic's typical winding capacitance
 .subckt spiral LA LB vss
 Cwinding_la LA vss 1.5888e-13
 Cwinding_lb LB vss 1.5888e-13

@@ -18,9 +18,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kits import load_kit
-from . import spiral_extract
-from .spiral_extract import ExtractionError
-from .spice_text import logical_lines
+from ..extract import spiral_extract
+from ..extract.spiral_extract import ExtractionError
+from ..spice import logical_lines
 
 CORNER_STYLES = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 NOMINAL_TEMP = 27
@@ -427,7 +427,7 @@ def measure(gds, cell, r_from_polygons):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.measure.spiral_model")
+    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.spiral_model")
     parser.add_argument("--gds", default="build/gds/spiral.gds")
     parser.add_argument("--cell", default="spiral")
     parser.add_argument("--r-from-polygons", action="store_true",

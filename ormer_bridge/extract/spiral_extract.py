@@ -25,7 +25,7 @@ import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as sparse_linalg
 
 from ..kits import load_kit
-from .scratch import ScratchError, clear_folder
+from ..scratch import ScratchError, clear_folder
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
@@ -873,7 +873,7 @@ ROUTES = ("lumped", "extresist", "turned", "polygons")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.measure.spiral_extract")
+    parser = argparse.ArgumentParser(prog="ormer_bridge.extract.spiral_extract")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("style", help="typical, wcs or bcs")

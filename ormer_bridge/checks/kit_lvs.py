@@ -14,7 +14,7 @@ import sys
 import time
 from pathlib import Path
 
-from .scratch import ScratchError, clear_folder
+from ..scratch import ScratchError, clear_folder
 
 TOLERANCE = 0.05
 DEVICE = re.compile(r"^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+inductor\s+(.*)$", re.IGNORECASE)

@@ -22,7 +22,7 @@ from pathlib import Path
 from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
-from .spice_text import logical_lines
+from ..spice import logical_lines
 
 MINIMUM_PF = 2.0
 FREQUENCY = 2e9
@@ -458,7 +458,7 @@ def judge(measured, hand):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.measure.load_cap")
+    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.load")
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--design", required=True,
                         help="design file whose sizes give the hand estimate")

@@ -1,0 +1,1 @@
+"""Composed extraction of cells that Magic cannot extract whole."""
