@@ -55,7 +55,7 @@ def stale_good_run(folder):
 def run_main(inputs, folder, capsys):
     gds, schematic = inputs
     code = kit_lvs.main(["--gds", str(gds), "--cell", "spiral", "--schematic", str(schematic),
-                         "--run-dir", str(folder)])
+                         "--run-dir", str(folder), "--kit", "sg13g2"])
     return code, capsys.readouterr().out
 
 
@@ -215,7 +215,7 @@ def test_kit_deck_matches_the_built_spiral(tmp_path, capsys):
     folder = tmp_path / "run"
     stale_good_run(folder)
     code = kit_lvs.main(["--gds", str(GDS), "--cell", "spiral", "--schematic", str(CDL),
-                         "--run-dir", str(folder)])
+                         "--run-dir", str(folder), "--kit", "sg13g2"])
     out = capsys.readouterr().out
     assert code == 0, out
     assert out.rstrip().endswith("kit_lvs spiral: PASS")

@@ -7,8 +7,9 @@ import pytest
 
 from cases import damaged_load
 from ormer_bridge.design import load_design
+from ormer_bridge.kits import load_kit, pdk_path
 from ormer_bridge.layout.cell import Box
-from ormer_bridge.benches import load
+from ormer_bridge.benches import load, runner
 from ormer_bridge.benches.load import LoadCapError
 
 ROOT = Path(__file__).parents[1]
@@ -186,26 +187,26 @@ def test_each_view_counts_its_own_devices():
 
 
 def test_simulator_warnings_and_errors_fail():
-    assert load.simulator_problem("Note: No compatibility mode selected!\nq = 1e-12\n", 0) \
+    assert runner.simulator_problem("Note: No compatibility mode selected!\nq = 1e-12\n", 0) \
         is None
     for output in ("Warning: 'c.x1.c1 clk 0 ' is not a valid capacitor instance line, ignored!",
                    "Warning: 'r.x1.r1 clk 0 ' is not a valid resistor instance line, ignored!",
                    "warning: model issue on line 4"):
-        assert load.simulator_problem(f"Circuit: x\n{output}\n", 0).startswith(
+        assert runner.simulator_problem(f"Circuit: x\n{output}\n", 0).startswith(
             "ngspice warned")
-    assert "and 1 more" in load.simulator_problem("Warning: a\nWarning: b\n", 0)
-    assert load.simulator_problem("could not find a valid modelname\n", 0).startswith(
+    assert "and 1 more" in runner.simulator_problem("Warning: a\nWarning: b\n", 0)
+    assert runner.simulator_problem("could not find a valid modelname\n", 0).startswith(
         "ngspice warned")
-    assert load.simulator_problem("Error: unknown subckt: x1\n", 0) == \
+    assert runner.simulator_problem("Error: unknown subckt: x1\n", 0) == \
         "ngspice failed (Error: unknown subckt: x1)"
-    assert load.simulator_problem("", 1) == "ngspice failed (exit 1)"
+    assert runner.simulator_problem("", 1) == "ngspice failed (exit 1)"
 
 
 def test_magic_coefficients_and_wiring(tmp_path):
-    kit = load.kit_folder() if os.environ.get("PDK_ROOT") else None
-    if kit is None:
+    kit = load_kit("sg13g2")
+    if not os.environ.get("PDK_ROOT"):
         pytest.skip("needs the kit's Magic rules")
-    coefficients = load.extraction_coefficients(kit / "magic" / "ihp-sg13g2-extract.tech")
+    coefficients = load.extraction_coefficients(pdk_path(kit.MAGIC_EXTRACT_TECH))
     assert coefficients["allm5"] == (7.136, 27.527)
     assert coefficients["allm2"] == (18.180, 34.798)
 
@@ -245,7 +246,7 @@ def test_load_below_the_minimum_fails(tmp_path):
 def test_netlist_without_a_kit_device_fails_before_simulation(tmp_path, capsys):
     assert run(CASES, tmp_path, "--cell", "rc_load") == 1
     assert "rc_load holds no kit MOS device" in capsys.readouterr().err
-    assert not (tmp_path / "load.sp").exists()
+    assert not (tmp_path / "load_cap.sp").exists()
 
 
 @needs_ngspice
@@ -278,7 +279,7 @@ def test_capacitor_without_a_value_fails_on_the_warning(tmp_path, capsys):
     damaged.write_text(damaged_load.with_extra_line(built(SCHEMATIC), "Cextra clk vss"))
     assert run(damaged, tmp_path / "run") == 1
     assert "ngspice warned" in capsys.readouterr().err
-    assert "is not a valid capacitor instance line" in (tmp_path / "run" / "load.log").read_text()
+    assert "is not a valid capacitor instance line" in (tmp_path / "run" / "load_cap.log").read_text()
 
 
 @needs_ngspice
@@ -291,14 +292,14 @@ def test_unknown_model_fails(tmp_path, capsys):
     damaged.write_text(damaged_load.with_extra_line(
         built(SCHEMATIC), "M1 vss clk vss vss nomodel w=1u l=0.13u"))
     assert run(damaged, tmp_path / "run") == 1
-    assert "could not find a valid modelname" in (tmp_path / "run" / "load.log").read_text()
+    assert "could not find a valid modelname" in (tmp_path / "run" / "load_cap.log").read_text()
 
 
 @needs_ngspice
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(LoadCapError, match="ngspice failed .*unknown subckt"):
         load.measure(CASES, "rc_broken", "typical", tmp_path)
-    assert (tmp_path / "load.log").is_file()
+    assert (tmp_path / "load_cap.log").is_file()
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -448,7 +448,8 @@ def test_magic_that_writes_no_extraction_fails(tmp_path, monkeypatch):
 
 def test_command_line_prints_the_lumped_route(tmp_path, capsys):
     gds = spiral_wires.two_layers(tmp_path / "wire.gds")
-    assert spiral_extract.main([str(gds), "wire", "typical", "--work", str(tmp_path)]) == 0
+    assert spiral_extract.main([str(gds), "wire", "typical", "--kit", "sg13g2",
+                                "--work", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "r_ohm = 0.565\n" in out
     assert "source of r_ohm: Magic's lumped resistance" in out
@@ -456,7 +457,8 @@ def test_command_line_prints_the_lumped_route(tmp_path, capsys):
 
 def test_command_line_failure_is_reported(tmp_path, capsys):
     gds = spiral_wires.straight(tmp_path / "wire.gds")
-    assert spiral_extract.main([str(gds), "wire", "typical", "--work", str(tmp_path)]) == 1
+    assert spiral_extract.main([str(gds), "wire", "typical", "--kit", "sg13g2",
+                                "--work", str(tmp_path)]) == 1
     assert "both on TopMetal2" in capsys.readouterr().err
 
 
@@ -643,7 +645,7 @@ def figures(text):
 
 
 def test_bench_prints_ratios_of_model_over_extraction(bench, spiral_gds, capsys):
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 0
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 0
     out = capsys.readouterr().out
     values = figures(out)
     # the stand-in's 4 ohm carries tc1, so 4 ohm shows that .temp 125 was overridden
@@ -666,7 +668,7 @@ def test_bench_ratio_just_past_each_bound(bench, tmp_path, capsys, top_metal2_le
     # 1.207, over its 1.2.
     gds = spiral_wires.two_layers(tmp_path / "wire.gds", cell="spiral",
                                   top_metal2_length=top_metal2_length)
-    assert spiral_model.main(["--gds", str(gds)]) == 0
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(gds)]) == 0
     values = figures(capsys.readouterr().out)
     hand = 0.011 * top_metal2_length / 10 + 0.018 * 10 + 1.1 / 4
     assert values["r_extracted_ohm"] == pytest.approx(hand, rel=1e-4)
@@ -678,7 +680,8 @@ def test_bench_with_polygon_resistance_names_it(bench, spiral_gds, capsys, monke
     monkeypatch.setenv("SIGNOFF_RES", "wcs")
     monkeypatch.setenv("SIGNOFF_CAP", "wcs")
     monkeypatch.setenv("SIGNOFF_HEADER", str(bench["header"]("res_wcs")))
-    assert spiral_model.main(["--gds", str(spiral_gds), "--r-from-polygons"]) == 0
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds),
+                              "--r-from-polygons"]) == 0
     out = capsys.readouterr().out
     assert "source of r_extracted_ohm: nodal solve on the drawn polygons" in out
     assert "style ngspice(hrhc)" in out
@@ -691,7 +694,7 @@ def test_bench_corner_mismatch_fails(bench, spiral_gds, capsys, monkeypatch, res
     monkeypatch.setenv("SIGNOFF_RES", res)
     monkeypatch.setenv("SIGNOFF_CAP", res)
     monkeypatch.setenv("SIGNOFF_HEADER", str(bench["header"](section)))
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert f"the model follows {section}" in captured.err
@@ -699,7 +702,7 @@ def test_bench_corner_mismatch_fails(bench, spiral_gds, capsys, monkeypatch, res
 
 def test_bench_mixed_res_and_cap_fail(bench, spiral_gds, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CAP", "wcs")
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     assert "$SIGNOFF_CAP is wcs" in capsys.readouterr().err
 
 
@@ -707,16 +710,16 @@ def test_bench_mixed_res_and_cap_fail(bench, spiral_gds, capsys, monkeypatch):
                                   "SIGNOFF_CAP", "SIGNOFF_DIR"])
 def test_bench_missing_variable_fails(bench, spiral_gds, capsys, monkeypatch, name):
     monkeypatch.delenv(name)
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     assert f"${name} is not set" in capsys.readouterr().err
 
 
 def test_bench_missing_files_fail(bench, spiral_gds, capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     assert "does not exist" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_NETLIST", str(bench["netlist"]))
-    assert spiral_model.main(["--gds", str(tmp_path / "none.gds")]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(tmp_path / "none.gds")]) == 1
     assert "none.gds does not exist" in capsys.readouterr().err
 
 
@@ -732,7 +735,7 @@ def test_bench_missing_files_fail(bench, spiral_gds, capsys, monkeypatch, tmp_pa
 ])
 def test_bench_garbled_netlist_fails(bench, spiral_gds, capsys, netlist, message):
     bench["netlist"].write_text(netlist)
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
@@ -742,7 +745,7 @@ def test_bench_reads_a_quoted_library_path(bench, spiral_gds, capsys, monkeypatc
     header = tmp_path / "quoted_header.spice"
     header.write_text(f'.lib "{CORNER_RES}" res_wcs\n.include "{tmp_path / "stand_in.spice"}"\n')
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     assert "the model follows res_wcs" in capsys.readouterr().err
 
 
@@ -751,7 +754,7 @@ def test_bench_header_without_resistor_corner_fails(bench, spiral_gds, capsys, m
     header = tmp_path / "bare_header.spice"
     header.write_text(".temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    assert spiral_model.main(["--gds", str(spiral_gds)]) == 1
+    assert spiral_model.main(["--kit", "sg13g2", "--gds", str(spiral_gds)]) == 1
     assert "cornerRES.lib 0 times" in capsys.readouterr().err
 
 

@@ -12,17 +12,16 @@ writes them, to the wiring capacitance of the mesh from Magic's coefficients.
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from ..design import DesignError, load_design
-from ..kits import KitError
+from ..kits import KitError, pdk_path
 from ..layout.cell import SizeError
-from ..spice import logical_lines
+from ..render import render
+from ..spice import SpiceError, logical_lines
+from .reader import ReadError, read_values
+from .runner import BenchError, kit_of, model_lines, run
 
 MINIMUM_PF = 2.0
 FREQUENCY = 2e9
@@ -33,19 +32,12 @@ MEASURED = 4
 SETTLE_TOLERANCE = 0.01
 HAND_TOLERANCE = 0.05
 AC_FREQUENCY = 1e8
+GATE_STEPS = 12
 NGSPICE_SECONDS = 900
 PORTS = ("clk", "vdd_sink", "vss")
 CORNERS = {
-    "typical": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.2, "temp": 27},
+    "typical": {"process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27.0},
 }
-MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
-
-# ngspice drops a capacitor or resistor without a value with no more than a warning, and
-# goes on with the rest of the netlist; every warning therefore fails
-WARNING_LINE = re.compile(r"^\s*warning\b|is not a valid \w+ instance line|"
-                          r"could not find a valid modelname|unknown (subckt|model)",
-                          re.IGNORECASE)
 
 # Views of the load, told apart by the kit's pre_layout switch: the schematic leaves it at
 # the kit's default of 1, and Magic writes pre_layout=0 on every finger it extracts
@@ -56,18 +48,8 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 COEFFICIENT_LAYERS = {"metal2": "allm2", "metal3": "allm3", "metal4": "allm4", "metal5": "allm5"}
 
 
-class LoadCapError(Exception):
+class LoadCapError(BenchError):
     pass
-
-
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LoadCapError("$PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", "libs.tech")
-    if not folder.is_dir():
-        raise LoadCapError(f"{folder} does not exist, so the kit's models cannot be read")
-    return folder
 
 
 def corner_values(corner):
@@ -76,19 +58,17 @@ def corner_values(corner):
     return CORNERS[corner]
 
 
-def model_lines(corner):
-    values = corner_values(corner)
-    models = kit_folder() / "ngspice" / "models"
-    return [f'.lib "{models / "cornerMOSlv.lib"}" {values["mos"]}',
-            f'.lib "{models / "cornerRES.lib"}" {values["res"]}',
-            f'.lib "{models / "cornerCAP.lib"}" {values["cap"]}',
-            f".temp {values['temp']}"]
+def netlist_lines(text):
+    try:
+        return logical_lines(text)
+    except SpiceError as error:
+        raise LoadCapError(f"the netlist's {error}") from None
 
 
 def subcircuit_lines(text, cell):
     """Logical lines inside the cell's subcircuit."""
     body, inside = [], False
-    for line in logical_lines(text):
+    for line in netlist_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
@@ -143,7 +123,7 @@ def netlist_view(text, cell, view=None):
 def subcircuit_ports(text, cell):
     """Ports of the cell's subcircuit, which must be exactly clk, vdd_sink and vss."""
     found = None
-    for line in logical_lines(text):
+    for line in netlist_lines(text):
         tokens = line.split()
         if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
             if found is not None:
@@ -163,97 +143,36 @@ def windows():
             for cycle in range(CYCLES - MEASURED, CYCLES)]
 
 
-def write_deck(folder, netlist, cell, ports, corner):
+def write_deck(folder, netlist, cell, ports, corner, kit=None):
     values = corner_values(corner)
-    vdd = values["vdd"]
     period = 1 / FREQUENCY
     nodes = {"clk": "clk", "vdd_sink": "vdd_sink", "vss": "0"}
-    lines = [f"* load_cap: charge per cycle into clk of {cell} at {FREQUENCY / 1e9:g} GHz",
-             *model_lines(corner),
-             f'.include "{Path(netlist).resolve()}"',
-             "",
-             f"Xload {' '.join(nodes[port] for port in ports)} {cell}",
-             f"Vsink vdd_sink 0 dc {vdd:g}",
-             "",
-             "* each edge starts just after a half-period boundary, so that every window holds",
-             "* one edge and all the settling after it",
-             f"Vclk clk 0 pulse(0 {vdd:g} {EDGE_DELAY:g} {EDGE:g} {EDGE:g} "
-             f"{period / 2 - EDGE:g} {period:g})",
-             "",
-             f".tran {EDGE / 25:g} {CYCLES * period:g}"]
-    for cycle, start, middle, end in windows():
-        lines.append(f".meas tran q_rise_{cycle} integ i(vclk) from={start:g} to={middle:g}")
-        lines.append(f".meas tran q_fall_{cycle} integ i(vclk) from={middle:g} to={end:g}")
-    lines += [".end", ""]
+    text = render("benches/load_cap.sp.j2", cell=cell, ghz=f"{FREQUENCY / 1e9:g}",
+                  models=model_lines(values, kit=kit), netlist=Path(netlist).resolve(),
+                  nodes=" ".join(nodes[port] for port in ports), vdd=f"{values['vdd']:g}",
+                  delay=f"{EDGE_DELAY:g}", edge=f"{EDGE:g}", width=f"{period / 2 - EDGE:g}",
+                  period=f"{period:g}", step=f"{EDGE / 25:g}", stop=f"{CYCLES * period:g}",
+                  windows=[{"cycle": cycle, "start": f"{start:g}", "middle": f"{middle:g}",
+                            "end": f"{end:g}"} for cycle, start, middle, end in windows()])
     deck = folder / "load_cap.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(text)
     return deck
 
 
-def spiceinit(folder):
-    """The kit's .spiceinit beside the deck, limited to one thread."""
-    source = kit_folder() / "ngspice" / ".spiceinit"
-    if not source.is_file():
-        raise LoadCapError(f"the kit's {source} does not exist")
-    shutil.copyfile(source, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as file:
-        file.write("\nset num_threads=1\n")
-
-
-def simulator_problem(output, returncode):
-    """What makes an ngspice run unusable: an error, a warning or a bad exit; else None."""
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
-    if returncode != 0 or errors:
-        return f"ngspice failed ({errors[0] if errors else f'exit {returncode}'})"
-    warnings = [line.strip() for line in output.splitlines() if WARNING_LINE.search(line)]
-    if warnings:
-        more = f" and {len(warnings) - 1} more" if len(warnings) > 1 else ""
-        return f"ngspice warned '{warnings[0]}'{more}"
-    return None
-
-
-def run_ngspice(folder, deck):
-    spiceinit(folder)
-    log = folder / (deck.stem + ".log")
-    log.unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+def simulate(folder, deck, kit=None):
+    """ngspice on a deck of the folder, through the one runner."""
     try:
-        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                   text=True, stdin=subprocess.DEVNULL, timeout=NGSPICE_SECONDS,
-                                   env=environment)
-    except FileNotFoundError as error:
-        raise LoadCapError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise LoadCapError(f"ngspice did not finish within {NGSPICE_SECONDS} s") from error
-    output = completed.stdout + completed.stderr
-    log.write_text(output)
-    problem = simulator_problem(output, completed.returncode)
-    if problem:
-        raise LoadCapError(f"{problem}; log {log}")
-    return output
+        return run(folder, deck.name, NGSPICE_SECONDS, kit)
+    except BenchError as error:
+        raise LoadCapError(str(error)) from None
 
 
 def parse_measures(output, names):
     """The named measurements, each printed once as a number."""
-    values = {}
-    for line in output.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise LoadCapError(f"ngspice printed {name} twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise LoadCapError(f"ngspice printed '{line.strip()}', which is no number") from None
-        if not math.isfinite(value):
-            raise LoadCapError(f"ngspice printed '{line.strip()}'")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise LoadCapError(f"ngspice printed no {', '.join(missing)}")
-    return values
+    try:
+        return read_values(output, names, "ngspice", "printed")
+    except ReadError as error:
+        raise LoadCapError(str(error)) from None
 
 
 def cycle_capacitances(values, vdd):
@@ -286,15 +205,15 @@ def check(value, minimum=MINIMUM_PF):
     return value
 
 
-def measure(netlist, cell, corner, folder):
+def measure(netlist, cell, corner, folder, kit=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise LoadCapError(f"netlist {netlist} does not exist")
     ports = subcircuit_ports(netlist.read_text(), cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, netlist, cell, ports, corner)
-    output = run_ngspice(folder, deck)
+    deck = write_deck(folder, netlist, cell, ports, corner, kit)
+    output = simulate(folder, deck, kit)
     names = [f"q_{edge}_{cycle}" for cycle, *_ in windows() for edge in ("rise", "fall")]
     values = parse_measures(output, names)
     return settled(cycle_capacitances(values, corner_values(corner)["vdd"]))
@@ -302,7 +221,7 @@ def measure(netlist, cell, corner, folder):
 
 # Hand estimate
 
-def gate_capacitance(kind, width_um, length_um, fingers, pre_layout, corner, folder):
+def gate_capacitance(kind, width_um, length_um, fingers, pre_layout, corner, folder, kit=None):
     """Gate capacitance per um of width (fF/um), from AC runs of one device.
 
     Returns the mean of Cgg over the gate swing with source, drain and bulk on the rail
@@ -312,35 +231,15 @@ def gate_capacitance(kind, width_um, length_um, fingers, pre_layout, corner, fol
     as the view writes it.
     """
     values = corner_values(corner)
-    vdd = values["vdd"]
-    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
-    rail = "0" if kind == "nmos" else "rail"
-    steps = 12
-    scale = f"(2 * pi * {AC_FREQUENCY:g}) / {width_um:g}"
-    lines = [f"* gate capacitance of one {kind}, W = {width_um:g} um in {fingers} fingers, "
-             f"L = {length_um:g} um, pre_layout = {pre_layout}",
-             *model_lines(corner),
-             f"Vrail rail 0 dc {vdd:g}",
-             "Vg g 0 dc 0 ac 1",
-             f"Vd d {rail} dc 0",
-             f"Xdevice d g {rail} {rail} {model} w={width_um:g}u l={length_um:g}u ng={fingers} "
-             f"m=1 pre_layout={pre_layout}",
-             ".control",
-             "let gate = 0",
-             f"while gate le {steps}",
-             f"  alter vg dc = {vdd:g} * gate / {steps}",
-             f"  ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-             f"  let cgg = imag(-i(vg)) / {scale}",
-             f"  let cgd = imag(i(vd)) / {scale}",
-             "  echo cgg_$&gate = $&cgg",
-             "  echo cgd_$&gate = $&cgd",
-             "  let gate = gate + 1",
-             "end",
-             ".endc",
-             ".end", ""]
+    text = render("benches/load_gate.sp.j2", kind=kind, model=kit_of(kit).DEVICES[kind]["model"],
+                  width=f"{width_um:g}", length=f"{length_um:g}", fingers=fingers,
+                  pre_layout=pre_layout, models=model_lines(values, kit=kit),
+                  vdd=f"{values['vdd']:g}", rail="0" if kind == "nmos" else "rail",
+                  steps=GATE_STEPS, frequency=f"{AC_FREQUENCY:g}")
     deck = folder / f"gate_{kind}.sp"
-    deck.write_text("\n".join(lines))
-    output = run_ngspice(folder, deck)
+    deck.write_text(text)
+    output = simulate(folder, deck, kit)
+    steps = GATE_STEPS
     names = [f"cg{part}_{step}" for step in range(steps + 1) for part in ("g", "d")]
     found = parse_measures(output, names)
     cgg = [found[f"cgg_{step}"] * 1e15 for step in range(steps + 1)]
@@ -361,11 +260,15 @@ def sink_devices(size, kind, view):
     raise LoadCapError(f"view '{view}' is not one of {', '.join(VIEWS)}")
 
 
-def wiring_capacitance(cell, kit_dir):
+def wiring_capacitance(cell, kit):
     """Capacitance (fF) to substrate of the mesh, its taps and the sinks' input buses."""
     import klayout.db as kdb
 
-    coefficients = extraction_coefficients(kit_dir / "magic" / "ihp-sg13g2-extract.tech")
+    try:
+        rules = pdk_path(kit.MAGIC_EXTRACT_TECH)
+    except KitError as error:
+        raise LoadCapError(str(error)) from None
+    coefficients = extraction_coefficients(rules)
     total = 0.0
     for layer, boxes in cell.clk_boxes.items():
         region = kdb.Region()
@@ -406,7 +309,7 @@ def extraction_coefficients(path):
     return {layer: (area[layer], fringe[layer]) for layer in area if layer in fringe}
 
 
-def hand_estimate(design, view, name="sink_load", corner="typical", folder=None):
+def hand_estimate(design, view, name="sink_load", corner="typical", *, folder):
     """Switched capacitance at clk in pF from the sizes: sink gates, and clk wiring when
     extracted."""
     from ..blocks import sink_load
@@ -416,18 +319,19 @@ def hand_estimate(design, view, name="sink_load", corner="typical", folder=None)
     cell = design["cells"].get(name)
     if not isinstance(cell, dict) or cell.get("generator") != "sink_load":
         raise LoadCapError(f"{design['path']} has no sink_load cell named {name}")
-    folder = Path(folder or Path("build", "load_cap", f"{name}-hand-{view}"))
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    kit = design["kit_module"]
     size = sink_load.sizes(design, name)
     length = size["length"] / 1000
     gate = 0.0
     for kind in ("nmos", "pmos"):
         width, fingers, count = sink_devices(size, kind, view)
-        per_um = gate_capacitance(kind, width, length, fingers, VIEWS[view], corner, folder)
+        per_um = gate_capacitance(kind, width, length, fingers, VIEWS[view], corner, folder, kit)
         gate += count * width * (per_um["cgg"] + per_um["cgd_off"])
     wiring = 0.0
     if view == "extracted":
-        wiring = wiring_capacitance(sink_load.layout(design, name), kit_folder())
+        wiring = wiring_capacitance(sink_load.layout(design, name), kit)
     return {"gate_pf": gate / 1000, "wiring_pf": wiring / 1000, "hand_pf": (gate + wiring) / 1000}
 
 
@@ -466,21 +370,19 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--view", choices=VIEWS,
                         help="view the netlist must hold (default: told by its pre_layout values)")
-    parser.add_argument("--run-dir", help="folder for the decks and their logs "
-                        "(default build/load_cap/CELL-VIEW-CORNER)")
+    parser.add_argument("--run-dir", required=True, help="folder for the decks and their logs")
     args = parser.parse_args(argv)
     try:
         netlist = Path(args.netlist)
         if not netlist.is_file():
             raise LoadCapError(f"netlist {netlist} does not exist")
         view = netlist_view(netlist.read_text(), args.cell, args.view)
-        folder = Path(args.run_dir or
-                      Path("build", "load_cap", f"{args.cell}-{view}-{args.corner}"))
+        folder = Path(args.run_dir)
         design = load_design(args.design)
-        value = measure(netlist, args.cell, args.corner, folder)
+        value = measure(netlist, args.cell, args.corner, folder, design["kit_module"])
         print(f"view = {view}")
         print(f"load_pf = {value:.4f}")
-        estimate = hand_estimate(design, view, args.cell, args.corner, folder / "hand")
+        estimate = hand_estimate(design, view, args.cell, args.corner, folder=folder / "hand")
         hand = estimate["hand_pf"]
         low, high = window(hand)
         print(f"hand_gate_pf = {estimate['gate_pf']:.4f}")

@@ -1,4 +1,5 @@
-"""Reading what ngspice writes: wrdata tables, printed 'name = number' lines, settings files."""
+"""Reading what ngspice writes: wrdata tables, printed 'name = number' lines (with the
+'from= to=' tail of a measurement), settings files."""
 
 import math
 import re
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
 
 
 class ReadError(ValueError):
@@ -44,8 +45,10 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def read_values(text, names=None, source="the output"):
-    """'name = number' lines; each named value must appear once and be a finite number."""
+def read_values(text, names=None, source="the output", verb="gives", finite=True):
+    """'name = number' lines; each named value must appear once and be a number, finite
+    unless finite is false. Messages read '{source} {verb} ...'."""
+    said = f"{source} {verb}"
     values = {}
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
@@ -55,17 +58,17 @@ def read_values(text, names=None, source="the output"):
         if names is not None and name not in names:
             continue
         if name in values:
-            raise ReadError(f"{source} gives {name} twice")
+            raise ReadError(f"{said} {name} twice")
         try:
             value = float(match.group(2))
         except ValueError:
-            raise ReadError(f"{source} gives '{line.strip()}', which is no number") from None
-        if not math.isfinite(value):
-            raise ReadError(f"{source} gives '{line.strip()}'")
+            raise ReadError(f"{said} '{line.strip()}', which is no number") from None
+        if finite and not math.isfinite(value):
+            raise ReadError(f"{said} '{line.strip()}'")
         values[name] = value
     missing = [name for name in names or () if name not in values]
     if missing:
-        raise ReadError(f"{source} gives no {', '.join(missing)}")
+        raise ReadError(f"{said} no {', '.join(missing)}")
     return values
 
 

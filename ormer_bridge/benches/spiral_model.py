@@ -12,15 +12,17 @@ each value and the ratios of the cell over the extraction.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kits import load_kit
 from ..extract import spiral_extract
 from ..extract.spiral_extract import ExtractionError
-from ..spice import logical_lines
+from ..kits import KitError, load_kit
+from ..render import render
+from ..spice import SpiceError, logical_lines, spice_value
+from .reader import ReadError, read_values
+from .runner import BenchError, run
 
 CORNER_STYLES = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 NOMINAL_TEMP = 27
@@ -32,7 +34,6 @@ MODEL_PARAMETERS = ("w", "s", "d", "nr_r")
 TWO_NODE_ELEMENTS = "crl"
 LIBRARY_LINE = re.compile(r"\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 NAMES = ("r_cell", "r_instance", "c_cell", "c_instance", "c_oxide", "c_beside_la", "c_beside_lb")
-VALUE_LINE = re.compile(rf"^({'|'.join(NAMES)})\s*=\s*(\S+)\s*$")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 # A winding counted once by explicit capacitors holds between 2/3 and 3/2 of the model's
@@ -45,10 +46,6 @@ OFF_SHARE = 0.01
 # second count
 STRAY_SHARE = 0.05
 ROUNDING_FARAD = 1e-18
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -84,22 +81,23 @@ def extraction_style(res, cap):
     return CORNER_STYLES[res]
 
 
-def model_corner(header_text):
+def model_corner(header_text, kit):
     """Section of the kit's resistor corner library in the header, which the model follows."""
+    library = kit.CORNER_LIBRARIES["res"]
     sections = []
     for line in header_text.splitlines():
         match = LIBRARY_LINE.match(line.strip())
-        if match and Path(match.group(1).strip("\"'")).name.lower() == "cornerres.lib":
+        if match and Path(match.group(1).strip("\"'")).name.lower() == library.lower():
             sections.append(match.group(2).lower())
     if len(sections) != 1:
-        raise BenchError(f"the header includes the kit's cornerRES.lib {len(sections)} times, "
+        raise BenchError(f"the header includes the kit's {library} {len(sections)} times, "
                          f"not once, so the model's corner is unknown")
     return sections[0]
 
 
 def positive_value(text):
     try:
-        value = spiral_extract.spice_value(text)
+        value = spice_value(text)
     except ValueError:
         return None
     return value if value > 0 else None
@@ -126,7 +124,7 @@ def check_element(tokens, line, cell):
             or any("=" not in token for token in tokens[4:])):
         raise BenchError(f"line '{line}' of subcircuit {cell} is not understood")
     try:
-        spiral_extract.spice_value(tokens[3])
+        spice_value(tokens[3])
     except ValueError as error:
         raise BenchError(f"line '{line}' of subcircuit {cell} has no value that the bench "
                          f"reads") from error
@@ -137,7 +135,11 @@ def read_cell(netlist_text, cell):
     header = None
     body = []
     inside = closed = False
-    for line in logical_lines(netlist_text):
+    try:
+        lines = logical_lines(netlist_text)
+    except SpiceError as error:
+        raise BenchError(f"the netlist's {error}") from None
+    for line in lines:
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
@@ -197,117 +199,36 @@ def check_parameters(name, parameters):
                              f"no whole number")
     if "cox" in parameters:
         try:
-            spiral_extract.spice_value(parameters["cox"])
+            spice_value(parameters["cox"])
         except ValueError as error:
             raise BenchError(f"the {MODEL} instance {name} has cox={parameters['cox']}, which "
                              f"is no number") from error
 
 
-def model_line(name, nodes, parameters):
-    return f"{name} {' '.join(nodes)} {MODEL} " + " ".join(
-        f"{key}={value}" for key, value in parameters.items())
-
-
-def cell_line(name, spiral, subcircuit, nodes):
-    return f"{name} {' '.join(nodes[port] for port in spiral.ports)} {subcircuit}"
-
-
 def write_deck(folder, header, netlist, spiral):
     """The cell, the cell less its instance, and the instance alone, in one deck."""
-    bare = f"{spiral.name}_without_{MODEL}"
     oxide = {key: value for key, value in spiral.parameters.items() if key != "cox"}
     oxide["cox"] = "1"
-    lines = [
-        "* spiral_model: the spiral cell as signed off, its parts and its model instance",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "",
-        "* Magic's values are nominal, so the corner's temperature is overridden here.",
-        f".temp {NOMINAL_TEMP}",
-        "",
-        "* the cell less its model instance",
-        f".subckt {bare} {' '.join(spiral.header[2:])}",
-        *spiral.lines,
-        f".ends {bare}",
-        "",
-        "* DC: LA driven, LB and vss grounded",
-        cell_line("Xcell_r", spiral, spiral.name, {"la": "cell_r", "lb": "0", "vss": "0"}),
-        "Vcell_r cell_r 0 dc 1",
-        model_line("Xinstance_r", ["instance_r", "0", "0"], spiral.parameters),
-        "Vinstance_r instance_r 0 dc 1",
-        "",
-        "* AC: LA and LB tied, vss grounded",
-        cell_line("Xcell_c", spiral, spiral.name, {"la": "cell_c", "lb": "cell_c", "vss": "0"}),
-        "Vcell_c cell_c 0 dc 0 ac 1",
-        model_line("Xinstance_c", ["instance_c", "instance_c", "0"], spiral.parameters),
-        "Vinstance_c instance_c 0 dc 0 ac 1",
-        model_line("Xoxide_c", ["oxide_c", "oxide_c", "0"], oxide),
-        "Voxide_c oxide_c 0 dc 0 ac 1",
-        "",
-        "* AC: the cell less its instance, one terminal driven, the other and vss grounded",
-        cell_line("Xbeside_la", spiral, bare, {"la": "beside_la", "lb": "0", "vss": "0"}),
-        "Vbeside_la beside_la 0 dc 0 ac 1",
-        cell_line("Xbeside_lb", spiral, bare, {"la": "0", "lb": "beside_lb", "vss": "0"}),
-        "Vbeside_lb beside_lb 0 dc 0 ac 1",
-        "",
-        ".control",
-        "op",
-        "let r_cell = -1 / i(vcell_r)",
-        "print r_cell",
-        "let r_instance = -1 / i(vinstance_r)",
-        "print r_instance",
-        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
-    for name in ("cell", "instance", "oxide", "beside_la", "beside_lb"):
-        source = f"v{name}" if name.startswith("beside") else f"v{name}_c"
-        lines += [f"let c_{name} = imag(-i({source})) / (2 * pi * {AC_FREQUENCY:g})",
-                  f"print c_{name}"]
-    lines += [".endc", ".end", ""]
+    text = render("benches/spiral_model.sp.j2", cell=spiral.name, header=header,
+                  netlist=netlist, ports=" ".join(spiral.header[2:]), body=spiral.lines,
+                  model=MODEL, instance=spiral.parameters, oxide=oxide,
+                  order=spiral.ports, temp=NOMINAL_TEMP, frequency=f"{AC_FREQUENCY:g}")
     deck = folder / "spiral_model.sp"
-    deck.write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck.write_text(text)
     return deck
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, kit=None):
     log = folder / "spiral_model.log"
-    environment_copy = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    try:
-        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                   text=True, stdin=subprocess.DEVNULL, timeout=NGSPICE_SECONDS,
-                                   env=environment_copy)
-    except FileNotFoundError as error:
-        raise BenchError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"ngspice did not finish within {NGSPICE_SECONDS} s") from error
-    output = completed.stdout + completed.stderr
-    log.write_text(output)
-    errors = [line.strip() for line in output.splitlines()
-              if line.strip().lower().startswith(("error", "fatal", "warning"))]
-    if completed.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit {completed.returncode}"
-        raise BenchError(f"ngspice failed ({first}); log {log}")
-    return parse_ngspice(output, log)
+    return parse_ngspice(run(folder, deck.name, NGSPICE_SECONDS, kit), log)
 
 
 def parse_ngspice(output, log):
-    values = {}
-    temperatures = []
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            if match.group(1) in values:
-                raise BenchError(f"ngspice printed {match.group(1)} twice; log {log}")
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"ngspice printed '{line.strip()}', which is no number; "
-                                 f"log {log}") from error
-        match = TEMP_LINE.search(line)
-        if match:
-            temperatures.append(float(match.group(1)))
-    for name in NAMES:
-        if name not in values:
-            raise BenchError(f"ngspice printed no {name}; log {log}")
+    try:
+        values = read_values(output, NAMES, "ngspice", "printed", finite=False)
+    except ReadError as error:
+        raise BenchError(f"{error}; log {log}") from None
+    temperatures = [float(match.group(1)) for match in TEMP_LINE.finditer(output)]
     if len(temperatures) != 2 or any(temp != NOMINAL_TEMP for temp in temperatures):
         raise BenchError(f"ngspice ran at {temperatures} C, not at {NOMINAL_TEMP} C twice; "
                          f"log {log}")
@@ -358,16 +279,16 @@ def judge(values, instance_name="XL1"):
                          f"and {beside}")
 
 
-def measure_cell(header, netlist, cell, folder):
+def measure_cell(header, netlist, cell, folder, kit=None):
     """The spiral cell of netlist, simulated in folder and judged."""
     spiral = read_cell(Path(netlist).read_text(errors="replace"), cell)
     deck = write_deck(Path(folder), Path(header).resolve(), Path(netlist).resolve(), spiral)
-    values = run_ngspice(Path(folder), deck)
+    values = run_ngspice(Path(folder), deck, kit)
     judge(values, spiral.instance[0])
     return spiral, values
 
 
-def measure(gds, cell, r_from_polygons):
+def measure(gds, cell, r_from_polygons, kit):
     header = existing_file("SIGNOFF_HEADER")
     netlist = existing_file("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -378,13 +299,12 @@ def measure(gds, cell, r_from_polygons):
     corner = os.environ.get("SIGNOFF_CORNER", "(unnamed)")
     style = extraction_style(res, cap)
 
-    model_section = model_corner(header.read_text())
+    model_section = model_corner(header.read_text(), kit)
     if model_section != f"res_{res}":
         raise BenchError(f"the model follows {model_section} but the extraction style is {style} "
                          f"(res_{res})")
-    spiral, values = measure_cell(header, netlist, cell, folder)
+    spiral, values = measure_cell(header, netlist, cell, folder, kit)
 
-    kit = load_kit("sg13g2")
     polygons = spiral_extract.polygon_resistance(gds, cell, style, kit)
     if r_from_polygons:
         resistance = polygons
@@ -428,14 +348,15 @@ def measure(gds, cell, r_from_polygons):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.benches.spiral_model")
-    parser.add_argument("--gds", default="build/gds/spiral.gds")
+    parser.add_argument("--kit", required=True, help="kit name, as a design file gives it")
+    parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", default="spiral")
     parser.add_argument("--r-from-polygons", action="store_true",
                         help="take the extracted R from the drawn polygons, not from Magic")
     args = parser.parse_args(argv)
     try:
-        lines = measure(args.gds, args.cell, args.r_from_polygons)
-    except (BenchError, ExtractionError) as error:
+        lines = measure(args.gds, args.cell, args.r_from_polygons, load_kit(args.kit))
+    except (BenchError, ExtractionError, KitError) as error:
         print(f"spiral_model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

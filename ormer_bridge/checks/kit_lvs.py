@@ -14,6 +14,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..kits import KitError, load_kit, pdk_path
 from ..scratch import ScratchError, clear_folder
 
 TOLERANCE = 0.05
@@ -79,10 +80,16 @@ def written_since(path, start):
     return path.is_file() and path.stat().st_mtime >= start - 1.0
 
 
-def run(gds, cell, schematic, run_dir, python=None, timeout=600, deck=None):
-    """Run the deck in an emptied run_dir; its outcome, layout log and extracted netlist."""
+def run(gds, cell, schematic, run_dir, python=None, timeout=600, deck=None, kit=None):
+    """Run the deck (by default the kit's) in an emptied run_dir; its outcome, layout log
+    and extracted netlist."""
     if deck is None:
-        deck = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+        if kit is None:
+            raise LvsError("neither a kit nor an LVS deck is given")
+        try:
+            deck = pdk_path(kit.LVS_DECK)
+        except KitError as error:
+            raise LvsError(f"the kit's LVS deck cannot be found: {error}") from None
     deck = Path(deck)
     if not deck.is_file():
         raise LvsError(f"the kit's LVS deck is not at {deck}")
@@ -153,9 +160,15 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--run-dir", required=True)
+    parser.add_argument("--kit", required=True, help="kit name, as a design file gives it")
     args = parser.parse_args(argv)
     try:
-        outcome, layout_log, extracted = run(args.gds, args.cell, args.schematic, args.run_dir)
+        try:
+            kit = load_kit(args.kit)
+        except KitError as error:
+            raise LvsError(str(error)) from None
+        outcome, layout_log, extracted = run(args.gds, args.cell, args.schematic, args.run_dir,
+                                             kit=kit)
         problems = judge(outcome, layout_log, extracted, Path(args.schematic).read_text())
     except LvsError as error:
         print(f"kit_lvs {args.cell}: FAIL ({error})")

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..spice import SpiceError, numbered_lines, spice_value
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -36,14 +38,6 @@ TYPE_NAMES = {"nmos": "NMOS", "pmos": "PMOS"}
 
 PITCH_TOLERANCE_UM = 0.01
 CORNER_ALLOWANCE = 8
-
-SPICE_SCALE = {
-    "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-    "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6,
-}
-SPICE_NUMBER = re.compile(
-    r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?", re.IGNORECASE
-)
 
 
 class InputError(Exception):
@@ -66,14 +60,6 @@ class Instance:
 
 # Schematic
 
-def spice_value(text):
-    match = SPICE_NUMBER.fullmatch(text)
-    if match is None:
-        raise ValueError(text)
-    scale = SPICE_SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
 def whole_count(text):
     value = spice_value(text)
     if value < 1 or value != int(value):
@@ -82,19 +68,10 @@ def whole_count(text):
 
 
 def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise InputError(f"schematic line {number}: continuation with no line before it")
-            first_number, joined = lines[-1]
-            lines[-1] = (first_number, joined + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
+    try:
+        return numbered_lines(text)
+    except SpiceError as error:
+        raise InputError(f"schematic {error}") from None
 
 
 def parse_device(number, tokens):

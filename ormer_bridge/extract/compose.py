@@ -76,14 +76,15 @@ def magic_capacitance(gds, cell, kit, work, style="typical", timeout=300):
     return ports, elements
 
 
-def compose(design, name, work):
+def compose(design, name, gds, work):
+    """The composed netlist of the spiral cell name, drawn in gds; work is emptied first."""
     kit = design["kit_module"]
     spec = design["cells"][name]
     if spec.get("generator") != "spiral":
         raise ComposeError(f"cell {name} is not a spiral")
     sizes = {key: value for key, value in spec.items() if key != "generator"}
     geometry = spiral_geometry(kit, **sizes)
-    gds = Path("build", "gds", f"{name}.gds")
+    gds = Path(gds)
     if not gds.is_file():
         raise ComposeError(f"{gds} does not exist; run make layout")
     try:
@@ -119,7 +120,7 @@ def compose(design, name, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="compose")
     parser.add_argument("design")
-    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("out", help="build folder: reads gds/, writes extracted/ and compose/")
     args = parser.parse_args(argv)
     try:
         design = load_design(args.design)
@@ -128,7 +129,8 @@ def main(argv=None):
             # an earlier netlist must not stand if this one cannot be composed
             path = Path(args.out, "extracted", f"{name}.spice")
             path.unlink(missing_ok=True)
-            text = compose(design, name, Path(args.out, "compose", name))
+            text = compose(design, name, Path(args.out, "gds", f"{name}.gds"),
+                           Path(args.out, "compose", name))
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"compose: wrote {path}")

@@ -11,7 +11,6 @@ pixels.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -24,8 +23,9 @@ import scipy.sparse as sparse
 import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as sparse_linalg
 
-from ..kits import load_kit
+from ..kits import KitError, load_kit, pdk_path
 from ..scratch import ScratchError, clear_folder
+from ..spice import spice_value
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
@@ -39,10 +39,6 @@ GROUND_NETS = ("vss",)
 MAGIC_SECONDS = 120
 PIXEL_UM = 0.25
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-               "meg": 1e6, "g": 1e9, "t": 1e12}
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?",
-                          re.IGNORECASE)
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -84,14 +80,6 @@ def magic_style(kit, style):
         known = ", ".join(kit.MAGIC_STYLES)
         raise ExtractionError(f"unknown extraction style '{style}'; known styles: {known}")
     return kit.MAGIC_STYLES[style]
-
-
-def spice_value(text):
-    match = SPICE_NUMBER.fullmatch(text)
-    if match is None:
-        raise ValueError(text)
-    scale = SPICE_SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
 
 
 # Scratch copies of the cell
@@ -182,6 +170,16 @@ def write_shielded_copy(kit, gds, cell_name, path):
 
 # Magic
 
+def magic_rcfile(kit):
+    try:
+        rcfile = pdk_path(kit.MAGICRC)
+    except KitError as error:
+        raise ExtractionError(str(error)) from None
+    if not rcfile.is_file():
+        raise ExtractionError(f"the kit's Magic set-up {rcfile} does not exist")
+    return rcfile
+
+
 def run_magic(kit, script, folder, cell_name, timeout=MAGIC_SECONDS):
     folder = Path(folder)
     for suffix in (".ext", ".res.ext", ".spice"):
@@ -189,9 +187,7 @@ def run_magic(kit, script, folder, cell_name, timeout=MAGIC_SECONDS):
     script_path = folder / "extract.tcl"
     log_path = folder / "magic.log"
     script_path.write_text(script)
-    rcfile = Path(kit_root(), kit.MAGICRC)
-    if not rcfile.is_file():
-        raise ExtractionError(f"the kit's Magic set-up {rcfile} does not exist")
+    rcfile = magic_rcfile(kit)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script_path.name]
     try:
         with open(log_path, "w") as log:
@@ -217,13 +213,6 @@ def scratch_folder(folder, gds):
         return clear_folder(folder, keep=(gds,))
     except ScratchError as error:
         raise ExtractionError(str(error)) from error
-
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractionError("PDK_ROOT is not set")
-    return root
 
 
 def check_style_taken(log, ext_path, style_name):
@@ -475,7 +464,7 @@ def via_array(kit, winding_gds, cell_name):
     return cuts.count(), drawn_um2
 
 
-def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
+def magic_resistance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     """Magic's lumped resistance of the winding and the resistance of its via array.
 
     Magic fits one rectangle to the area and perimeter of each resistance class of a net.
@@ -487,7 +476,6 @@ def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECO
     areas and perimeters. It leaves out contacts, so the cuts are added at the style's
     value, which holds only when la and lb are on different metals.
     """
-    kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -521,8 +509,7 @@ def magic_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECO
 
 # extresist
 
-def extresist_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
-    kit = kit or load_kit("sg13g2")
+def extresist_resistance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     style_name = magic_style(kit, style)
     folder = scratch_folder(folder, gds)
     winding = folder / "winding.gds"
@@ -652,7 +639,7 @@ def diagonal_mask(kit, layout, cell, points):
     return mask
 
 
-def turned_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
+def turned_resistance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     """extresist on the winding as drawn for its straight sides, lead, underpass and vias,
     and on a copy turned by 45 degrees for its diagonal sides and jogs, summed in series.
 
@@ -660,7 +647,6 @@ def turned_resistance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SEC
     of its midpoint. The regions are cut at the corners' bisectors, which are
     equipotentials of a bend between two sides of equal width.
     """
-    kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
     folder = Path(folder)
     drawn_folder, turned_folder = folder / "drawn", folder / "turned"
@@ -715,8 +701,7 @@ def substrate_name(ext_text):
     raise ExtractionError("Magic's extraction names no substrate node")
 
 
-def magic_capacitance(gds, cell_name, style, folder, kit=None, timeout=MAGIC_SECONDS):
-    kit = kit or load_kit("sg13g2")
+def magic_capacitance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     style_name = magic_style(kit, style)
     folder = scratch_folder(folder, gds)
     shielded = folder / "shielded.gds"
@@ -839,13 +824,12 @@ def pixel_resistance(kit, regions, terminals, style, pixel):
                          np.concatenate(conductance), ends[0], ends[1])
 
 
-def polygon_resistance(gds, cell_name, style, kit=None, pixel_um=PIXEL_UM):
+def polygon_resistance(gds, cell_name, style, kit, pixel_um=PIXEL_UM):
     """R from the drawn TopMetal2, TopVia2 and TopMetal1, on pixels of pixel_um and twice that.
 
     The staircase of the 45 degree sides and the pin edges make the pixel solve converge
     in the first order of the pixel size, so the two solves are extrapolated to zero size.
     """
-    kit = kit or load_kit("sg13g2")
     style_name = magic_style(kit, style)
     layout, cell = load_flat(gds, cell_name)
     regions = {}
@@ -877,21 +861,23 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("style", help="typical, wcs or bcs")
-    parser.add_argument("--work", default="build/spiral_extract", help="scratch folder")
+    parser.add_argument("--kit", required=True, help="kit name, as a design file gives it")
+    parser.add_argument("--work", required=True, help="scratch folder")
     parser.add_argument("--r-route", choices=ROUTES, default="lumped",
                         help="Magic's lumped resistance (the bench's), extresist on the winding "
                         "as drawn, extresist on it and on a turned copy, or the drawn polygons")
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
+        kit = load_kit(args.kit)
         if args.r_route == "polygons":
-            resistance = polygon_resistance(args.gds, args.cell, args.style)
+            resistance = polygon_resistance(args.gds, args.cell, args.style, kit)
         else:
             route = {"lumped": magic_resistance, "extresist": extresist_resistance,
                      "turned": turned_resistance}[args.r_route]
-            resistance = route(args.gds, args.cell, args.style, work / "r")
-        capacitance = magic_capacitance(args.gds, args.cell, args.style, work / "c")
-    except ExtractionError as error:
+            resistance = route(args.gds, args.cell, args.style, work / "r", kit)
+        capacitance = magic_capacitance(args.gds, args.cell, args.style, work / "c", kit)
+    except (ExtractionError, KitError) as error:
         print(f"spiral_extract: {error}", file=sys.stderr)
         return 1
     print(f"r_ohm = {resistance.ohm:.6g}")

@@ -6,8 +6,18 @@ ihp-sg13g2 technology, and GDS numbers are the kit's layer map.
 """
 
 NAME = "sg13g2"
+# the kit's folder under $PDK_ROOT, and the $PDK by which its .spiceinit finds its models
 PDK_DIR = "ihp-sg13g2"
+
+# Files of the installed kit, relative to $PDK_ROOT
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MAGIC_EXTRACT_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+NGSPICE = "ihp-sg13g2/libs.tech/ngspice"
+LVS_DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+
+# corner libraries under NGSPICE/models, each with sections such as mos_tt and res_typ
+CORNER_LIBRARIES = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+
 GRID = 0.005
 
 # Magic types
