@@ -477,8 +477,8 @@ def magic_resistance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     value, which holds only when la and lb are on different metals.
     """
     style_name = magic_style(kit, style)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = scratch_folder(folder, gds)
+    magic_rcfile(kit)
     winding = folder / "winding.gds"
     write_winding_copy(kit, gds, cell_name, winding)
     layout, cell = load_flat(gds, cell_name)
