@@ -52,7 +52,7 @@ models: venv
 # must recognise the inductor2 with the schematic's sizes.
 extract: layout netlists models
 	$(PYTHON) -m ormer_bridge.extract.compose $(DESIGN_SG13G2) build
-	$(PYTHON) -m ormer_bridge.checks.kit_lvs --gds build/gds/spiral.gds --cell spiral \
+	$(PYTHON) -m ormer_bridge.checks.kit_lvs --kit sg13g2 --gds build/gds/spiral.gds --cell spiral \
 	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
 
 # The sink load as signoff extracts it; the tests damage a copy of it.
@@ -70,10 +70,10 @@ load: extract_load
 	  --netlist build/cells/sink_load.spice --design $(DESIGN_SG13G2) \
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-schematic-typical
 
-# The driver's schematics and L_F model, its bench decks, and the wrappers that run each
-# deck by hand at every corner (build/benches/hand/BENCH-CORNER).
+# The driver's schematics and L_F model (views of the clock_driver cell), its bench decks,
+# and the wrappers that run each deck by hand at every corner (build/benches/hand/BENCH-CORNER).
 benches: netlists
-	$(PYTHON) -m ormer_bridge.blocks.clock_driver $(DESIGN_DRIVER) build
+	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_DRIVER) build
 	$(PYTHON) -m ormer_bridge.benches.decks $(DESIGN_DRIVER) build
 
 signoff: extract benches

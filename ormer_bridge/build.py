@@ -1,11 +1,14 @@
 """Build the Magic Tcl and the schematics of every cell in a design file.
 
     python3 -m ormer_bridge.build tcl DESIGN OUT       writes OUT/tcl/CELL.tcl
-    python3 -m ormer_bridge.build netlists DESIGN OUT  writes OUT/cells/CELL.spice
+    python3 -m ormer_bridge.build netlists DESIGN OUT  writes OUT/cells/CELL.spice and views
     python3 -m ormer_bridge.build marks DESIGN OUT     draws what Magic cannot on OUT/gds/CELL.gds
     python3 -m ormer_bridge.build rings DESIGN OUT     ring and shield checks of every cell
+    python3 -m ormer_bridge.build cells DESIGN         prints the names of the cells
 
-Every cell's generator is found in the registry (ormer_bridge.generators).
+Every cell's generator is found in the registry (ormer_bridge.generators). A cell whose
+generator draws no layout yet has its schematic and views built, and is refused by tcl,
+marks and rings.
 """
 
 import argparse
@@ -30,7 +33,7 @@ def in_cell(name, make, *arguments):
 
 
 def make_layout(design, name):
-    return in_cell(name, generators.of_cell(design, name).layout, design, name)
+    return in_cell(name, generators.layout_of(design, name), design, name)
 
 
 def make_schematic(design, name):
@@ -53,6 +56,8 @@ def default_check(design, name, out):
 
 
 def check_rings(design, names, out):
+    for name in names:
+        generators.layout_of(design, name)
     failed = 0
     for name in names:
         check = getattr(generators.of_cell(design, name), "check", default_check)
@@ -72,9 +77,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.build")
     parser.add_argument("what", choices=["tcl", "netlists", "cells", "marks", "rings"])
     parser.add_argument("design")
-    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("out", nargs="?", help="build folder (every stage but cells)")
     parser.add_argument("--cell", action="append", help="only these cells")
     args = parser.parse_args(argv)
+    if args.out is None and args.what != "cells":
+        parser.error(f"{args.what} needs the build folder OUT")
     try:
         design = load_design(args.design)
         names = args.cell or list(design["cells"])
@@ -94,11 +101,13 @@ def main(argv=None):
                               cell.marks)
             return 0
 
-        # Both views of every cell are made before any file is written, so that tcl and
-        # netlists refuse the same design files and a refusal leaves no file half written.
+        # Both views of every drawn cell are made before any file is written, so that tcl
+        # and netlists refuse the same sizes and a refusal leaves no file half written.
+        # tcl alone refuses a cell that is not drawn yet.
         files = {}
         for name in names:
-            layout = make_layout(design, name)
+            if args.what == "tcl" or generators.drawn(design, name):
+                layout = make_layout(design, name)
             schematic = make_schematic(design, name)
             if args.what == "tcl":
                 files[Path(args.out, "tcl", f"{name}.tcl")] = layout.tcl()
@@ -107,7 +116,7 @@ def main(argv=None):
                 for path, text in make_views(design, name).items():
                     files[Path(args.out, path)] = text
         write_all(files)
-    except (DesignError, KitError, SizeError) as error:
+    except (DesignError, KitError, SizeError, KeyError, TypeError) as error:
         print(f"ormer_bridge.build: {error}", file=sys.stderr)
         return 2
     return 0

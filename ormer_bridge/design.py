@@ -10,6 +10,7 @@ class DesignError(ValueError):
     pass
 
 
+# Top-level tables every design file may hold; a generator names any further ones it reads
 TOP_KEYS = ("kit", "guard_ring", "cells")
 
 
@@ -23,7 +24,7 @@ def load_design(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} cannot be read: {error}") from error
     try:
-        check_top(design)
+        check_top(design, known_keys(design))
         design["kit_module"] = load_kit(design["kit"])
         check_design(design)
     except DesignError as error:
@@ -32,11 +33,11 @@ def load_design(path):
     return design
 
 
-def check_top(design):
-    unknown = sorted(set(design) - set(TOP_KEYS))
+def check_top(design, known=TOP_KEYS):
+    unknown = sorted(set(design) - set(known))
     if unknown:
         raise DesignError(f"unknown top-level keys: {', '.join(unknown)} "
-                          f"(known: {', '.join(TOP_KEYS)})")
+                          f"(known: {', '.join(known)})")
     if "kit" not in design or "cells" not in design:
         raise DesignError("a design file needs 'kit' and a [cells] table")
     if not isinstance(design["kit"], str):
@@ -44,6 +45,21 @@ def check_top(design):
     cells = design["cells"]
     if not isinstance(cells, dict) or not cells:
         raise DesignError("[cells] must be a table of at least one cell table")
+
+
+def known_keys(design):
+    """TOP_KEYS and the tables that the generators of the file's cells read."""
+    from . import generators
+
+    known = list(TOP_KEYS)
+    cells = design.get("cells")
+    for table in cells.values() if isinstance(cells, dict) else ():
+        name = table.get("generator") if isinstance(table, dict) else None
+        if isinstance(name, str) and name in generators.MODULES:
+            for key in getattr(generators.generator(name), "TABLES", ()):
+                if key not in known:
+                    known.append(key)
+    return known
 
 
 def check_design(design):

@@ -1,9 +1,11 @@
 """The one registry of generators, by the name a cell's table gives as its generator.
 
-Each module gives PARAMETERS (its cell table), layout(design, name) returning a Cell and
-schematic(design, name) returning the schematic's text. It may also give USES_RING (true
-when it reads the design's [guard_ring] table), views(design, name) with further files to
-write beside the schematic, and check(design, name, out) with the geometric check of its
+Each module gives PARAMETERS (its cell table), layout(design, name) returning a Cell, or
+layout = None while the cell is not drawn yet, and schematic(design, name) returning the
+schematic's text. It may also give TABLES (the top-level tables of the design file it
+reads besides its cell table), USES_RING (true when it reads the design's [guard_ring]
+table), views(design, name) with further files to write beside the schematic, by path
+under the build folder, and check(design, name, out) with the geometric check of its
 built layout.
 """
 
@@ -18,6 +20,9 @@ MODULES = {
     "header_array": "ormer_bridge.layout.header",
     "decap_array": "ormer_bridge.layout.decap",
     "sink_load": "ormer_bridge.blocks.sink_load",
+    "clock_driver": "ormer_bridge.blocks.clock_driver",
+    "reference_chain": "ormer_bridge.blocks.reference_chain",
+    "matched_chain": "ormer_bridge.blocks.matched_chain",
 }
 NEEDED = ("PARAMETERS", "layout", "schematic")
 
@@ -48,3 +53,17 @@ def of_cell(design, name):
         return generator(table["generator"])
     except DesignError as error:
         raise DesignError(f"[cells.{name}] generator: {error}") from None
+
+
+def drawn(design, name):
+    """Whether the registry draws a layout of the cell."""
+    return of_cell(design, name).layout is not None
+
+
+def layout_of(design, name):
+    """The layout function of a cell; a cell that is not drawn yet is refused by name."""
+    module = of_cell(design, name)
+    if module.layout is None:
+        raise DesignError(f"cell {name}: generator {design['cells'][name]['generator']} "
+                          f"draws no layout yet")
+    return module.layout

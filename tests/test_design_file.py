@@ -13,6 +13,7 @@ from ormer_bridge.design import DesignError, load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sg13g2" / "primitives.toml"
+DRIVER = ROOT / "design" / "sg13g2" / "clock_driver.toml"
 PROJECT = tomllib.loads(DESIGN.read_text())
 
 
@@ -204,14 +205,53 @@ def test_a_refused_cell_leaves_no_file_of_any_cell(tmp_path, capsys):
 # The registry
 
 def test_every_generator_gives_a_table_a_layout_and_a_schematic():
-    design = load_design(DESIGN)
-    used = {table["generator"] for table in design["cells"].values()}
+    designs = [load_design(DESIGN), load_design(DRIVER)]
+    used = {table["generator"] for design in designs for table in design["cells"].values()}
     assert used == set(generators.names())
-    for name, table in design["cells"].items():
-        module = generators.generator(table["generator"])
-        assert {parameter.key for parameter in module.PARAMETERS} == set(table) - {"generator"}
-        assert module.layout(design, name).name == name
-        assert f".subckt {name} " in module.schematic(design, name)
+    for design in designs:
+        for name, table in design["cells"].items():
+            module = generators.generator(table["generator"])
+            assert {parameter.key for parameter in module.PARAMETERS} == set(table) - {"generator"}
+            if module.layout is None:
+                with pytest.raises(DesignError, match=f"cell {name}: .* draws no layout yet"):
+                    generators.layout_of(design, name)
+            else:
+                assert module.layout(design, name).name == name
+            assert f".subckt {name} " in module.schematic(design, name)
+
+
+def test_build_renders_the_driver_cells_and_refuses_their_layout(tmp_path, capsys):
+    out = tmp_path / "build"
+    assert build_main(["netlists", str(DRIVER), str(out)]) == 0
+    for name in ("clock_driver", "reference_chain", "matched_chain"):
+        assert f".subckt {name} " in (out / "cells" / f"{name}.spice").read_text()
+    model = (out / "models" / "clock_driver" / "inductor2.spice").read_text()
+    assert ".subckt inductor2 LA LB SUB" in model
+    for stage in ("tcl", "marks", "rings"):
+        assert build_main([stage, str(DRIVER), str(tmp_path / stage)]) == 2
+        assert "cell clock_driver: generator clock_driver draws no layout yet" in \
+            capsys.readouterr().err
+        assert not (tmp_path / stage).exists()
+
+
+def test_tables_of_a_generator_not_in_the_file_are_refused(tmp_path):
+    message = refusal(tmp_path, lambda tables: tables.update(driver={"s1": [1.0, 2.3]}))
+    assert "unknown top-level keys: driver" in message
+
+
+def test_driver_cell_table_is_checked(tmp_path):
+    text = DRIVER.read_text()
+    for old, new, message in (('arrangement = "zvs"', 'arrangement = "resonant"',
+                               "arrangement = 'resonant': must be one of 'zvs', 'simplified'"),
+                              ('arrangement = "zvs"', 'arrangment = "zvs"',
+                               r"\[cells.clock_driver\] has unknown keys: arrangment"),
+                              ("[reference_chain.per_um]", "[reference_chains.per_um]",
+                               "unknown top-level keys: reference_chains")):
+        assert old in text
+        path = tmp_path / "driver.toml"
+        path.write_text(text.replace(old, new))
+        with pytest.raises(DesignError, match=message):
+            load_design(path)
 
 
 def test_build_names_no_generator():

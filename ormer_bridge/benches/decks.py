@@ -1,6 +1,6 @@
 """Bench decks of the clock driver, and the wrappers that run them by hand.
 
-    python3 -m ormer_bridge.benches.decks DESIGN [OUT] [--limits FILE]
+    python3 -m ormer_bridge.benches.decks DESIGN OUT [--limits FILE]
 
 writes OUT/benches/steady.sp, steady_probe.sp and saving.sp from the design file. signoff
 supplies models, cells, temperature and vdd to these decks; for a run by hand, each
@@ -115,21 +115,18 @@ def saving_deck(design):
                   reference_extra_pf=f"{extra:.6g}", **common(design))
 
 
-def hand_wrapper(bench, corner_name, corner, out, deck=None):
+def hand_wrapper(bench, corner_name, corner, out, deck=None, kit=None):
     """A deck for a run by hand in OUT/benches/hand/BENCH-CORNER, and its .spiceinit."""
     folder = Path(out, "benches", "hand", f"{bench}-{corner_name}")
     folder.mkdir(parents=True, exist_ok=True)
     up = Path("..", "..", "..")
-    lines = [f"* {bench} at {corner_name} ({corner['process']}, {corner['vdd']:g} V, "
-             f"{corner['temp']:g} C), for a run by hand: cd here, then ngspice -b deck.sp",
-             "* Rendered by ormer_bridge.benches.decks; do not edit.",
-             *model_lines(corner),
-             *(f".include {up / 'cells' / (cell + '.spice')}" for cell in (*CELLS, "sink_load")),
-             f".include {up / 'models' / 'clock_driver' / 'inductor2.spice'}",
-             f".include {Path('..', '..', deck or bench + '.sp')}",
-             ".end", ""]
-    (folder / "deck.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    includes = [*(up / "cells" / f"{cell}.spice" for cell in (*CELLS, "sink_load")),
+                up / "models" / "clock_driver" / "inductor2.spice",
+                Path("..", "..", deck or bench + ".sp")]
+    (folder / "deck.sp").write_text(render(
+        "benches/hand.sp.j2", bench=bench, corner_name=corner_name, corner=corner,
+        models=model_lines(corner, kit=kit), includes=includes))
+    (folder / ".spiceinit").write_text(spiceinit_text(kit))
     return folder
 
 
@@ -143,14 +140,15 @@ def write(design, out, limits=LIMITS):
     written = [folder / name for name in texts]
     for corner_name, corner in corners(limits).items():
         for bench in BENCHES:
-            written.append(hand_wrapper(bench, corner_name, corner, out) / "deck.sp")
+            written.append(hand_wrapper(bench, corner_name, corner, out,
+                                        kit=design["kit_module"]) / "deck.sp")
     return written
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.benches.decks")
     parser.add_argument("design")
-    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("out", help="build folder, which holds cells/ and models/")
     parser.add_argument("--limits", default=LIMITS)
     args = parser.parse_args(argv)
     try:

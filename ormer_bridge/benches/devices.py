@@ -1,6 +1,6 @@
 """Capacitance and on-resistance per um of the kit's lv transistors, for sizing rules.
 
-    python3 -m ormer_bridge.benches.devices [--design FILE] [--corner typical] [--dir FOLDER]
+    python3 -m ormer_bridge.benches.devices --design FILE --dir FOLDER [--corner typical]
 
 Three small ngspice runs at the benches' frequency: the charge per cycle into the input of
 an inverter whose output drives four copies of itself, the charge per cycle into the two
@@ -16,6 +16,7 @@ from ..blocks.clock_driver import fet, pair, table
 from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
+from ..render import render
 from . import waveform as wave
 from .reader import ReadError, read_table, read_values
 from .runner import BenchError, corners, model_lines, run
@@ -26,60 +27,26 @@ FANOUT = 4
 SMALL_VDS = 0.05
 
 
-def device_line(name, d, g, s, b, size):
-    return f"X{name} {d} {g} {s} {b} {size['model']} w={size['w']}u l={size['l']}u ng={size['ng']}"
-
-
-def inverter_lines(name, node_in, node_out, stage):
-    return [device_line(name + "N", node_out, node_in, "0", "0", stage["nmos"]),
-            device_line(name + "P", node_out, node_in, "vdd", "vdd", stage["pmos"])]
-
-
 def switching_deck(design, corner, frequency):
     """Input charge of a loaded inverter, and drain charge of an inverter held off."""
     ratio = table(design, "reference_chain")["pmos_ratio"]
     stage = pair(design, [NMOS_WIDTH, NMOS_WIDTH * ratio], "probe inverter")
     period = 1 / frequency
     edge = table(design, "benches")["input_edge"]
-    lines = ["* input and drain charge per cycle of an sg13_lv inverter",
-             *model_lines(corner),
-             "Vdd vdd 0 dc {vdd}",
-             f"Vin in 0 pulse(0 {{vdd}} {period / 4:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})",
-             f"Vdrain drain 0 pulse(0 {{vdd}} {period / 4:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})",
-             *inverter_lines("I", "in", "out", stage)]
-    for copy in range(FANOUT):
-        lines += inverter_lines(f"L{copy}", "out", f"load{copy}", stage)
-    lines += [device_line("DN", "drain", "0", "0", "0", stage["nmos"]),
-              device_line("DP", "drain", "vdd", "vdd", "vdd", stage["pmos"]),
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran 1p {6 * period:g} 0 1p",
-              "wrdata switching.dat v(in) v(drain) i(vin) i(vdrain)",
-              ".endc",
-              ".end", ""]
-    return "\n".join(lines), stage
+    text = render("benches/devices_switching.sp.j2", stage=stage, fanout=FANOUT,
+                  models=model_lines(corner, kit=design["kit_module"]), first=f"{period / 4:g}",
+                  edge=f"{edge:g}", width=f"{period / 2 - edge:g}", period=f"{period:g}",
+                  stop=f"{6 * period:g}")
+    return text, stage
 
 
 def resistance_deck(design, corner):
     ratio = table(design, "reference_chain")["pmos_ratio"]
     nmos = fet(design, "nmos", NMOS_WIDTH, "probe nmos")
     pmos = fet(design, "pmos", NMOS_WIDTH * ratio, "probe pmos")
-    lines = ["* drain current at VGS = VDD and a small VDS",
-             *model_lines(corner),
-             "Vdd vdd 0 dc {vdd}",
-             f"Vn dn 0 dc {SMALL_VDS:g}",
-             f"Vp dp vdd dc {-SMALL_VDS:g}",
-             device_line("N", "dn", "vdd", "0", "0", nmos),
-             device_line("P", "dp", "0", "vdd", "vdd", pmos),
-             ".control",
-             "op",
-             "let current_n = i(vn)",
-             "let current_p = i(vp)",
-             "print current_n current_p",
-             ".endc",
-             ".end", ""]
-    return "\n".join(lines), nmos, pmos
+    text = render("benches/devices_resistance.sp.j2", nmos=nmos, pmos=pmos,
+                  models=model_lines(corner, kit=design["kit_module"]), vds=f"{SMALL_VDS:g}")
+    return text, nmos, pmos
 
 
 def measure(design, corner_name, folder, limits=LIMITS):
@@ -94,7 +61,7 @@ def measure(design, corner_name, folder, limits=LIMITS):
 
     text, stage = switching_deck(design, corner, frequency)
     (folder / "switching.sp").write_text(text)
-    run(folder, "switching.sp")
+    run(folder, "switching.sp", kit=design["kit_module"])
     data = read_table(folder / "switching.dat")
     time = data["time"]
     start, end = wave.last_periods(time, period, 4)
@@ -108,7 +75,7 @@ def measure(design, corner_name, folder, limits=LIMITS):
 
     text, nmos, pmos = resistance_deck(design, corner)
     (folder / "resistance.sp").write_text(text)
-    output = run(folder, "resistance.sp")
+    output = run(folder, "resistance.sp", kit=design["kit_module"])
     currents = read_values(output, ["current_n", "current_p"], "the operating point")
     result["nmos_on_ohm_um"] = SMALL_VDS / abs(currents["current_n"]) * nmos["width"]
     result["pmos_on_ohm_um"] = SMALL_VDS / abs(currents["current_p"]) * pmos["width"]
@@ -117,10 +84,10 @@ def measure(design, corner_name, folder, limits=LIMITS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ormer_bridge.benches.devices")
-    parser.add_argument("--design", default="design/sg13g2/clock_driver.toml")
+    parser.add_argument("--design", required=True, help="the driver's design file")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--limits", default=LIMITS)
-    parser.add_argument("--dir", default="build/devices")
+    parser.add_argument("--dir", required=True, help="run folder")
     args = parser.parse_args(argv)
     try:
         values = measure(load_design(args.design), args.corner, args.dir, args.limits)

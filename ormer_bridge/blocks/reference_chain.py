@@ -13,6 +13,11 @@ from ..layout.cell import SizeError
 from ..render import render
 from .clock_driver import load_design_of, pair, positive, table
 
+# The registry's entry: no cell table, the design file's tables it reads, no layout yet
+PARAMETERS = ()
+TABLES = ("devices", "reference_chain", "load")
+layout = None
+
 
 def per_um(design):
     values = table(design, "reference_chain", "per_um")
