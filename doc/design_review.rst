@@ -66,7 +66,7 @@ Findings
      - A shield_segment patch that drops a strip from the generator's list also lowered the count the check expected, so the check passed. Deleting the whole ring around Mns left LVS and extraction clean, and a check that tests only the rings it finds passes as well.
      - medium
      - The geometric check takes its expectations from the design file and the schematic, never from the drawing. It computes the strip count with its own formula and requires every MOS region of the schematic's device list to sit inside one closed ring of the right type, with contacts at the ring's pitch. One fault deletes a whole ring.
-     - The ring check (``ormer_bridge/measure/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/measure/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard-ring sign-off cells each hold one device with its body on the ring's net, so signoff's LVS judges them (``signoff run signoff/primitives.toml``), and the ring check judges them from their schematics like every other cell. The guard_ring_deleted fault (no ring around Mns, the shorting_switch cell) came with the switch arrays and is caught by the ring check.
+     - The ring check (``ormer_bridge/checks/ring_check.py``, cases in ``tests/test_ring_check.py``) and the guard_ring_gap fault in the primitives configuration, landed with the first part. The shield check (``ormer_bridge/checks/shield_check.py``) with its cases and the shield_segment fault came with the spiral; its strip count comes from its own formula on the design file. The guard-ring sign-off cells each hold one device with its body on the ring's net, so signoff's LVS judges them (``signoff run signoff/primitives.toml``), and the ring check judges them from their schematics like every other cell. The guard_ring_deleted fault (no ring around Mns, the shorting_switch cell) came with the switch arrays and is caught by the ring check.
    * - DR-11
      - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
      - medium
@@ -115,7 +115,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - Drawn closed, the shield's vss ring is a shorted turn around the winding. At 2 GHz a ring of about 1 nH and 15 Ω, coupled at 0.4 to the 8 nH spiral, reflects about 8 Ω into the spiral's 12.5 Ω and lowers L, so Q falls from 8 to about 5. DRC, LVS, the spiral rows and the driver rows all pass, because L comes from a formula and R from the winding alone.
      - high
      - The vss ring is cut by a gap. The geometric check rejects every closed conductor loop around or under the winding on every metal layer, guard rings included, not only loops formed by strips.
-     - Fixed with the spiral. The ring and its diffusion are cut at the south-west corner, and the shield check (``ormer_bridge/measure/shield_check.py``, cases in ``tests/test_shield_check.py``) rejects any hole in the nine conductor layers under or around IND and any loop that closes through vias, with a case for each layer.
+     - Fixed with the spiral. The ring and its diffusion are cut at the south-west corner, and the shield check (``ormer_bridge/checks/shield_check.py``, cases in ``tests/test_shield_check.py``) rejects any hole in the nine conductor layers under or around IND and any loop that closes through vias, with a case for each layer.
    * - R2-4
      - With 8 nH, L_F carries about 19 mA into clk just after clk rises (1.2 V × 500 ps / (4 × 8 nH)). If park cuts the pulse there, Mp1 turns off while Mn1 waits for a bypass, because Mp3's gate is the high clk, and clk climbs about 6 mV/ps into 3 pF, past 1.1·VDD in about 20 ps. A restart bench that stops at a harmless phase still passes.
      - high

@@ -12,18 +12,21 @@ Design file
 
 Each generator module declares the keys of its cell table once (``PARAMETERS``), each with
 its type, unit, the kit rule or minimum that bounds it and the grid it must sit on, and
-gives ``layout(design, name)`` and ``schematic(design, name)``. The registry
-(``ormer_bridge/generators.py``) maps the generator name of a cell table to its module, and
-``ormer_bridge.build`` finds every cell's generator there. The ``[guard_ring]`` table (ring
+gives ``layout(design, name)`` and ``schematic(design, name)``. A cell that is not drawn yet,
+such as the clock driver, has ``layout = None``, and its module names the further tables of
+the design file that it reads (``TABLES``). The registry (``ormer_bridge/generators.py``)
+maps the generator name of a cell table to its module, and ``ormer_bridge.build`` finds every
+cell's generator there, for the primitives' design file and the driver's alike. The ``[guard_ring]`` table (ring
 width, contact pitch and device gap) is declared by the guard ring module and read by every
 generator that places a device in a ring.
 
-When a design file is read, the top level may hold only ``kit``, ``guard_ring`` and
-``cells``, and every table is checked against its declaration before anything is drawn or
+When a design file is read, the top level may hold only ``kit``, ``guard_ring``, ``cells``
+and the tables that the generators of its cells name, and every table is checked against its declaration before anything is drawn or
 rendered. An unknown or missing key, a boolean or a fraction where a count belongs, a string
 where a number belongs, and a length off the grid or below its rule are refused, with the
-table and the key named. ``make layout`` and ``make netlists`` make both views of every cell
-before they write any file, so they refuse the same design files. Each stage first removes
+table and the key named. ``make layout`` and ``make netlists`` make both views of every drawn cell
+before they write any file, so they refuse the same sizes. ``build tcl`` refuses a cell that
+is not drawn yet by name, and writes nothing. Each stage first removes
 its earlier output, and ``make layout`` draws into ``build/layout.new``, which replaces
 ``build/tcl``, ``build/mag`` and ``build/gds`` only when every cell is drawn.
 
@@ -125,7 +128,7 @@ of their own (``vdd_sink``), so the driver's supply power does not count theirs,
 ``vss`` with the driver. The far sink's input carries the label ``far``.
 
 The load is measured by ``make load``: signoff extracts the cell, and
-``ormer_bridge.measure.load_cap`` drives ``clk`` at 2 GHz from a near-ideal full-swing source
+``ormer_bridge.benches.load`` drives ``clk`` at 2 GHz from a near-ideal full-swing source
 with 25 ps edges at typical, integrates the source current over whole periods after a fixed
 number of cycles, and divides the charge per cycle by VDD. The same target then measures the
 schematic. Each view is compared with a hand figure of its own, from single-device ngspice AC

@@ -359,7 +359,8 @@ on a copy of the cell that holds only TopMetal2, TopVia2 and TopMetal1, with LA 
 and LB as a plain label, because extresist crashes (exit 139) when two ports of one net are
 shorted, and to Magic LA and LB are one net. The figures come from ::
 
-    build/venv/bin/python -m ormer_bridge.measure.spiral_extract build/gds/spiral.gds spiral STYLE --r-route ROUTE
+    build/venv/bin/python -m ormer_bridge.extract.spiral_extract build/gds/spiral.gds spiral STYLE \
+        --kit sg13g2 --work build/spiral_extract --r-route ROUTE
 
 with STYLE typical, wcs and bcs, and each r_ratio is the bench's R model above over the
 figure.

@@ -65,6 +65,48 @@ the project's sign-off command. `PDK_ROOT` must hold `ihp-sg13g2`. The Python pa
 the ones `pyproject.toml` names (numpy, scipy, jinja2, and pytest for the tests); `make
 venv` installs them into `build/venv` from PyPI.
 
+## Where the code lives
+
+Each kind of code has one package, and `ormer_bridge/generators.py` is the one registry that
+maps the generator name of a cell table to the module that gives its parameter table, its
+layout and its schematic. `python -m ormer_bridge.build` builds every cell of a design file
+through it. The commands of the build, the checks, the extraction and the benches take the
+kit, or a design file that names it, and the build folder as arguments.
+
+| Folder | Contents |
+|---|---|
+| `ormer_bridge/kits/` | layer names and map, device names, corner libraries and rule values of each kit, and the one lookup of the kit's files under `PDK_ROOT` |
+| `ormer_bridge/layout/` | the Tcl writer and one generator for each primitive |
+| `ormer_bridge/blocks/` | the sink load, and the clock driver, its FO4 reference chain and its matched chain |
+| `ormer_bridge/models/` | spiral model, filament solve and hand model |
+| `ormer_bridge/checks/` | the ring and shield checks, and the kit's KLayout LVS deck run on a cell |
+| `ormer_bridge/extract/` | the spiral's composed extraction and Magic's R and C of its winding |
+| `ormer_bridge/benches/` | the one ngspice runner (`runner.py`), the reader of what ngspice writes (`reader.py`), one module for each bench, and the driver's decks |
+| `ormer_bridge/studies/` | runs outside sign-off, summarised in `doc/` |
+| `ormer_bridge/templates/` | Jinja2 schematics (`cells/`) and bench decks with `.control` blocks (`benches/`) |
+| `ormer_bridge/spice.py` | reading netlist text: logical lines, and numbers with scale suffixes |
+| `design/sg13g2/` | sizes, one file for each block |
+| `signoff/` | configurations, locked limits and `pending` |
+| `tests/` | pytest; own inputs in `tests/cases`, fault patches in `tests/faults` |
+
+Where each cell is drawn, where its schematic comes from and which of our benches measures
+it (the modules are under `ormer_bridge/`, the templates under `ormer_bridge/templates/`):
+
+| Cell | Drawn by | Schematic | Bench |
+|---|---|---|---|
+| inverter, inverter_unit | `layout/inverter.py` | `cells/inverter.spice.j2` | none; signoff's checks |
+| guard_ring_n, guard_ring_p | `layout/guard_ring.py` | `cells/guard_ring.spice.j2` | none; signoff's checks |
+| header_array, shorting_switch | `layout/header.py` | `cells/header_array.spice.j2` | none; signoff's checks |
+| decap_array | `layout/decap.py` | `cells/decap_array.spice.j2` | none; signoff's checks |
+| sink_load | `blocks/sink_load.py` | `cells/sink_load.spice.j2` | `benches/load.py` (`benches/load_cap.sp.j2`, `benches/load_gate.sp.j2`) |
+| spiral | `layout/spiral.py` | `cells/spiral.spice.j2`, and `cells/spiral.cdl.j2` for the kit's LVS deck | `benches/spiral_model.py` (`benches/spiral_model.sp.j2`), on the netlist of `extract/compose.py` |
+| clock_driver | not drawn yet; `blocks/clock_driver.py` gives its schematic and L_F's model | `cells/clock_driver.spice.j2` | `benches/steady.py` and `benches/saving.py` (`benches/steady.sp.j2`, `benches/saving.sp.j2`) |
+| reference_chain | not drawn yet; `blocks/reference_chain.py` | `cells/reference_chain.spice.j2` | `benches/saving.py` |
+| matched_chain | not drawn yet; `blocks/matched_chain.py` | `cells/matched_chain.spice.j2` | `benches/saving.py` |
+
+The per-um device values of the driver's design file come from `benches/devices.py`
+(`benches/devices_switching.sp.j2`, `benches/devices_resistance.sp.j2`).
+
 ## Sign-off
 
 `signoff run signoff/NAME.toml` judges a configuration: DRC with the kit's KLayout deck, LVS
