@@ -246,7 +246,7 @@ def test_scratch_folder_is_emptied_before_magic_runs(tmp_path, monkeypatch, meas
     (folder / "wire.spice").write_text("C0 la vss 100f\n")
     (folder / "wire.ext").write_text("style ngspice()\nsubstrate \"VSUBS\" 0 0\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    gds = spiral_wires.straight(tmp_path / "wire.gds")
+    gds = spiral_wires.two_layers(tmp_path / "wire.gds")
     with pytest.raises(ExtractionError, match="Magic set-up .*nokit.* does not exist"):
         measure(gds, "wire", "typical", folder, KIT)
     assert not {"wire.res.ext", "wire.spice", "wire.ext"} & {path.name for path in folder.iterdir()}
@@ -772,7 +772,8 @@ AC = ("c_cell = 2e-13\nc_instance = 0\nc_oxide = 1.4e-13\nc_beside_la = 1e-13\n"
     (TEMP_27.replace("27", "125") + OP + TEMP_27.replace("27", "125") + AC, "not at 27 C"),
     (TEMP_27 + OP + AC, "not at 27 C twice"),
     (TEMP_27 + OP.replace("4.0", "nan") + TEMP_27 + AC, "must be positive"),
-    (TEMP_27 + OP + TEMP_27 + AC.replace("c_cell = 2e-13", "c_cell = 0"), "must be positive"),
+    (TEMP_27 + OP + TEMP_27 + AC.replace("c_cell = 2e-13", "c_cell = 0"), "holds no capacitance"),
+    (TEMP_27 + OP + TEMP_27 + AC.replace("c_cell = 2e-13", "c_cell = -2e-13"), "must be positive"),
     (TEMP_27 + OP + TEMP_27 + AC.replace("c_instance = 0", "c_instance = -1e-15"),
      "must not be negative"),
     (TEMP_27 + OP.replace("r_cell = 4.0", "r_cell = 4.0.1") + TEMP_27 + AC, "no number"),

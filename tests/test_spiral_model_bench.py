@@ -78,7 +78,7 @@ def test_model_counting_the_winding_alone_passes(cell):
     (INTACT.replace("cox=0", "cox=1"), "counted twice"),
     (INTACT.replace(" cox=0", ""), "counted twice"),
     (INTACT.replace("cox=0", "cox=0.5"), "neither none nor all"),
-    (INTACT.replace(WINDING_LA, "").replace(WINDING_LB, ""), "at LA is missing"),
+    (INTACT.replace(WINDING_LA, "").replace(WINDING_LB, ""), "missing at LA and LB"),
     (INTACT.replace(WINDING_LA, ""), "at LA is missing"),
     (INTACT.replace(WINDING_LB, ""), "at LB is missing"),
     (INTACT.replace(WINDING_LA, WINDING_LA + WINDING_LA.replace("la ", "la2 ")),

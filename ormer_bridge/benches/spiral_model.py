@@ -232,6 +232,10 @@ def parse_ngspice(output, log):
     if len(temperatures) != 2 or any(temp != NOMINAL_TEMP for temp in temperatures):
         raise BenchError(f"ngspice ran at {temperatures} C, not at {NOMINAL_TEMP} C twice; "
                          f"log {log}")
+    if abs(values["c_cell"]) < ROUNDING_FARAD:
+        raise BenchError(f"the cell holds no capacitance from LA and LB to vss "
+                         f"(c_cell = {values['c_cell']:g}), so the winding's capacitance is "
+                         f"missing at LA and LB; log {log}")
     for name in ("r_cell", "r_instance", "c_cell", "c_oxide"):
         if not values[name] > 0:
             raise BenchError(f"ngspice gave {name} = {values[name]:g}, which must be positive; "

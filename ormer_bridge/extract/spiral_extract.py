@@ -478,7 +478,6 @@ def magic_resistance(gds, cell_name, style, folder, kit, timeout=MAGIC_SECONDS):
     """
     style_name = magic_style(kit, style)
     folder = scratch_folder(folder, gds)
-    magic_rcfile(kit)
     winding = folder / "winding.gds"
     write_winding_copy(kit, gds, cell_name, winding)
     layout, cell = load_flat(gds, cell_name)
