@@ -51,8 +51,8 @@ models: venv
 # The spiral's netlist for sign-off, and the kit's own LVS deck on the spiral, which
 # must recognise the inductor2 with the schematic's sizes.
 extract: layout netlists models
-	$(PYTHON) -m ormer_bridge.measure.compose $(DESIGN_SG13G2) build
-	$(PYTHON) -m ormer_bridge.measure.kit_lvs --gds build/gds/spiral.gds --cell spiral \
+	$(PYTHON) -m ormer_bridge.extract.compose $(DESIGN_SG13G2) build
+	$(PYTHON) -m ormer_bridge.checks.kit_lvs --kit sg13g2 --gds build/gds/spiral.gds --cell spiral \
 	  --schematic build/klayout/spiral.cdl --run-dir build/klayout/spiral_lvs
 
 # The sink load as signoff extracts it; the tests damage a copy of it.
@@ -63,17 +63,17 @@ extract_load: layout netlists
 # extraction, which the driver's benches use, and the schematic. Each fails under 2.0 pF
 # and outside 5 % of its own hand estimate.
 load: extract_load
-	$(PYTHON) -m ormer_bridge.measure.load_cap --view extracted \
+	$(PYTHON) -m ormer_bridge.benches.load --view extracted \
 	  --netlist build/extracted/sink_load.spice --design $(DESIGN_SG13G2) \
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-extracted-typical
-	$(PYTHON) -m ormer_bridge.measure.load_cap --view schematic \
+	$(PYTHON) -m ormer_bridge.benches.load --view schematic \
 	  --netlist build/cells/sink_load.spice --design $(DESIGN_SG13G2) \
 	  --cell sink_load --corner typical --run-dir build/load_cap/sink_load-schematic-typical
 
-# The driver's schematics and L_F model, its bench decks, and the wrappers that run each
-# deck by hand at every corner (build/benches/hand/BENCH-CORNER).
+# The driver's schematics and L_F model (views of the clock_driver cell), its bench decks,
+# and the wrappers that run each deck by hand at every corner (build/benches/hand/BENCH-CORNER).
 benches: netlists
-	$(PYTHON) -m ormer_bridge.blocks.clock_driver $(DESIGN_DRIVER) build
+	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_DRIVER) build
 	$(PYTHON) -m ormer_bridge.benches.decks $(DESIGN_DRIVER) build
 
 signoff: extract benches
