@@ -63,8 +63,10 @@ bench decks in `build/benches`).
 The project needs these on PATH, as the `chip` machine image provides them: Magic, Netgen,
 KLayout (with its Python module), ngspice, GNU make, Python 3.11 with venv, and `signoff`,
 the project's sign-off command. `PDK_ROOT` must hold `ihp-sg13g2`. The Python packages are
-the ones `pyproject.toml` names (numpy, scipy, jinja2, and pytest for the tests); `make
-venv` installs them into `build/venv` from PyPI.
+the ones `pyproject.toml` names (numpy, scipy, jinja2, matplotlib for the study plots,
+klayout, and pytest for the tests); `make venv` installs them into `build/venv` from PyPI,
+and the venv also sees the system's packages, so the machine's KLayout module serves where
+it is installed.
 
 ## Where the code lives
 
