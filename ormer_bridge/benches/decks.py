@@ -7,9 +7,18 @@ supplies models, cells, temperature and vdd to these decks; for a run by hand, e
 OUT/benches/hand/BENCH-CORNER/ holds a deck.sp that loads the kit's corner libraries, the
 cells and the L_F model and then includes the bench deck, beside a .spiceinit that loads
 the kit's OSDI models on one thread.
+
+    python3 -m ormer_bridge.benches.decks DESIGN OUT --bench steady --corner NAME \
+        --process ss --vdd 1.08 --temp -40 [--res wcs --cap wcs] \
+        [--grid-resistance 0.05 --grid-inductance 100e-12] [--warmup-periods 20]
+
+writes the wrapper of one bench at any corner instead, with the grid model's values and
+the warmup in place of the design's when they are given (OUT/benches/BENCH-NAME.sp then
+holds the deck).
 """
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,7 +29,7 @@ from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
 from ..render import render
-from .runner import BenchError, corners, model_lines, spiceinit_text
+from .runner import SECTIONS, BenchError, corners, make_corner, model_lines, spiceinit_text
 
 LIMITS = "signoff/clock_driver.limits.toml"
 BENCHES = ("steady", "saving")
@@ -46,8 +55,11 @@ def pulse(design, frequency):
             "tag": tag(frequency), "seconds": period}
 
 
-def run_settings(design, bench):
-    settings = table(design, "benches", bench)
+def run_settings(design, bench, warmup_periods=None):
+    """Period counts and the largest step of a bench; warmup_periods replaces the design's."""
+    settings = dict(table(design, "benches", bench))
+    if warmup_periods is not None:
+        settings["warmup_periods"] = warmup_periods
     counts = {}
     for key in ("warmup_periods", "measured_periods"):
         value = settings.get(key)
@@ -57,34 +69,40 @@ def run_settings(design, bench):
     return counts, positive(settings.get("max_step"), f"benches.{bench}.max_step")
 
 
-def grid(design):
+def grid(design, override=None):
+    """The grid model's values and reason; override, (ohm, henry), replaces the values."""
     values = table(design, "grid")
     reason = values.get("reason", "")
     if not isinstance(reason, str) or not reason.strip():
         raise DesignError(f"{design['path']}: [grid] needs its reason")
+    resistance = positive(values.get("resistance"), "grid.resistance")
+    inductance = positive(values.get("inductance"), "grid.inductance")
+    if override is not None:
+        reason = (f"These values replace the design's {resistance:g} ohm and {inductance:g} H, "
+                  f"to show what the grid model does to the figures.")
+        resistance = positive(override[0], "grid resistance")
+        inductance = positive(override[1], "grid inductance")
     words, lines = reason.split(), [""]
     for word in words:
         if len(lines[-1]) + len(word) > 86:
             lines.append("")
         lines[-1] = f"{lines[-1]} {word}".strip()
-    return {"resistance": f"{positive(values.get('resistance'), 'grid.resistance'):g}",
-            "inductance": f"{positive(values.get('inductance'), 'grid.inductance'):g}",
-            "reason": lines}
+    return {"resistance": f"{resistance:g}", "inductance": f"{inductance:g}", "reason": lines}
 
 
-def common(design):
+def common(design, grid_values=None):
     inverters = table(design, "benches").get("input_inverters")
     if not isinstance(inverters, list) or len(inverters) != 2:
         raise SizeError("benches.input_inverters must be two [nmos, pmos] stages")
     load = table(design, "load")
-    return {"design": str(design["path"]), "grid": grid(design), "load": load.get("cell"),
+    return {"design": str(design["path"]), "grid": grid(design, grid_values), "load": load.get("cell"),
             "inverters": [pair(design, stage, f"benches.input_inverters[{index}]")
                           for index, stage in enumerate(inverters)],
             "inverting": INVERTING}
 
 
-def steady_deck(design, probes=False):
-    counts, max_step = run_settings(design, "steady")
+def steady_deck(design, probes=False, grid_values=None, warmup_periods=None):
+    counts, max_step = run_settings(design, "steady", warmup_periods)
     frequency = table(design, "benches").get("frequency")
     shape = pulse(design, frequency)
     stop = (counts["warmup_periods"] + counts["measured_periods"]) * shape["seconds"]
@@ -92,11 +110,11 @@ def steady_deck(design, probes=False):
     return render("benches/steady.sp.j2", cell="clock_driver", pulse=shape,
                   measured=counts["measured_periods"], step=f"{max_step / 2:g}",
                   stop=f"{stop:.6g}", max_step=f"{max_step:g}", probes=probes,
-                  arrangement=arrangement, **common(design))
+                  arrangement=arrangement, **common(design, grid_values))
 
 
-def saving_deck(design):
-    counts, max_step = run_settings(design, "saving")
+def saving_deck(design, grid_values=None, warmup_periods=None):
+    counts, max_step = run_settings(design, "saving", warmup_periods)
     frequencies = table(design, "benches", "saving").get("frequencies")
     if not isinstance(frequencies, list) or not frequencies:
         raise SizeError("benches.saving.frequencies must list at least one frequency")
@@ -112,7 +130,7 @@ def saving_deck(design):
     return render("benches/saving.sp.j2", circuits=circuits, pulses=shapes,
                   measured=counts["measured_periods"], step=f"{max_step / 2:g}",
                   stop=f"{stop:.6g}", max_step=f"{max_step:g}",
-                  reference_extra_pf=f"{extra:.6g}", **common(design))
+                  reference_extra_pf=f"{extra:.6g}", **common(design, grid_values))
 
 
 def hand_wrapper(bench, corner_name, corner, out, deck=None, kit=None):
@@ -128,6 +146,28 @@ def hand_wrapper(bench, corner_name, corner, out, deck=None, kit=None):
         models=model_lines(corner, kit=kit), includes=includes))
     (folder / ".spiceinit").write_text(spiceinit_text(kit))
     return folder
+
+
+def corner_wrapper(design, bench, name, corner, out, grid_values=None, warmup_periods=None):
+    """The hand wrapper of one bench at any corner, named BENCH-NAME.
+
+    With grid_values, (ohm, henry), or a count of warmup periods, the bench deck is
+    rendered with them into OUT/benches/BENCH-NAME.sp, and the wrapper includes that deck
+    instead of BENCH.sp.
+    """
+    if bench not in BENCHES:
+        raise BenchError(f"bench '{bench}' is not one of {', '.join(BENCHES)}")
+    if not re.fullmatch(r"[\w.-]+", name):
+        raise BenchError(f"corner name '{name}' is not a plain folder name")
+    corner = make_corner(**corner)
+    deck = None
+    if grid_values is not None or warmup_periods is not None:
+        deck = f"{bench}-{name}.sp"
+        render_deck = steady_deck if bench == "steady" else saving_deck
+        Path(out, "benches").mkdir(parents=True, exist_ok=True)
+        Path(out, "benches", deck).write_text(render_deck(design, grid_values=grid_values,
+                                                          warmup_periods=warmup_periods))
+    return hand_wrapper(bench, name, corner, out, deck=deck, kit=design["kit_module"])
 
 
 def write(design, out, limits=LIMITS):
@@ -150,9 +190,37 @@ def main(argv=None):
     parser.add_argument("design")
     parser.add_argument("out", help="build folder, which holds cells/ and models/")
     parser.add_argument("--limits", default=LIMITS)
+    one = parser.add_argument_group("one bench at any corner")
+    one.add_argument("--bench", choices=BENCHES)
+    one.add_argument("--corner", help="name of the wrapper's folder, BENCH-CORNER")
+    one.add_argument("--process", choices=SECTIONS)
+    one.add_argument("--vdd", type=float)
+    one.add_argument("--temp", type=float)
+    one.add_argument("--res", default="typ")
+    one.add_argument("--cap", default="typ")
+    one.add_argument("--grid-resistance", type=float)
+    one.add_argument("--grid-inductance", type=float)
+    one.add_argument("--warmup-periods", type=int)
     args = parser.parse_args(argv)
+    settings = (args.bench, args.corner, args.process, args.vdd, args.temp)
+    grid_values = (args.grid_resistance, args.grid_inductance)
+    if any(value is not None for value in settings) and None in settings:
+        parser.error("one corner needs --bench, --corner, --process, --vdd and --temp")
+    if None in grid_values and grid_values != (None, None):
+        parser.error("give both --grid-resistance and --grid-inductance, or neither")
+    if args.bench is None and (grid_values != (None, None) or args.warmup_periods is not None):
+        parser.error("the grid's values and the warmup are given only with one corner")
     try:
-        written = write(load_design(args.design), args.out, args.limits)
+        design = load_design(args.design)
+        if args.bench is not None:
+            corner = {"process": args.process, "vdd": args.vdd, "temp": args.temp,
+                      "res": args.res, "cap": args.cap}
+            folder = corner_wrapper(design, args.bench, args.corner, corner, args.out,
+                                    None if args.grid_resistance is None else grid_values,
+                                    args.warmup_periods)
+            written = [folder / "deck.sp"]
+        else:
+            written = write(design, args.out, args.limits)
     except (BenchError, DesignError, KitError, SizeError, KeyError, TypeError,
             tomllib.TOMLDecodeError) as error:
         print(f"ormer_bridge.benches.decks: {error}", file=sys.stderr)

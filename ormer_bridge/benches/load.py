@@ -21,7 +21,7 @@ from ..layout.cell import SizeError
 from ..render import render
 from ..spice import SpiceError, logical_lines
 from .reader import ReadError, read_values
-from .runner import BenchError, kit_of, model_lines, run
+from .runner import BenchError, kit_of, make_corner, model_lines, run
 
 MINIMUM_PF = 2.0
 FREQUENCY = 2e9
@@ -53,6 +53,12 @@ class LoadCapError(BenchError):
 
 
 def corner_values(corner):
+    """The values of a named corner, or of a corner given as a table of its values."""
+    if isinstance(corner, dict):
+        try:
+            return make_corner(**corner)
+        except (BenchError, TypeError) as error:
+            raise LoadCapError(f"corner {corner}: {error}") from None
     if corner not in CORNERS:
         raise LoadCapError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
     return CORNERS[corner]

@@ -6,6 +6,7 @@ capacitor or resistor without a value with no more than a warning and goes on wi
 rest of the netlist, so a warning is never let through.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,7 @@ WARNING_LINE = re.compile(r"^\s*warning\b|is not a valid \w+ instance line|"
                           r"could not find a valid modelname|unknown (subckt|model)",
                           re.IGNORECASE)
 SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
+STYLES = ("typ", "wcs", "bcs")
 
 
 class BenchError(Exception):
@@ -67,6 +69,24 @@ def corners(limits):
     if not result:
         raise BenchError(f"limits file {path} names no corner")
     return result
+
+
+def make_corner(process, vdd, temp, res="typ", cap="typ"):
+    """A corner of any process, supply, temperature and R and C styles, as corners() gives one."""
+    if process not in SECTIONS:
+        raise BenchError(f"process '{process}' is not one of {', '.join(SECTIONS)}")
+    for kind, style in (("res", res), ("cap", cap)):
+        if style not in STYLES:
+            raise BenchError(f"{kind} style '{style}' is not one of {', '.join(STYLES)}")
+    numbers = {}
+    for name, value in (("vdd", vdd), ("temp", temp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{name} must be a finite number, not {value!r}")
+        numbers[name] = float(value)
+    if not numbers["vdd"] > 0:
+        raise BenchError(f"vdd must be positive, not {vdd!r}")
+    return {"process": process, "vdd": numbers["vdd"], "temp": numbers["temp"], "res": res,
+            "cap": cap}
 
 
 def model_lines(corner, mismatch=False, kit=None):
