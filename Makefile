@@ -8,7 +8,7 @@ DESIGN_SG13G2 = design/sg13g2/primitives.toml
 DESIGN_DRIVER = design/sg13g2/clock_driver.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings extract_load load benches signoff test clean
+.PHONY: all venv layout netlists models extract rings extract_load load benches crossings signoff test clean
 
 all: layout netlists load benches signoff
 
@@ -75,6 +75,12 @@ load: extract_load
 benches: netlists
 	$(PYTHON) -m ormer_bridge.build netlists $(DESIGN_DRIVER) build
 	$(PYTHON) -m ormer_bridge.benches.decks $(DESIGN_DRIVER) build
+
+# Outside CI: the steady bench and the load measurement once at each crossing of the
+# corner ranges that sign-off does not run, judged against the driver's rows; writes
+# doc/crossings.rst, and exits non-zero when a case misses a row or gives no result.
+crossings: benches extract_load
+	$(PYTHON) -m ormer_bridge.studies.crossings --design $(DESIGN_DRIVER) --out build --doc doc --jobs 2
 
 signoff: extract benches
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
