@@ -1,6 +1,10 @@
 # ormer-bridge: layouts, schematics and sign-off of every configuration.
 
 export PYTHONPATH := $(CURDIR)
+# numpy's BLAS would take every core for the small solves of the build; runs go in parallel
+# one thread each instead
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 PYTHON = build/venv/bin/python
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
