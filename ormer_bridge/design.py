@@ -11,6 +11,8 @@ class DesignError(ValueError):
 
 
 TOP_KEYS = ("kit", "guard_ring", "cells")
+# tables of a block's design file, which the block's own module checks as it renders them
+BLOCK_KEYS = ("load", "devices", "driver", "reference_chain", "grid", "benches")
 
 
 def load_design(path):
@@ -33,12 +35,18 @@ def load_design(path):
 
 
 def check_top(design):
-    unknown = sorted(set(design) - set(TOP_KEYS))
-    if unknown:
-        raise DesignError(f"unknown top-level keys: {', '.join(unknown)} "
-                          f"(known: {', '.join(TOP_KEYS)})")
+    from .generators import BLOCKS
+
     if "kit" not in design or "cells" not in design:
         raise DesignError("a design file needs 'kit' and a [cells] table")
+    cells = design["cells"]
+    blocks = isinstance(cells, dict) and any(
+        isinstance(table, dict) and table.get("generator") in BLOCKS for table in cells.values())
+    known = TOP_KEYS + (BLOCK_KEYS if blocks else ())
+    unknown = sorted(set(design) - set(known))
+    if unknown:
+        raise DesignError(f"unknown top-level keys: {', '.join(unknown)} "
+                          f"(known: {', '.join(known)})")
     if not isinstance(design["kit"], str):
         raise DesignError(f"kit = {design['kit']!r}: must be a kit name")
     cells = design["cells"]
@@ -57,6 +65,8 @@ def check_design(design):
     for name, table in design["cells"].items():
         if not isinstance(table, dict):
             raise DesignError(f"[cells.{name}] must be a table")
+        if table.get("generator") in generators.BLOCKS:
+            continue
         module = generators.of_cell(design, name)
         check_table(kit, table, module.PARAMETERS, f"[cells.{name}]", skip=("generator",))
         if getattr(module, "USES_RING", False):

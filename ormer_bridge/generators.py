@@ -20,6 +20,9 @@ MODULES = {
     "sink_load": "ormer_bridge.blocks.sink_load",
 }
 NEEDED = ("PARAMETERS", "layout", "schematic")
+# Cells of a block's design file with no layout yet. ormer_bridge.blocks.clock_driver
+# renders their schematics and checks the block's tables as it does so.
+BLOCKS = ("clock_driver", "reference_chain", "matched_chain")
 
 
 def names():
