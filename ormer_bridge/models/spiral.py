@@ -39,6 +39,9 @@ LADDER_SECTIONS = 3
 # which hold the 1 to 4 GHz band with room on both sides.
 FIT_STYLE = "typical"
 FIT_FREQUENCIES = (0.5e9, 1e9, 1.5e9, 2e9, 3e9, 4e9, 6e9)
+# scipy's default of 100 evaluations per parameter stopped the fit of a 10-turn spiral
+# short of convergence (it converged after 772)
+FIT_EVALUATIONS = 5000
 # The branch's L must stay within 3 % of its value at MATCH_FREQUENCY up to FLAT_LIMIT
 FLAT_LIMIT = 4e9
 FLAT_POINTS = 401
@@ -164,7 +167,7 @@ def ladder_fit(kit, geometry):
     start = np.concatenate([np.full(LADDER_SECTIONS, math.log(0.3)),
                             np.log(np.geomspace(FIT_FREQUENCIES[0], FIT_FREQUENCIES[-1],
                                                 LADDER_SECTIONS))])
-    result = least_squares(residuals, start)
+    result = least_squares(residuals, start, max_nfev=FIT_EVALUATIONS)
     if not result.success:
         raise ModelError(f"spiral model: the ladder fit to the filament solve failed: {result.message}")
     sheet = kit.SHEET_RESISTANCE["TopMetal2"][FIT_STYLE]
