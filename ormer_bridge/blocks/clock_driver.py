@@ -144,12 +144,21 @@ def driver_sizes(design):
 
 def matched_sizes(design):
     """The driver's chain with the park gate's clk_in pair as an inverter, and one gate
-    driver made of both drivers' devices, into leg 1."""
+    driver made of both drivers' devices, into leg 1. In the simplified arrangement leg 2
+    drives leg 1, so leg 2 takes the gate driver's place."""
     driver = table(design, "driver")
     gate_n, gate_p = table(design, "driver", "gate_n"), table(design, "driver", "gate_p")
     park = driver.get("park_gate")
     if not isinstance(park, list) or len(park) != 2:
         raise SizeError(f"driver.park_gate must be [nmos, pmos] widths in um, not {park!r}")
+    if design["cells"].get("clock_driver", {}).get("arrangement", "zvs") == "simplified":
+        return {
+            "s0": pair(design, [park[0], park[1] / 2], "matched s0"),
+            "s1": pair(design, driver.get("s1"), "driver.s1"),
+            "s2": pair(design, driver.get("s2"), "driver.s2"),
+            "gate": pair(design, driver.get("leg2"), "driver.leg2"),
+            "leg1": pair(design, driver.get("leg1"), "driver.leg1"),
+        }
     return {
         # the park gate's pmos is one of a series pair, so an inverter has half of it
         "s0": pair(design, [park[0], park[1] / 2], "matched s0"),
