@@ -8,7 +8,7 @@ DESIGN_SG13G2 = design/sg13g2/primitives.toml
 DESIGN_DRIVER = design/sg13g2/clock_driver.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings extract_load load benches signoff test clean
+.PHONY: all venv layout netlists models extract rings extract_load load benches signoff study test clean
 
 all: layout netlists load benches signoff
 
@@ -75,6 +75,18 @@ load: extract_load
 benches: netlists
 	$(PYTHON) -m ormer_bridge.blocks.clock_driver $(DESIGN_DRIVER) build
 	$(PYTHON) -m ormer_bridge.benches.decks $(DESIGN_DRIVER) build
+
+# The K and helper study (not run in CI): about 400 ngspice runs, STUDY_JOBS at a time, into
+# build/study, with its tables and plot in doc/. The supply sweep then runs at the sizes of
+# the design file, which hold the study's chosen point.
+STUDY_JOBS ?= 4
+
+study: benches
+	rm -rf build/study
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m ormer_bridge.studies.k_study \
+	  --design $(DESIGN_DRIVER) --out build/study --doc doc --jobs $(STUDY_JOBS)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m ormer_bridge.studies.supply_sweep \
+	  --design $(DESIGN_DRIVER) --out build --doc doc --jobs $(STUDY_JOBS)
 
 signoff: extract benches
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
