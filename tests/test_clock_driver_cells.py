@@ -12,9 +12,22 @@ from ormer_bridge.measure.spice_text import logical_lines
 DESIGN = "design/sg13g2/clock_driver.toml"
 
 
+# the driver's starting sizes in the zvs arrangement, which these cases render
+START = {"leg1": [500.0, 1150.0], "leg2": [125.0, 290.0], "s1": [40.0, 92.0], "s2": [140.0, 322.0],
+         "gate_n": {"pull_down": 150.0, "pull_up": 240.0, "helper": 120.0, "bypass": 240.0},
+         "gate_p": {"pull_up": 400.0, "pull_down": 180.0, "helper": 90.0, "bypass": 180.0}}
+
+
 @pytest.fixture(scope="module")
 def design():
-    return load_design(DESIGN)
+    loaded = load_design(DESIGN)
+    kit = loaded.pop("kit_module")
+    result = copy.deepcopy(loaded)
+    result["kit_module"] = kit
+    result["cells"]["clock_driver"]["arrangement"] = "zvs"
+    result["driver"].update(copy.deepcopy(START))
+    result["driver"]["c_g"] = dict(result["driver"]["c_g"], rows=2, columns=4)
+    return result
 
 
 def copied(design):
@@ -117,6 +130,15 @@ def test_matched_chain_is_the_driver_chain_and_leg1(design):
         assert found[name][2] == driver[name][2]
     assert found["XGN"][2]["w"] == "330u" and found["XGP"][2]["w"] == "640u"
     assert not any(model == "inductor2" for _, model, _ in found.values())
+
+
+def test_matched_chain_of_the_simplified_arrangement_drives_leg1_from_leg2(design):
+    variant = copied(design)
+    variant["cells"]["clock_driver"]["arrangement"] = "simplified"
+    found = devices(clock_driver.schematic(variant, "matched_chain"))
+    driver = devices(clock_driver.schematic(variant, "clock_driver"))
+    assert found["XGN"][2] == driver["XMN2"][2] and found["XGP"][2] == driver["XMP2"][2]
+    assert found["XGN"][0] == ["g", "a", "vss", "vss"]
 
 
 def test_inductor_model_is_three_pin_inductor2(design):

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from ormer_bridge.design import load_design
-from ormer_bridge.models import hand
+from ormer_bridge.blocks.clock_driver import spiral_geometry_of
+from ormer_bridge.models import hand, spiral
 from ormer_bridge.models.hand import HandModelError
 
 
@@ -64,9 +65,12 @@ def test_hand_ratio_just_inside_and_outside_a_factor_of_two():
 def test_driver_values_of_the_design():
     design = load_design("design/sg13g2/clock_driver.toml")
     values = hand.driver_values(design, 2e9)
-    assert values["l_f"] == pytest.approx(8.03e-9, rel=0.01)
+    geometry = spiral_geometry_of(design)
+    assert values["l_f"] == pytest.approx(
+        spiral.inductance(geometry.d_out / 1000, geometry.d_in / 1000, geometry.turns))
     assert values["r_eq"] == pytest.approx(values["r_spiral"] + values["r_switches"])
     # Mp2, Mn1, Mp1 and Mn2 at 2087 and 648 ohm um, two of them in each path
-    expected = (2087 / 290 + 648 / 500 + 2087 / 1150 + 648 / 125) / 2
+    (mn1, mp1), (mn2, mp2) = design["driver"]["leg1"], design["driver"]["leg2"]
+    expected = (2087 / mp2 + 648 / mn1 + 2087 / mp1 + 648 / mn2) / 2
     assert values["r_switches"] == pytest.approx(expected, rel=0.01)
-    assert values["r_spiral"] > 4.39
+    assert values["r_spiral"] > spiral.dc_resistance(design["kit_module"], geometry, "typical")

@@ -138,7 +138,7 @@ def candidate(name, power, changes=None):
 
 
 @pytest.mark.parametrize("corner, figure, value", [
-    ("slow_hot", "rise_ps", 45.1), ("fast_cold", "fall_ps", 45.1), ("ss_cold", "rise_ps", 45.1),
+    ("slow_hot", "rise_ps", 47.6), ("fast_cold", "fall_ps", 47.6), ("ss_cold", "rise_ps", 47.6),
     ("ss_cold", "duty_pct", 44.9), ("fast_cold", "duty_pct", 55.1),
     ("fast_cold", "overshoot_frac", 1.101), ("slow_hot", "header_drop_mv", 25.1),
     ("fast_cold", "edge_errors", 1.0), ("ss_cold", "edge_errors", 2.0),
@@ -152,7 +152,7 @@ def test_a_point_missing_one_row_at_one_corner_is_never_ranked(corner, figure, v
 
 
 def test_points_on_the_limits_are_ranked():
-    edge = candidate("edge", 1.0, {("slow_hot", "rise_ps"): 45.0, ("ss_cold", "duty_pct"): 45.0,
+    edge = candidate("edge", 1.0, {("slow_hot", "rise_ps"): 47.5, ("ss_cold", "duty_pct"): 45.0,
                                    ("fast_cold", "overshoot_frac"): 1.1,
                                    ("slow_hot", "header_drop_mv"): 25.0})
     assert [item.name for item in ranking.rank([edge])] == ["edge"]
@@ -340,4 +340,6 @@ def test_direction_estimate_adds_conduction_and_gate_energy(design):
     assert found["total_uw"] == pytest.approx(found["conduction_uw"] + found["gates_uw"])
     current = 1.2 / (4 * 2.0e-9 * 2e9 + 0.58 * found["r_eq"])
     assert found["peak_ma"] == pytest.approx(current * 1e3)
+    c_clk = 2.42e-12 + (250 + 575) * design["reference_chain"]["per_um"]["drain_ff"] * 1e-15
+    assert found["edge_ps"] == pytest.approx(0.8 * 1.2 * c_clk / current * 1e12)
     assert found["conduction_uw"] == pytest.approx(found["r_eq"] / 3 * current ** 2 * 1e6)

@@ -26,5 +26,10 @@ def test_sweep_table_lists_every_supply():
 def test_driver_clock_net_adds_drains_and_helper_gates():
     design = load_design("design/sg13g2/clock_driver.toml")
     per_um = design["reference_chain"]["per_um"]
-    extra = ((500 + 1150 + 250) * per_um["drain_ff"] + (120 + 90) * per_um["gate_ff"]) * 1e-15
-    assert hand_model.driver_clock_net(design, 2.4e-12) == pytest.approx(2.4e-12 + extra)
+    driver = design["driver"]
+    drains = (sum(driver["leg1"]) + driver["gating"]["shorting"]) * per_um["drain_ff"] * 1e-15
+    gates = (driver["gate_n"]["helper"] + driver["gate_p"]["helper"]) * per_um["gate_ff"] * 1e-15
+    design["cells"]["clock_driver"]["arrangement"] = "zvs"
+    assert hand_model.driver_clock_net(design, 2.4e-12) == pytest.approx(2.4e-12 + drains + gates)
+    design["cells"]["clock_driver"]["arrangement"] = "simplified"
+    assert hand_model.driver_clock_net(design, 2.4e-12) == pytest.approx(2.4e-12 + drains)

@@ -32,10 +32,12 @@ K_VALUES = (0.25, 0.5, 1.0, 2.0, 4.0)
 
 
 def driver_clock_net(design, load_f):
-    """The driver's clk net in farads: the load, leg 1's and Mns's drains, helper gates."""
+    """The driver's clk net in farads: the load, leg 1's and Mns's drains, and the helper
+    gates of the zvs arrangement."""
     driver, constants = table(design, "driver"), per_um(design)
     drains = sum(driver["leg1"]) + driver["gating"]["shorting"]
-    gates = driver["gate_n"]["helper"] + driver["gate_p"]["helper"]
+    zvs = design["cells"]["clock_driver"].get("arrangement", "zvs") == "zvs"
+    gates = driver["gate_n"]["helper"] + driver["gate_p"]["helper"] if zvs else 0.0
     return load_f + (drains * constants["drain_ff"] + gates * constants["gate_ff"]) * 1e-15
 
 
@@ -77,7 +79,7 @@ def study(design, out, limits):
         ("equation (1) at 2 GHz", f"{found['equation1_2g_uw'] / 1000:.2f} mW"),
         ("FO4 reference, simulated", f"{found['power_reference_2g_uw'] / 1000:.2f} mW"),
         ("hand_ratio", f"{found['hand_ratio']:.3f}"),
-        ("C_clk of the driver (load, leg 1 and Mns drains, helper gates)", f"{c_clk * 1e12:.3f} pF"),
+        ("C_clk of the driver (load, leg 1 and Mns drains, any helper gates)", f"{c_clk * 1e12:.3f} pF"),
         ("charge through Mn1 around a falling edge", f"{charge * 1e12:.3f} pC"),
         ("alpha, measured", f"{measured:.3f}"),
         ("alpha used in equation (3)", f"{alpha:.3f}"),

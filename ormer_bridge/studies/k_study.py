@@ -35,29 +35,39 @@ L_0 = 8.03e-9
 FREQUENCY = 2e9
 K_VALUES = (0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0)
 
-# coarse grid: leg scales, leg 2 over leg 1 in the simplified arrangement (1 keeps the
-# starting fan-out of four into leg 1, 2 halves it), bypass over helper in the zvs one
-COARSE = {"simplified": (0.2, 0.35, 0.5, 0.7, 1.0), "zvs": (0.35, 0.7, 1.0)}
-EXTENSION = 1.4
-LEG2_RATIOS = (1.0, 2.0)
+# Coarse grid. A simplified group is a leg 2 ratio (leg 2's scale over leg 1's; 1 keeps
+# the starting fan-out of four into leg 1) with a C_G, a zvs group a bypass share (bypass
+# over helper). The extension scales run in turn while no scale of a group passes at
+# slow_hot, and FINE_STEPS scales then split the step from the largest failing scale to
+# the smallest passing one.
+COARSE = {"simplified": (0.2, 0.5, 1.0), "zvs": (0.2, 1.0)}
+EXTENSION = {"simplified": (1.2, 1.4, 2.0), "zvs": ()}
+SIMPLIFIED_GROUPS = ((1.0, 8), (2.0, 8), (2.0, 24))
 BYPASSES = (2.0, 0.5, 0.1)
 FINE_STEPS = 2
 CORNER_POINTS = 2
+CORNER_ROUNDS = 2
 
 # settings every point shares, and the runs that show why
 TAPER = 3.0
-C_G = 24
+C_G = 8
 SETTINGS_K = 0.7
-SETTINGS_TAPERS = (3.0, 4.0)
-SETTINGS_C_G = (8, 16, 24)
+SETTINGS = ((3.0, 8), (3.0, 16), (3.0, 24), (4.0, 8))
 
-# stop transient
-STOP_PHASES = tuple(index / 8 for index in range(8))
+# Stop transient. The park latch of the schematic is open while clk_in is high, so the
+# gater may raise stop only then: from 0.75 to 1.25 periods of the bench's input, which
+# are these phases. The worst of them is the one of longest settle among those without a
+# recrossing at the smallest Mns and K; a recrossing there comes from the park path, which
+# Mns cannot mend. Mns is the least of the ladder that meets the gating rows at that
+# phase, with settle held 20 % under its 1 ns.
+STOP_PHASES = (0.75, 0.875, 0.0, 0.125)
 MNS_LADDER = (250.0, 350.0, 500.0, 700.0, 1000.0, 1400.0, 2000.0)
-BUMP_LIMIT = 0.16
+SETTLE_LIMIT_NS = 0.8
 STOP_SIZES = {"simplified": {"leg1": 1.0, "leg2": 2.0}, "zvs": {"leg1": 1.0, "leg2": 1.0, "bypass": 2.0}}
 
 MAX_RUNS = 400
+# the load's switched capacitance at typical in the schematic (the steady bench's load_pf)
+DIRECTION_LOAD_PF = 2.42
 SPIRAL_TRIES = 3
 
 
@@ -146,6 +156,10 @@ def choose_spirals(design, folder, jobs):
     return chosen
 
 
+def stop_passes(figures):
+    return figures["recrossings"] == 0 and figures["settle_ns"] <= SETTLE_LIMIT_NS
+
+
 class Study:
     """The runs of the study and their figures, by point."""
 
@@ -161,6 +175,8 @@ class Study:
         self.phase = {}
         self.records = {}
         self.manifest = []
+        self.sweep = {}
+        self.stop_missed = []
         self.load_cell = Path("build/cells/sink_load.spice")
         if not self.load_cell.is_file():
             raise StudyError(f"{self.load_cell} does not exist; run make benches first")
@@ -168,7 +184,7 @@ class Study:
     # points and their folders
     def point(self, arrangement, k, leg1, leg2, bypass=0.0, taper=TAPER, c_g=C_G, shorting=None):
         if shorting is None:
-            shorting = self.mns[arrangement, k]
+            shorting = self.mns[arrangement, k, c_g]
         return points.Point(arrangement, k, round(leg1, 3), round(leg2, 3),
                             bypass if arrangement == "zvs" else 0.0, 1.0, taper, shorting, c_g)
 
@@ -219,29 +235,30 @@ class Study:
         return results
 
     # stages
-    def settings_stage(self):
-        requests = [(self.point("simplified", SETTINGS_K, 1.0, 2.0, taper=taper, c_g=c_g,
-                                shorting=MNS_LADDER[0]), "steady", "slow_hot", None)
-                    for taper in SETTINGS_TAPERS for c_g in SETTINGS_C_G]
-        self.run(requests)
-        return [request[0] for request in requests]
+    def stop_keys(self):
+        """(arrangement, C_G) of the groups, each of which gets its own Mns per K."""
+        keys = [("simplified", c_g) for c_g in sorted({c_g for _, c_g in SIMPLIFIED_GROUPS})]
+        return keys + [("zvs", C_G)]
 
-    def stop_point(self, arrangement, k, shorting):
+    def stop_point(self, arrangement, k, shorting, c_g=C_G):
         sizes = STOP_SIZES[arrangement]
         return self.point(arrangement, k, sizes["leg1"], sizes["leg2"], sizes.get("bypass", 0.0),
-                          shorting=shorting)
+                          c_g=c_g, shorting=shorting)
 
     def stop_stage(self):
         worst_k = min(K_VALUES)
-        sweep = {arrangement: self.stop_point(arrangement, worst_k, MNS_LADDER[0])
-                 for arrangement in points.ARRANGEMENTS}
+        sweep = {key: self.stop_point(key[0], worst_k, MNS_LADDER[0], key[1])
+                 for key in self.stop_keys()}
         self.run([(point, "stop", "slow_hot", phase) for point in sweep.values()
                   for phase in STOP_PHASES])
-        for arrangement, point in sweep.items():
-            bumps = self.records[point.name]["stop"]
-            self.phase[arrangement] = max(STOP_PHASES, key=lambda phase: (bumps[phase]["bump_frac"], -phase))
-        bounds = {(arrangement, k): [0, len(MNS_LADDER) - 1]
-                  for arrangement in points.ARRANGEMENTS for k in K_VALUES}
+        for key, point in sweep.items():
+            found = self.records[point.name]["stop"]
+            clean = [phase for phase in STOP_PHASES if found[phase]["recrossings"] == 0] \
+                or list(STOP_PHASES)
+            self.phase[key] = max(clean, key=lambda phase: (
+                found[phase]["settle_ns"], found[phase]["bump_frac"], -STOP_PHASES.index(phase)))
+        bounds = {(arrangement, k, c_g): [0, len(MNS_LADDER) - 1]
+                  for arrangement, c_g in self.stop_keys() for k in K_VALUES}
         passing = {}
         while any(low <= high for low, high in bounds.values()):
             requests, asked = [], {}
@@ -249,55 +266,78 @@ class Study:
                 if low > high:
                     continue
                 middle = (low + high) // 2
-                point = self.stop_point(key[0], key[1], MNS_LADDER[middle])
-                requests.append((point, "stop", "slow_hot", self.phase[key[0]]))
+                point = self.stop_point(key[0], key[1], MNS_LADDER[middle], key[2])
+                requests.append((point, "stop", "slow_hot", self.phase[key[0], key[2]]))
                 asked[key] = (middle, point)
             self.run(requests)
             for key, (middle, point) in asked.items():
-                figures = self.records[point.name]["stop"][self.phase[key[0]]]
-                if figures["bump_frac"] <= BUMP_LIMIT:
+                if stop_passes(self.records[point.name]["stop"][self.phase[key[0], key[2]]]):
                     passing[key] = middle
                     bounds[key][1] = middle - 1
                 else:
                     bounds[key][0] = middle + 1
         for key in bounds:
             self.mns[key] = MNS_LADDER[passing.get(key, len(MNS_LADDER) - 1)]
+        self.stop_missed = sorted(key for key in bounds if key not in passing)
         return passing
 
+    def settings_stage(self):
+        """Chain taper and C_G at slow_hot, with the stop transient at the worst phase, at
+        the settings' K. A C_G that has no Mns of its own takes that of the nearest smaller
+        C_G that has one."""
+        sized = sorted(c_g for arrangement, k, c_g in self.mns
+                       if arrangement == "simplified" and k == SETTINGS_K)
+
+        def shorting(c_g):
+            below = [value for value in sized if value <= c_g] or sized
+            return self.mns["simplified", SETTINGS_K, below[-1]]
+
+        chosen = [self.point("simplified", SETTINGS_K, 1.0, 2.0, taper=taper, c_g=c_g,
+                             shorting=shorting(c_g))
+                  for taper, c_g in SETTINGS]
+        phase = self.phase["simplified", sized[0]]
+        requests = [(point, "steady", "slow_hot", None) for point in chosen]
+        requests += [(point, "stop", "slow_hot", phase) for point in chosen if point.taper == TAPER]
+        self.run(requests)
+        return chosen
+
     def groups(self):
-        """(arrangement, k, variant) with the variant a leg 2 ratio or a bypass share."""
+        """(arrangement, k, variant, c_g), the variant a leg 2 ratio or a bypass share."""
         result = []
         for k in K_VALUES:
-            result += [("simplified", k, ratio) for ratio in LEG2_RATIOS]
-            result += [("zvs", k, bypass) for bypass in BYPASSES]
+            result += [("simplified", k, ratio, c_g) for ratio, c_g in SIMPLIFIED_GROUPS]
+            result += [("zvs", k, bypass, C_G) for bypass in BYPASSES]
         return result
 
     def group_point(self, group, scale):
-        arrangement, k, variant = group
+        arrangement, k, variant, c_g = group
         if arrangement == "simplified":
-            return self.point(arrangement, k, scale, scale * variant)
-        return self.point(arrangement, k, scale, scale, variant)
+            return self.point(arrangement, k, scale, scale * variant, c_g=c_g)
+        return self.point(arrangement, k, scale, scale, variant, c_g=c_g)
 
     def slow_hot(self, point):
-        steady = self.records[point.name]["steady"]
-        return "slow_hot" in steady and not ranking.failures({"slow_hot": steady["slow_hot"]})
+        record = self.records.get(point.name)
+        return record is not None and "slow_hot" in record["steady"] and \
+            not ranking.failures({"slow_hot": record["steady"]["slow_hot"]})
 
     def grid_stage(self):
         groups = self.groups()
         self.run([(self.group_point(group, scale), "steady", "slow_hot", None)
                   for group in groups for scale in COARSE[group[0]]])
-        requests = [(self.group_point(group, EXTENSION), "steady", "slow_hot", None)
-                    for group in groups
-                    if not any(self.slow_hot(self.group_point(group, scale))
-                               for scale in COARSE[group[0]])]
-        self.run(requests)
+        for step in range(max(len(scales) for scales in EXTENSION.values())):
+            requests = []
+            for group in groups:
+                extension = EXTENSION[group[0]]
+                if step < len(extension) and not any(
+                        self.slow_hot(self.group_point(group, scale)) for scale in self.scales(group)):
+                    requests.append((self.group_point(group, extension[step]), "steady",
+                                     "slow_hot", None))
+            self.run(requests)
         requests = []
         for group in groups:
             scales = self.scales(group)
             passing = [scale for scale in scales if self.slow_hot(self.group_point(group, scale))]
-            if not passing:
-                continue
-            below = [scale for scale in scales if scale < passing[0]]
+            below = [scale for scale in scales if passing and scale < passing[0]]
             if not below:
                 continue
             low, high = below[-1], passing[0]
@@ -307,40 +347,44 @@ class Study:
         self.run(requests)
 
     def scales(self, group):
-        found = sorted({record["point"].leg1 for record in self.records.values()
-                        if self.in_group(record["point"], group)
-                        and "slow_hot" in record["steady"]})
-        return found
+        return sorted({record["point"].leg1 for record in self.records.values()
+                       if self.in_group(record["point"], group) and "slow_hot" in record["steady"]})
 
     def in_group(self, point, group):
-        arrangement, k, variant = group
+        arrangement, k, variant, c_g = group
         if point.arrangement != arrangement or point.k != k or point.taper != TAPER \
-                or point.c_g != C_G or point.shorting != self.mns[arrangement, k]:
+                or point.c_g != c_g or point.shorting != self.mns.get((arrangement, k, c_g)):
             return False
         if arrangement == "simplified":
             return math.isclose(point.leg2, round(point.leg1 * variant, 3))
         return point.bypass == variant and point.leg2 == point.leg1
 
+    def group_of(self, point):
+        if point.arrangement == "simplified":
+            return (point.arrangement, point.k, round(point.leg2 / point.leg1, 3), point.c_g)
+        return (point.arrangement, point.k, point.bypass, point.c_g)
+
     def corner_stage(self):
-        requests = []
-        for group in self.groups():
-            passing = [scale for scale in self.scales(group)
-                       if self.slow_hot(self.group_point(group, scale))][:CORNER_POINTS]
-            for scale in passing:
-                point = self.group_point(group, scale)
-                requests += [(point, "steady", corner, None) for corner in points.STUDY_CORNERS
-                             if corner != "slow_hot"]
-        self.run(requests)
+        """The other corners for the smallest scales that pass at slow_hot, CORNER_POINTS
+        of them a round, for up to CORNER_ROUNDS rounds while a group has no point that
+        passes everywhere."""
+        for _ in range(CORNER_ROUNDS):
+            requests = []
+            for group in self.groups():
+                chosen = [self.group_point(group, scale) for scale in self.scales(group)]
+                if any(ranking.passes(self.records[point.name]["steady"]) for point in chosen):
+                    continue
+                waiting = [point for point in chosen if self.slow_hot(point)
+                           and ranking.missing(self.records[point.name]["steady"])]
+                for point in waiting[:CORNER_POINTS]:
+                    requests += [(point, "steady", corner, None) for corner in points.STUDY_CORNERS
+                                 if corner != "slow_hot"]
+            self.run(requests)
 
     def candidates(self):
         return [ranking.Candidate(name, record["steady"], record["saving"])
                 for name, record in self.records.items()
                 if record["steady"] and self.in_group(record["point"], self.group_of(record["point"]))]
-
-    def group_of(self, point):
-        if point.arrangement == "simplified":
-            return (point.arrangement, point.k, round(point.leg2 / point.leg1, 3))
-        return (point.arrangement, point.k, point.bypass)
 
     def saving_stage(self):
         self.run([(self.records[candidate.name]["point"], "saving", "typical", None)
@@ -362,9 +406,32 @@ class Study:
                          and candidate.steady["slow_hot"]["edge_errors"] == 0]
                 if tried:
                     nearest = min(tried, key=lambda candidate: (
+                        len(ranking.failures({"slow_hot": candidate.steady["slow_hot"]})),
                         ranking.edge_excess(candidate.steady), candidate.name))
                     found[arrangement, k] = (nearest.name, False)
         return found
+
+    def sweep_points(self, chosen):
+        """One point of fixed sizes at every K for each arrangement, with the K's Mns: the
+        chosen point's for its arrangement, the starting legs with strong bypasses for the
+        other."""
+        point = self.records[chosen]["point"]
+        result = {}
+        for arrangement in points.ARRANGEMENTS:
+            for k in K_VALUES:
+                if arrangement == point.arrangement:
+                    result[arrangement, k] = self.point(arrangement, k, point.leg1, point.leg2,
+                                                        point.bypass, c_g=point.c_g)
+                else:
+                    sizes = STOP_SIZES[arrangement]
+                    result[arrangement, k] = self.point(arrangement, k, sizes["leg1"], sizes["leg2"],
+                                                        sizes.get("bypass", 0.0))
+        return result
+
+    def sweep_stage(self, chosen):
+        sweep = self.sweep_points(chosen)
+        self.run([(point, "loss", "typical", None) for point in sweep.values()])
+        return {key: point.name for key, point in sweep.items()}
 
     def loss_stage(self):
         best = self.best_by_k()
@@ -429,23 +496,27 @@ def equation3(study, name):
     return {"alpha": measured, "r_eq": r_eq, "c_clk_pf": c_clk * 1e12, "power_uw": power * 1e6}
 
 
-def direction_estimate(study, k, scale):
+def direction_estimate(study, k, scale, load_pf=DIRECTION_LOAD_PF, vdd=1.2):
     """Hand estimate of the small-K direction at a leg scale: equation (3)'s conduction term
     with the spiral and the scaled switches, plus the gate energy of both legs and of a chain
-    a third of that, with alpha at zero (the inductor makes the whole edge)."""
+    a third of that, with alpha at zero (the inductor makes the whole edge). edge_ps is the
+    time the peak current takes to swing the clock net (load and leg 1's drains) through
+    80 % of VDD on its own."""
     design, start = study.design, study.start
     sizes = {"leg1": [value * scale for value in start.leg1],
              "leg2": [value * scale for value in start.leg2]}
     spiral = study.spirals[k]
     r_eq = spiral.r_2g + on_resistance(design, sizes)
-    vdd = 1.2
     try:
         current = hand.peak_current(vdd, spiral.inductance, FREQUENCY, r_eq)
     except hand.HandModelError:
         return None
+    constants = per_um(design)
     conduction = r_eq / 3 * current ** 2
-    gates = (sum(sizes["leg1"]) + sum(sizes["leg2"])) * per_um(design)["gate_ff"] * 1e-15
+    gates = (sum(sizes["leg1"]) + sum(sizes["leg2"])) * constants["gate_ff"] * 1e-15
+    c_clk = load_pf * 1e-12 + sum(sizes["leg1"]) * constants["drain_ff"] * 1e-15
     return {"k": k, "scale": scale, "r_eq": r_eq, "peak_ma": current * 1e3,
+            "edge_ps": 0.8 * vdd * c_clk / current * 1e12,
             "conduction_uw": conduction * 1e6,
             "gates_uw": 4 / 3 * gates * vdd ** 2 * FREQUENCY * 1e6,
             "total_uw": (conduction + 4 / 3 * gates * vdd ** 2 * FREQUENCY) * 1e6}
@@ -461,9 +532,9 @@ def run_study(design, out, jobs):
     study.saving_stage()
     best = study.loss_stage()
     ranked = ranking.rank(study.candidates())
-    if not ranked:
-        raise StudyError("no point of the study passes every row")
-    study.check_stage(ranked[0].name)
+    if ranked:
+        study.check_stage(ranked[0].name)
+        study.sweep = study.sweep_stage(ranked[0].name)
     study.write_manifest()
     collect(study.manifest)
     return study, settings, best, ranked
@@ -483,6 +554,8 @@ def main(argv=None):
 
         result = run_study(load_design(args.design), args.out, args.jobs)
         text = study_report.write(*result, doc=Path(args.doc), out=Path(args.out))
+        if not result[3]:
+            raise StudyError("no point of the study passes every row; see the pass map")
     except (StudyError, runs.StudyError, ranking.RankError, BenchError, DesignError, SizeError,
             ChoiceError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"k_study: {error}", file=sys.stderr)

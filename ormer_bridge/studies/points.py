@@ -1,6 +1,6 @@
 """Sizes of one point of the K and helper study, written as a design and rendered to a folder.
 
-A point scales leg 1 and leg 2 from the starting sizes of the design file, sets the ZVS
+A point scales leg 1 and leg 2 from the plan's starting sizes, sets the ZVS
 bypasses as a share of their helpers, and sizes the gate drivers with leg 1 and the chain
 S1, S2 with a fixed taper from the load of node a. Each point's folder holds its own cells,
 L_F model and bench decks, laid out as `make benches` lays out build/, so the benches'
@@ -8,9 +8,8 @@ hand wrappers work there unchanged.
 """
 
 import copy
-import math
 import shutil
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import decks
@@ -67,21 +66,24 @@ class Point:
         return "_".join(parts).replace(".", "p")
 
 
-@dataclass
+@dataclass(frozen=True)
 class Start:
-    """The starting sizes the points scale, read once from the design file."""
-    leg1: list
-    leg2: list
+    """The starting sizes the points scale."""
+    leg1: tuple
+    leg2: tuple
     gate_n: dict
     gate_p: dict
-    park_gate: list
-    extra: dict = field(default_factory=dict)
+
+
+# The plan's starting sizes, kept here rather than read from the design file, which holds
+# the study's chosen point once the study has run, so that the study reruns unchanged.
+START = Start(leg1=(500.0, 1150.0), leg2=(125.0, 290.0),
+              gate_n={"pull_down": 150.0, "pull_up": 240.0, "helper": 120.0, "bypass": 240.0},
+              gate_p={"pull_up": 400.0, "pull_down": 180.0, "helper": 90.0, "bypass": 180.0})
 
 
 def start_of(design):
-    driver = clock_driver.table(design, "driver")
-    return Start(list(driver["leg1"]), list(driver["leg2"]), dict(driver["gate_n"]),
-                 dict(driver["gate_p"]), list(driver["park_gate"]))
+    return START
 
 
 def on_grid(width, kind, design):
@@ -172,12 +174,20 @@ def wrapper(folder, bench, corner_name, corner, deck=None):
     return decks.hand_wrapper(bench, corner_name, corner, folder, deck)
 
 
-def chosen_sizes(point, spiral_sizes, design, start):
-    """The driver's tables of a point, as they go into the design file."""
-    sized = point_design(design, start, point, spiral_sizes)
-    return sized["driver"], sized["cells"]["clock_driver"]["arrangement"]
-
-
-def pitch(values):
-    """Geometric mean of neighbours, for the fine steps between two coarse scales."""
-    return [math.sqrt(low * high) for low, high in zip(values, values[1:])]
+def differences(design, point, spiral):
+    """The driver's sizes where the design file differs from a point, as 'key: file / point'."""
+    sized = point_design(design, START, point, spiral)
+    found = []
+    if design["cells"]["clock_driver"].get("arrangement") != point.arrangement:
+        found.append(f"arrangement: {design['cells']['clock_driver'].get('arrangement')} / "
+                     f"{point.arrangement}")
+    keys = ["leg1", "leg2", "s1", "s2", "c_g", "l_f"]
+    if point.arrangement == "zvs":
+        keys += ["gate_n", "gate_p"]
+    for key in keys:
+        if design["driver"].get(key) != sized["driver"][key]:
+            found.append(f"{key}: {design['driver'].get(key)} / {sized['driver'][key]}")
+    if design["driver"]["gating"]["shorting"] != sized["driver"]["gating"]["shorting"]:
+        found.append(f"shorting: {design['driver']['gating']['shorting']} / "
+                     f"{sized['driver']['gating']['shorting']}")
+    return found

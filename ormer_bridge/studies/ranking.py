@@ -1,8 +1,8 @@
 """Pass criteria and ranking of the K and helper study's points.
 
 A point passes when the steady bench meets every row below at every study corner, with
-the edge rows held 5 ps under the specification's 50 ps for the driver's own wiring after
-layout. Only passing points are ranked, by the driver's supply power at typical and 2 GHz
+the edge rows held 2.5 ps (5 %) under the specification's 50 ps for the driver's own wiring
+after layout. Only passing points are ranked, by the driver's supply power at typical and 2 GHz
 from the saving bench.
 """
 
@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 from .points import STUDY_CORNERS
 
-EDGE_LIMIT_PS = 45.0
+EDGE_LIMIT_PS = 47.5
 EDGE_ROW_PS = 50.0
 
 

@@ -25,7 +25,8 @@ SAVING_FIGURES = ("power_driver_2g_uw", "power_reference_2g_uw", "power_matched_
                   "power_driver_1g5_uw", "power_reference_1g5_uw", "power_matched_1g5_uw",
                   "saving_2g_pct", "saving_1g5_pct", "saving_matched_2g_pct",
                   "saving_matched_1g5_pct", "edge_errors_driver_2g", "edge_errors_driver_1g5")
-STOP_FIGURES = ("settle_ns", "recrossings", "bump_frac", "inner_peak_frac", "mns_peak_ma")
+STOP_FIGURES = ("settle_ns", "recrossings", "bump_frac", "rail_settle_ns", "inner_peak_frac",
+                "mns_peak_ma")
 LOSS_FIGURES = ("bridge_uw", "gate_drivers_uw", "chain_uw", "park_stop_uw", "header_uw",
                 "mns_uw", "spiral_uw", "load_uw", "supply_uw", "grid_uw", "rest_uw", "mp2_net_pc", "mp2_returned_pc", "mn1_pc", "mn1_falling_pc", "vdd", "load_pf",
                 "i_lf_peak_ma")

@@ -40,7 +40,11 @@ def deck(design, phase):
 
 
 def figures(data, settings):
-    """settle_ns, recrossings, bump_frac, inner_peak_frac and mns_peak_ma."""
+    """settle_ns, recrossings, bump_frac, rail_settle_ns, inner_peak_frac and mns_peak_ma.
+
+    bump_frac and rail_settle_ns look only at the time after vg has fallen below 0.8 VDD:
+    the highest clk there, and the time from stop to the last moment clk is above 0.2 VDD
+    there (0 when it never is)."""
     needed = ("v(clk)", "v(stop)", "v(src)", "v(xdut.vg)", MNS)
     missing = [name for name in needed if name not in data]
     if missing:
@@ -75,12 +79,23 @@ def figures(data, settings):
     # gating rows.
     collapse = [moment for moment, sense in wave.crossings(time, data["v(xdut.vg)"], 0.8 * vdd)
                 if sense < 0 and moment >= start]
-    bump = wave.extreme(time, clk, collapse[0], end, max) / vdd if collapse else 1.0
+    if collapse:
+        bump = wave.extreme(time, clk, collapse[0], end, max) / vdd
+        late = [moment for moment, _ in crossings if moment >= collapse[0]]
+        if wave.sample(time, clk, end) > low:
+            rail_settle = end - start
+        elif late:
+            rail_settle = late[-1] - start
+        else:
+            rail_settle = 0.0
+    else:
+        bump, rail_settle = 1.0, end - start
     inner = [wave.extreme(time, data[name], start, end, max) for name in INNER if name in data]
     return {
         "settle_ns": settle * 1e9,
         "recrossings": recrossings,
         "bump_frac": bump,
+        "rail_settle_ns": rail_settle * 1e9,
         "inner_peak_frac": max(inner) / vdd if inner else 0.0,
         "mns_peak_ma": wave.extreme(time, data[MNS], start, end, max) * 1e3,
     }

@@ -29,8 +29,8 @@ def mw(value):
 
 def describe(point):
     if point.arrangement == "simplified":
-        return f"simplified, legs {point.leg1:g} / {point.leg2:g}"
-    return f"zvs, legs {point.leg1:g} / {point.leg2:g}, bypass {point.bypass:g}"
+        return f"simplified, legs {point.leg1:g} / {point.leg2:g}, C_G {point.c_g}"
+    return f"zvs, legs {point.leg1:g} / {point.leg2:g}, bypass {point.bypass:g}, C_G {point.c_g}"
 
 
 def cell(record):
@@ -66,58 +66,76 @@ def spiral_rows(study):
 
 def mns_rows(study):
     rows = []
-    for arrangement in points.ARRANGEMENTS:
-        phase = study.phase[arrangement]
+    for arrangement, c_g in study.stop_keys():
+        phase = study.phase[arrangement, c_g]
         for k in k_study.K_VALUES:
-            width = study.mns[arrangement, k]
-            point = study.stop_point(arrangement, k, width)
-            figures = study.records[point.name]["stop"][phase]
-            rows.append([arrangement, f"{k:g}", f"{width:g}", f"{figures['bump_frac']:.3f}",
-                         f"{figures['mns_peak_ma']:.1f}", f"{figures['settle_ns']:.2f}",
-                         f"{figures['recrossings']:.0f}", f"{figures['inner_peak_frac']:.3f}"])
-    return grid_table(["arrangement", "K", "Mns (um)", "bump (VDD)", "Mns peak (mA)",
-                       "settle (ns)", "recrossings", "inner peak (VDD)"], rows)
+            width = study.mns[arrangement, k, c_g]
+            tried = sorted((record["point"].shorting, record["stop"][phase])
+                           for record in study.records.values()
+                           if record["point"] == study.stop_point(arrangement, k,
+                                                                  record["point"].shorting, c_g)
+                           and phase in record["stop"])
+            for shorting, figures in tried:
+                rows.append([arrangement, f"{c_g}", f"{k:g}", f"{shorting:g}",
+                             "yes" if shorting == width else "",
+                             f"{figures['settle_ns']:.2f}", f"{figures['recrossings']:.0f}",
+                             f"{figures['bump_frac']:.3f}", f"{figures['mns_peak_ma']:.1f}",
+                             f"{figures['inner_peak_frac']:.3f}"])
+    return grid_table(["arrangement", "C_G units", "K", "Mns (um)", "chosen", "settle (ns)",
+                       "recrossings", "bump (VDD)", "Mns peak (mA)", "inner peak (VDD)"], rows)
 
 
 def phase_rows(study):
     rows = []
-    for arrangement in points.ARRANGEMENTS:
-        point = study.stop_point(arrangement, min(k_study.K_VALUES), k_study.MNS_LADDER[0])
-        for phase, figures in sorted(study.records[point.name]["stop"].items()):
-            rows.append([arrangement, f"{phase:g}", f"{figures['bump_frac']:.3f}",
-                         f"{figures['settle_ns']:.2f}", f"{figures['recrossings']:.0f}"])
-    return grid_table(["arrangement", "stop phase (periods)", "bump (VDD)", "settle (ns)",
-                       "recrossings"], rows)
+    for arrangement, c_g in study.stop_keys():
+        point = study.stop_point(arrangement, min(k_study.K_VALUES), k_study.MNS_LADDER[0], c_g)
+        for phase in k_study.STOP_PHASES:
+            figures = study.records[point.name]["stop"][phase]
+            rows.append([arrangement, f"{c_g}", f"{phase:g}", f"{figures['settle_ns']:.2f}",
+                         f"{figures['recrossings']:.0f}", f"{figures['bump_frac']:.3f}",
+                         "worst" if phase == study.phase[arrangement, c_g] else ""])
+    return grid_table(["arrangement", "C_G units", "stop phase (periods)", "settle (ns)",
+                       "recrossings", "bump (VDD)", ""], rows)
 
 
 def settings_rows(study, settings):
     rows = []
     for point in settings:
-        figures = study.records[point.name]["steady"]["slow_hot"]
-        rows.append([f"{point.taper:g}", f"{point.c_g}", f"{figures['rise_ps']:.1f}",
-                     f"{figures['fall_ps']:.1f}", f"{figures['vg_min']:.3f}",
-                     f"{figures['header_drop_mv']:.1f}"])
-    return grid_table(["chain taper", "C_G units", "rise (ps)", "fall (ps)", "vg min (V)",
-                       "drop (mV)"], rows)
+        record = study.records[point.name]
+        figures = record["steady"]["slow_hot"]
+        phase = min((value for (arrangement, _), value in study.phase.items()
+                     if arrangement == "simplified"), default=None)
+        phase = study.phase.get(("simplified", min(c_g for arrangement, c_g in study.phase
+                                                   if arrangement == "simplified")), phase)
+        stopped = record["stop"].get(phase)
+        rows.append([f"{point.taper:g}", f"{point.c_g}", f"{point.shorting:g}",
+                     f"{figures['rise_ps']:.1f}", f"{figures['fall_ps']:.1f}",
+                     f"{figures['vg_min']:.3f}", f"{figures['header_drop_mv']:.1f}",
+                     "" if stopped is None else f"{stopped['settle_ns']:.2f}",
+                     "" if stopped is None else f"{stopped['bump_frac']:.3f}"])
+    return grid_table(["chain taper", "C_G units", "Mns (um)", "rise (ps)", "fall (ps)",
+                       "vg min (V)", "drop (mV)", "stop settle (ns)", "stop bump (VDD)"], rows)
 
 
 def pass_maps(study):
     texts = []
+    groups = study.groups()
     for arrangement in points.ARRANGEMENTS:
-        variants = k_study.LEG2_RATIOS if arrangement == "simplified" else k_study.BYPASSES
-        for variant in variants:
-            scales = sorted({scale for k in k_study.K_VALUES
-                             for scale in study.scales((arrangement, k, variant))})
+        kinds = sorted({(group[2], group[3]) for group in groups if group[0] == arrangement},
+                       reverse=True)
+        for variant, c_g in kinds:
+            chosen = [group for group in groups
+                      if group[0] == arrangement and group[2:] == (variant, c_g)]
+            scales = sorted({scale for group in chosen for scale in study.scales(group)})
             rows = []
-            for k in k_study.K_VALUES:
-                row = [f"{k:g}"]
+            for group in chosen:
+                row = [f"{group[1]:g}"]
                 for scale in scales:
-                    point = study.group_point((arrangement, k, variant), scale)
-                    record = study.records.get(point.name)
+                    record = study.records.get(study.group_point(group, scale).name)
                     row.append(cell(record) if record and record["steady"] else "")
                 rows.append(row)
-            title = (f"leg 2 at {variant:g} times leg 1's scale" if arrangement == "simplified"
-                     else f"bypass {variant:g} times its helper")
+            title = (f"leg 2 at {variant:g} times leg 1's scale, C_G of {c_g} units"
+                     if arrangement == "simplified" else f"bypass {variant:g} times its helper")
             texts.append(f"{arrangement.capitalize()} arrangement, {title}:\n\n"
                          + grid_table(["K"] + [f"{scale:g}" for scale in scales], rows))
     return "\n".join(texts)
@@ -129,7 +147,8 @@ def corner_rows(study, best):
         record = study.records[name]
         point = record["point"]
         entry = [arrangement, f"{k:g}", f"{point.leg1:g} / {point.leg2:g}",
-                 f"{point.bypass:g}" if arrangement == "zvs" else "", f"{point.shorting:g}"]
+                 f"{point.bypass:g}" if arrangement == "zvs" else "", f"{point.c_g}",
+                 f"{point.shorting:g}"]
         for corner in points.STUDY_CORNERS:
             figures = record["steady"].get(corner)
             entry.append("" if figures is None else
@@ -137,7 +156,7 @@ def corner_rows(study, best):
         entry.append("pass" if passing else "; ".join(
             f"{CORNER_SHORT[corner]} {row}" for corner, row, _, _ in ranking.failures(record["steady"])))
         rows.append(entry)
-    return grid_table(["arrangement", "K", "legs", "bypass", "Mns (um)",
+    return grid_table(["arrangement", "K", "legs", "bypass", "C_G units", "Mns (um)",
                        "SH rise / fall / duty", "FC rise / fall / duty", "SC rise / fall / duty",
                        "verdict"], rows)
 
@@ -150,11 +169,13 @@ def ranked_rows(study, ranked, count=12):
         rows.append([f"{index}", describe(point), f"{point.k:g}", f"{point.shorting:g}",
                      mw(saving["power_driver_2g_uw"]), mw(saving["power_driver_1g5_uw"]),
                      mw(saving["power_reference_2g_uw"]), mw(saving["power_matched_2g_uw"]),
+                     mw(saving["power_reference_1g5_uw"]), mw(saving["power_matched_1g5_uw"]),
                      f"{saving['saving_2g_pct']:.1f}", f"{saving['saving_1g5_pct']:.1f}",
-                     f"{saving['saving_matched_2g_pct']:.1f}"])
+                     f"{saving['saving_matched_2g_pct']:.1f}", f"{saving['saving_matched_1g5_pct']:.1f}"])
     return grid_table(["rank", "point", "K", "Mns (um)", "2 GHz (mW)", "1.5 GHz (mW)",
-                       "FO4 2 GHz (mW)", "matched 2 GHz (mW)", "vs FO4 2 GHz (%)",
-                       "vs FO4 1.5 GHz (%)", "vs matched 2 GHz (%)"], rows)
+                       "FO4 2 GHz (mW)", "matched 2 GHz (mW)", "FO4 1.5 GHz (mW)",
+                       "matched 1.5 GHz (mW)", "vs FO4 2 GHz (%)", "vs FO4 1.5 GHz (%)",
+                       "vs matched 2 GHz (%)", "vs matched 1.5 GHz (%)"], rows)
 
 
 LOSS_KEYS = ("spiral_uw", "bridge_uw", "gate_drivers_uw", "chain_uw", "header_uw", "mns_uw",
@@ -173,18 +194,43 @@ def loss_rows(study, best):
                        "Mp2 net (pC)", "Mp2 returned (pC)", "Mn1 (pC)", "I_LF peak (mA)"], rows)
 
 
-def hand_rows(study, best):
+def hand_rows(study):
+    """Equation (3) against the fixed-size sweep over K, for the table and the plot."""
     rows, values = [], {}
-    for (arrangement, k), (name, passing) in sorted(best.items()):
+    for (arrangement, k), name in sorted(study.sweep.items()):
         record = study.records[name]
         estimate = k_study.equation3(study, name)
+        passing = ranking.passes(record["steady"])
         values[arrangement, k] = (estimate, record["loss"]["supply_uw"], passing)
-        rows.append([arrangement, f"{k:g}", "yes" if passing else "no", f"{estimate['c_clk_pf']:.3f}",
-                     f"{estimate['alpha']:.3f}", f"{estimate['r_eq']:.2f}",
+        rows.append([arrangement, f"{k:g}", describe(record["point"]), f"{record['point'].shorting:g}",
+                     f"{estimate['c_clk_pf']:.3f}", f"{estimate['alpha']:.3f}",
+                     f"{estimate['r_eq']:.2f}",
                      mw(estimate["power_uw"]) if math.isfinite(estimate["power_uw"]) else "no triangle",
-                     mw(record["loss"]["supply_uw"])])
-    return grid_table(["arrangement", "K", "passes", "C_clk (pF)", "alpha", "R_eq (ohm)",
-                       "equation (3) (mW)", "simulated (mW)"], rows), values
+                     mw(record["loss"]["supply_uw"]), "yes" if passing else "no"])
+    return grid_table(["arrangement", "K", "sizes", "Mns (um)", "C_clk (pF)", "alpha",
+                       "R_eq (ohm)", "equation (3) (mW)", "simulated (mW)", "passes"], rows), values
+
+
+def minima(values):
+    """K of the least equation (3) and of the least simulated power, per arrangement."""
+    found = {}
+    for arrangement in points.ARRANGEMENTS:
+        entries = [(k, value) for (name, k), value in values.items() if name == arrangement]
+        if not entries:
+            continue
+        hand = [(value[0]["power_uw"], k) for k, value in entries if math.isfinite(value[0]["power_uw"])]
+        simulated = min((value[1], k) for k, value in entries)
+        found[arrangement] = (min(hand) if hand else None, simulated)
+    return found
+
+
+def minima_rows(values):
+    rows = []
+    for arrangement, (hand, simulated) in minima(values).items():
+        rows.append([arrangement, "" if hand is None else f"{hand[1]:g}",
+                     "" if hand is None else mw(hand[0]), f"{simulated[1]:g}", mw(simulated[0])])
+    return grid_table(["arrangement", "K of least equation (3)", "equation (3) (mW)",
+                       "K of least simulated", "simulated (mW)"], rows)
 
 
 def direction_rows(study):
@@ -193,13 +239,13 @@ def direction_rows(study):
         for scale in (0.2, 0.35, 0.5, 1.0):
             estimate = k_study.direction_estimate(study, k, scale)
             if estimate is None:
-                rows.append([f"{k:g}", f"{scale:g}", "", "", "no triangle", "", ""])
+                rows.append([f"{k:g}", f"{scale:g}", "", "", "", "no triangle", "", ""])
                 continue
             rows.append([f"{k:g}", f"{scale:g}", f"{estimate['r_eq']:.2f}", f"{estimate['peak_ma']:.1f}",
-                         mw(estimate["conduction_uw"]), mw(estimate["gates_uw"]),
-                         mw(estimate["total_uw"])])
-    return grid_table(["K", "leg scale", "R_eq (ohm)", "I_LF peak (mA)", "conduction (mW)",
-                       "gates (mW)", "total (mW)"], rows)
+                         f"{estimate['edge_ps']:.0f}", mw(estimate["conduction_uw"]),
+                         mw(estimate["gates_uw"]), mw(estimate["total_uw"])])
+    return grid_table(["K", "leg scale", "R_eq (ohm)", "I_LF peak (mA)", "edge by L_F (ps)",
+                       "conduction (mW)", "gates (mW)", "total (mW)"], rows)
 
 
 def check_rows(study, name):
@@ -212,7 +258,7 @@ def check_rows(study, name):
                        "inner peak (VDD)", "Mns peak (mA)"], rows)
 
 
-def plot(study, values, chosen, path):
+def plot(study, values, path):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -234,17 +280,18 @@ def plot(study, values, chosen, path):
                        if math.isfinite(value[0]["power_uw"])]
         axis.plot([k for k, _ in hand_points], [power for _, power in hand_points], "--",
                   color=colours[arrangement], label=f"{arrangement}, equation (3)")
-    saving = study.records[chosen]["saving"]
-    axis.axhline(saving["power_reference_2g_uw"] / 1000, color="k", linestyle=":",
-                 label="FO4 reference")
-    axis.axhline(saving["power_reference_2g_uw"] * 0.85 / 1000, color="tab:green", linestyle=":",
-                 label="15 % under FO4")
+    savings = [record["saving"] for record in study.records.values() if record["saving"]]
+    if savings:
+        reference = savings[0]["power_reference_2g_uw"]
+        axis.axhline(reference / 1000, color="k", linestyle=":", label="FO4 reference")
+        axis.axhline(reference * 0.85 / 1000, color="tab:green", linestyle=":",
+                     label="15 % under FO4")
     axis.set_xscale("log")
     axis.set_xticks(list(k_study.K_VALUES))
     axis.set_xticklabels([f"{k:g}" for k in k_study.K_VALUES])
     axis.set_xlabel("K = L_F / 8.03 nH")
     axis.set_ylabel("supply power at typical, 2 GHz (mW)")
-    axis.set_title("Best point of each K (filled: passes every row)", fontsize=10)
+    axis.set_title("Fixed sizes over K (filled: passes every row)", fontsize=10)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
@@ -267,21 +314,32 @@ def summary(study, best, ranked):
                                "area": spiral.area, "spread": spiral.spread,
                                "skipped": spiral.skipped}
                     for k, spiral in study.spirals.items()},
-        "mns": {f"{arrangement} {k:g}": width for (arrangement, k), width in study.mns.items()},
-        "phase": study.phase,
+        "mns": {f"{arrangement} {k:g} {c_g}": width
+                for (arrangement, k, c_g), width in study.mns.items()},
+        "phase": {f"{arrangement} {c_g}": phase for (arrangement, c_g), phase in study.phase.items()},
+        "stop_missed": [list(key) for key in study.stop_missed],
         "best": {f"{arrangement} {k:g}": {"name": name, "passes": passing}
                  for (arrangement, k), (name, passing) in best.items()},
         "ranked": [candidate.name for candidate in ranked],
+        "sweep": {f"{arrangement} {k:g}": name for (arrangement, k), name in study.sweep.items()},
         "points": {name: record_of(name) for name in study.records},
     }
 
 
 def write(study, settings, best, ranked, doc, out):
-    chosen = ranked[0].name
-    hand_text, values = hand_rows(study, best)
+    chosen = ranked[0].name if ranked else None
+    hand_text, values = hand_rows(study) if study.sweep else ("No point passes, so no sweep ran.", {})
+    if chosen:
+        point = study.records[chosen]["point"]
+        differences = points.differences(study.design, point, study.spirals[point.k].sizes)
+        held = ("The design file holds the first point of the ranking." if not differences else
+                "The design file differs from the first point of the ranking in "
+                + "; ".join(differences) + ".")
+    else:
+        held = "No point passes every row."
     sections = [
         (".. Generated by python3 -m ormer_bridge.studies.k_study; do not edit.", ""),
-        ("study-runs", f"The study took {study.pool.count} ngspice runs, one thread each."),
+        ("study-runs", f"The study took {study.pool.count} ngspice runs, one thread each. {held}"),
         ("study-spirals", spiral_rows(study)),
         ("study-phases", phase_rows(study)),
         ("study-mns", mns_rows(study)),
@@ -291,8 +349,9 @@ def write(study, settings, best, ranked, doc, out):
         ("study-ranked", ranked_rows(study, ranked)),
         ("study-losses", loss_rows(study, best)),
         ("study-hand", hand_text),
+        ("study-minima", minima_rows(values) if values else ""),
         ("study-direction", direction_rows(study)),
-        ("study-check", check_rows(study, chosen)),
+        ("study-check", check_rows(study, chosen) if chosen else "No point passes every row."),
     ]
     doc.mkdir(parents=True, exist_ok=True)
     parts = [sections[0][0], ""]
@@ -300,6 +359,7 @@ def write(study, settings, best, ranked, doc, out):
         parts += [f".. {label}", "", text, ""]
     text = "\n".join(parts).rstrip() + "\n"
     (doc / "study_results.rst").write_text(text)
-    plot(study, values, chosen, doc / "study_power.png")
+    if values:
+        plot(study, values, doc / "study_power.png")
     (out / "summary.json").write_text(json.dumps(summary(study, best, ranked), indent=1, default=str))
     return text
