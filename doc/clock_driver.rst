@@ -4,10 +4,12 @@ Clock driver
 The clock driver is an inverter chain whose last two stages form a full bridge. Leg 2
 (Mn2/Mp2) drives the internal node ``int``, leg 1 (Mn1/Mp1) drives the clock node ``clk``, and
 the spiral L_F joins the two. The nodes switch in antiphase, so L_F sees about ±VDD and carries
-a triangular current. On a falling clock edge that current pulls ``clk`` down ahead of Mn1 and
-pushes the charge through Mp2 back into the supply, and on a rising edge it precharges ``clk``
-ahead of Mp1. The scheme is the ZVS-enhanced driver of "A 4 GHz Non-Resonant Clock Driver With
-Inductor-Assisted Energy Return to Power Grid" (Section III.D and Fig. 4).
+a triangular current. On each edge that current moves ``clk`` and ``int`` ahead of the
+switches that take them to their rails. The scheme is that of "A 4 GHz Non-Resonant Clock
+Driver With Inductor-Assisted Energy Return to Power Grid" (Section III). The generator draws
+both of its arrangements: the simplified one of its Fig. 1, where ``int`` drives leg 1, and
+the ZVS-enhanced one of its Fig. 4, where gate drivers with helpers drive leg 1. The K and
+helper study (``doc/study.rst``) chose the simplified arrangement and every size below.
 
 Every size comes from ``design/sg13g2/clock_driver.toml``. ``make benches`` renders the
 schematics ``build/cells/clock_driver.spice``, ``reference_chain.spice`` and
@@ -18,24 +20,22 @@ the schematic.
 Operation
 ---------
 
-``clk_in`` passes the park gate, S1 and S2 to node ``a``, which drives leg 2 and the two gate
-drivers of leg 1. The chain inverts three times and leg 1 once more than leg 2, so ``clk`` is
-the complement of ``clk_in`` (the latency is 274 ps at typical, from the steady bench).
+``clk_in`` passes the park gate, S1 and S2 to node ``a``, which drives leg 2. Leg 2 drives
+``int``, and ``int`` drives the gates of leg 1. The park gate, S1, S2 and both legs each
+invert, so ``clk`` is the complement of ``clk_in`` (the latency is 214 ps at typical, from the
+steady bench). While ``int`` is high and ``clk`` low, the current in L_F grows from ``int`` to
+``clk`` through Mp2 and Mn1. When ``int`` falls, that current keeps flowing out of ``int`` and
+into ``clk``, so it helps Mn2 pull ``int`` down and lifts ``clk`` ahead of Mp1. The falling
+edge mirrors it. With L_F at 5.6 nH the peak current is about 23 mA at typical.
 
-Each gate driver has a direct side and a side through a helper. When ``a`` rises, ``gn`` falls
-directly and turns Mn1 off, while ``gp`` falls through Mn3, whose gate is ``clk``, so Mp1 turns
-on only as the inductor lifts ``clk``. When ``a`` falls, ``gp`` rises directly and turns Mp1
-off, while ``gn`` rises through Mp3, whose gate is also ``clk``, so Mn1 turns on only once the
-inductor has pulled ``clk`` down. This is the zero-voltage switching of leg 1. A bypass device
-in parallel with each helper bounds the dead time. With L_F at 8 nH the peak inductor current
-is only about 13 mA, far too little to move the 3.8 pF clock net within an edge (case DR-1 of
-the design review), so the bypasses are twice their helpers and the driver behaves nearly like
-the simplified arrangement. The direct sides are the stronger ones, so each leg-1 switch is off
-before the other turns on.
-
-The simplified arrangement of the reference's Fig. 1, where ``int`` drives leg 1 and there are
-no gate drivers, is the generator's variant ``arrangement = "simplified"`` for the K and helper
-study. It is not signed off.
+In the ZVS arrangement (``arrangement = "zvs"``) node ``a`` also drives two gate drivers of
+leg 1. Each has a direct side and a side through a helper. When ``a`` rises, ``gn`` falls
+directly and turns Mn1 off, while ``gp`` falls through Mn3, whose gate is ``clk``, so Mp1
+turns on only as the inductor lifts ``clk``. When ``a`` falls, ``gp`` rises directly and turns
+Mp1 off, while ``gn`` rises through Mp3, whose gate is also ``clk``, so Mn1 turns on only once
+the inductor has pulled ``clk`` down. A bypass device in parallel with each helper bounds the
+dead time. In the study no point of this arrangement rose faster than 77.9 ps at slow_hot,
+because the helper sides slew the leg-1 gates slowly there, so it is not signed off.
 
 Stopping
 --------
@@ -48,7 +48,9 @@ Mph (off when ``stop`` is high) and Mns (on), so park comes first and the header
 after it. C_F decouples ``vdd`` on the grid side of Mph and C_G decouples the gated rail ``vg``.
 
 The sense on ``vg`` that holds park and Mns on restart until the rail is up is not built yet.
-It comes with the gating and restart benches, which also set the stop buffer and Mns.
+It comes with the gating and restart benches, which also set the stop buffer. Mns comes from
+the K and helper study's stop transient at slow_hot (``doc/study.rst``), and those benches
+must confirm it.
 
 Ports
 -----
@@ -64,8 +66,9 @@ vss     supply     ground and substrate
 ======  =========  ===========================================================================
 
 ``stop`` must be high whenever ``clk_in`` is static, because a static ``clk_in`` with ``stop``
-low puts the full supply across L_F (case DR-11). The nets ``vg``, ``int``, ``gp`` and ``gn``
-keep these names in the schematic, so benches probe them as ``v(xdut.vg)`` and so on.
+low puts the full supply across L_F (case DR-11). The nets ``vg`` and ``int`` (and ``gp`` and
+``gn`` in the ZVS arrangement) keep these names in the schematic, so benches probe them as
+``v(xdut.vg)`` and so on.
 
 Sizes
 -----
@@ -73,32 +76,34 @@ Sizes
 All transistors are sg13_lv devices at L = 0.13 um, in fingers of at most 5 um (NMOS) and
 5.8 um (PMOS). Widths are NMOS / PMOS in um.
 
-====================  ==================  ======================================================
-Device                Size                Reason
-====================  ==================  ======================================================
-park gate (NOR2)      5 / 23 per input    about 60 fF at ``clk_in`` with the latch
-park latch            1 / 2.3             holds park only, so minimum size
-S1, S2                40 / 92, 140 / 322  taper of about 3.5 to node ``a`` (1.4 pF), so that
-                                          ``a`` switches within a half-period at slow_hot
-Mn2 / Mp2 (leg 2)     125 / 290           a quarter of leg 1, and the peak inductor current
-Mn1 / Mp1 (leg 1)     500 / 1150          rise and fall at slow_hot, from the plan
-gn driver             150 down / 240 up   turn-off side direct and stronger
-Mp3 and its bypass    120 and 240 (PMOS)  bypass twice the helper, short dead time at 8 nH
-gp driver             400 up / 180 down   turn-off side direct and stronger
-Mn3 and its bypass    90 and 180 (NMOS)   bypass twice the helper, short dead time at 8 nH
-Mph                   2500 (PMOS)         average header drop at slow_hot, leakage at fast_hot
-Mns                   250 (NMOS)          from the plan; the stop transient will size it
-stop buffer           2/4.6 to 100/230    four stages tapering by about four into Mph and Mns
-C_F                   5 x 8 units, 28.9   50.3 pF on ``vdd``, as the primitives' decap_array
-C_G                   2 x 4 units, 28.9   10 pF on ``vg`` for the edge currents past Mph
-L_F                   4 turns, 336 um     the primitives' 8.0 nH spiral until the study picks K
-====================  ==================  ======================================================
+====================  ======================  ==================================================
+Device                Size                    Reason
+====================  ======================  ==================================================
+park gate (NOR2)      5 / 23 per input        about 60 fF at ``clk_in`` with the latch
+park latch            1 / 2.3                 holds park only, so minimum size
+S1, S2                27.9 / 64.3,            a taper of three from node ``a``; four cost 2.7 ps
+                      83.8 / 192.8            of rise at slow_hot in the study
+Mn2 / Mp2 (leg 2)     250 / 580               a fan-out of two into leg 1; with four no point of
+                                              the study came under 50 ps of rise at slow_hot
+Mn1 / Mp1 (leg 1)     500 / 1150              the smallest that meets rise at slow_hot with this
+                                              L_F, C_G and Mns
+Mph                   2500 (PMOS)             average header drop at slow_hot, leakage at
+                                              fast_hot
+Mns                   700 (NMOS)              settles ``clk`` within 0.8 ns of ``stop`` at the
+                                              worst phase at slow_hot in the study
+stop buffer           2/4.6 to 100/230        four stages tapering by about four into Mph and
+                                              Mns
+C_F                   5 x 8 units, 28.9       50.3 pF on ``vdd``, as the primitives'
+                                              decap_array
+C_G                   2 x 12 units, 28.9      30 pF on ``vg`` for the edge currents past Mph;
+                                              1.5 ps of rise against 10 pF
+L_F                   5 turns of 12 um, 3 um  5.62 nH (K = 0.7), 3.03 ohm DC, 0.085 mm²: the
+                      space, 257.45 um        only K at which a point of the study met every row
+====================  ======================  ==================================================
 
-Gate drivers of about a quarter of leg 1 on each side did not clock at slow_hot in trial
-runs of the steady deck: with the helpers in the turn-on path, ``gn`` never rose far enough
-to turn Mn1 fully on within a half-period. Turn-on and turn-off sides of equal strength let Mn1
-turn on while Mp1 was still on. The sizes above clock at every corner, and the K and helper
-study moves them.
+The gate drivers of the ZVS arrangement (``[driver.gate_n]`` and ``[driver.gate_p]``) stay at
+their starting sizes in the design file, for that variant of the generator. The simplified
+arrangement does not draw them.
 
 Reference chains
 ----------------
@@ -111,8 +116,10 @@ input capacitance of a switching inverter, 1.723 fF/um. That gives 2.62 pF and s
 ``python3 -m ormer_bridge.benches.devices`` at typical.
 
 ``matched_chain`` is the driver's own chain and leg 1 with no inductor, header or helpers: the
-park gate's ``clk_in`` pair as an inverter, S1, S2, one gate driver made of both gate drivers'
-devices, and leg 1, all on ``vdd``. Against it the saving shows the energy return alone.
+park gate's ``clk_in`` pair as an inverter, S1, S2, the stage that drives leg 1, and leg 1,
+all on ``vdd``. The stage that drives leg 1 is leg 2 in the simplified arrangement, and in the
+ZVS one a gate driver made of both gate drivers' devices. Against it the saving shows the
+energy return alone.
 
 Benches
 -------
@@ -136,8 +143,9 @@ with ``stop`` low, into the driver and its own ``sink_load``. The run starts fro
 point with ``clk_in`` high, in which ``int`` is held at ``clk``'s level so that L_F starts with
 no current instead of the full supply across it. It runs four warm-up periods and four measured
 ones. The same deck rendered with ``warmup_periods = 10`` and run by hand at typical,
-slow_hot and fast_cold moved no figure by more than 0.3 ps, 0.17 % of duty, 0.09 mV of drop
-or 0.3 % of power.
+slow_hot and fast_cold at the present sizes moved no figure by more than 0.42 ps, 0.18 % of
+duty or 0.08 mV of drop. Power moved by 0.15 % at typical and 0.4 % at slow_hot, but by 1.6 %
+at fast_cold, where C_G of 30 pF settles more slowly.
 
 =================  ========================================================================
 Figure             Definition, over the four measured periods
@@ -184,40 +192,41 @@ To run a deck by hand, build it with ``make benches`` and run the wrapper of a c
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/clock_driver.toml`` (``-j 3``) took 56 s of wall time and 2.2 CPU-minutes
-for the six corners of the steady bench, its 30 mismatch samples and the saving bench. It ends
-OPEN, with every unmet row in ``signoff/pending``.
+``signoff run signoff/clock_driver.toml`` took 74 s of wall time for the six corners of the
+steady bench, its 30 mismatch samples and the saving bench, at the sizes above. It ends OPEN:
+every binding row it measures is met on the schematic, and the rows stay open because the cells have
+no layout yet and the gating and restart benches are not written yet.
 
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
 Corner          rise  fall  duty   drop    overshoot  load     power   vg     edge
                 (ps)  (ps)  (%)    (mV)    (VDD)      (pF)     (mW)    min    errors
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
-typical         48.8  38.0  48.0   22.7    1.035      2.416    33.70   1.109  0
-typical_low     58.3  45.7  48.9   22.5    1.038      2.290    26.15   1.006  0
-typical_high    44.0  33.0  48.6   23.1    1.026      2.477    42.00   1.210  0
-slow_hot        78.1  58.5  55.5   27.2    1.004      1.921    24.69   1.009  0
-fast_cold       39.9  27.8  49.6   18.0    1.034      2.649    44.35   1.199  0
-fast_hot        48.9  33.1  51.3   22.2    1.019      2.601    46.07   1.196  0
+typical         33.1  24.2  48.8   15.3    1.017      2.433    22.74   1.116  0
+typical_low     38.2  28.4  48.9   14.7    1.008      2.353    17.15   1.009  0
+typical_high    30.1  21.5  48.9   15.9    1.020      2.478    28.79   1.222  0
+slow_hot        46.4  36.7  50.7   17.3    0.966      2.066    15.77   1.013  0
+fast_cold       26.8  18.1  49.4   12.5    1.026      2.637    30.28   1.213  0
+fast_hot        32.5  22.6  50.7   15.4    1.007      2.591    31.69   1.210  0
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
 
-Over 30 mismatch samples at typical the duty cycle stays between 46.9 and 49.3 %. The saving
+Over 30 mismatch samples at typical the duty cycle stays between 48.3 and 49.6 %. The saving
 bench gives, at typical:
 
 =========================  ========  ===========  =======
 Circuit                    2 GHz     1.5 GHz      Unit
 =========================  ========  ===========  =======
-driver                     33.80     25.61        mW
+driver                     22.70     16.24        mW
 FO4 reference              10.54     7.93         mW
-matched chain              29.04     21.71        mW
-saving against FO4         -220.5    -222.8       %
-saving against matched     -16.4     -18.0        %
+matched chain              26.55     19.87        mW
+saving against FO4         -115.3    -104.7       %
+saving against matched     14.5      18.3         %
 =========================  ========  ===========  =======
 
-The rise, fall, duty and header-drop rows miss at slow_hot (and rise at typical_low), and
-both saving rows miss by far. Leg 1 and its gate drivers alone switch more capacitance than the
-whole FO4 chain, and at 8 nH the inductor returns little charge, so the driver draws more than
-even the matched chain. The plan foresaw this (its risk 2). The K and helper study works on
-these rows, with smaller L_F, weaker bypasses and smaller legs.
+Both saving rows against the FO4 chain miss by far. The edge rows at slow_hot need leg 1 at
+4.3 times the FO4 chain's last stage and leg 2 at twice its starting size, so the driver
+switches about 2.5 times the FO4 chain's capacitance, and the inductor gives back only what it
+saves against the matched chain. The plan foresaw this (its risk 2), and ``doc/study.rst``
+says where the power goes.
 
 Supply sweep
 ------------
@@ -231,9 +240,10 @@ edges and duty from the steady bench. This is the counterpart of the reference's
 .. figure:: clock_driver_supply.png
 
    Power of the three circuits and the saving against the matched chain at 2 GHz, typical
-   process (``python3 -m ormer_bridge.studies.supply_sweep``).
+   process, at the sizes of the design file (``python3 -m ormer_bridge.studies.supply_sweep``,
+   which ``make study`` runs).
 
-As in the reference, the saving falls as VDD rises, here from -12.8 to -20.1 % against the
+As in the reference, the saving falls as VDD rises, here from 19.8 to 10.2 % against the
 matched chain. The driver clocks without an edge error over the whole range.
 
 Hand model
@@ -260,13 +270,12 @@ over the driver's C_clk VDD.
 .. include:: clock_driver_hand.rst
 
 Equation (1) is within 7 % of the FO4 reference (``hand_ratio`` 0.933). For the driver, Mn1
-carries 1.09 times the clock net's charge around a falling edge, so some of it is current
-through Mp1 and Mn1 together and not a share of C_clk. Equation (3) then holds at best as a
-lower bound, with alpha at its largest value of 1, and at 16.2 mW it is half of the simulated
-33.8 mW. The rest is the chain and gate drivers, which equation (3) counts as an FO4 chain at
-4/3 of C_clk while the driver's are several times heavier. The hand model's peak current,
-16.3 mA, is above the simulated 13.2 mA, since the two nodes do not switch at the same moment
-and L_F sees less than the full supply for part of each period.
+carries 0.906 of the clock net's charge around a falling edge, which is alpha. At 14.85 mW,
+equation (3) is two thirds of the simulated 22.70 mW. The rest is the charge of ``int`` and
+node ``a``, which equation (3) counts as an FO4 chain at a third of C_clk while the driver's
+``int`` alone is nearly as large as its clock net. The hand model's peak current, 23.7 mA,
+is within 3 % of the simulated 23.2 mA. ``doc/study.rst`` compares equation (3) with
+simulation over K for both arrangements.
 
 What waits for the layout
 -------------------------

@@ -343,3 +343,18 @@ def test_direction_estimate_adds_conduction_and_gate_energy(design):
     c_clk = 2.42e-12 + (250 + 575) * design["reference_chain"]["per_um"]["drain_ff"] * 1e-15
     assert found["edge_ps"] == pytest.approx(0.8 * 1.2 * c_clk / current * 1e12)
     assert found["conduction_uw"] == pytest.approx(found["r_eq"] / 3 * current ** 2 * 1e6)
+
+
+# The design file against the chosen point
+
+def test_differences_name_every_size_the_design_file_does_not_hold(design):
+    point = points.Point("simplified", 0.7, 1.0, 2.0, taper=3.0, shorting=700.0, c_g=24)
+    spiral = dict(design["driver"]["l_f"])
+    sized = points.point_design(design, points.START, point, spiral)
+    assert points.differences(sized, point, spiral) == []
+    sized["driver"]["leg2"] = [125.0, 290.0]
+    sized["driver"]["gating"]["shorting"] = 250.0
+    found = points.differences(sized, point, spiral)
+    assert [text.split(":")[0] for text in found] == ["leg2", "shorting"]
+    zvs = points.Point("zvs", 0.7, 1.0, 1.0, bypass=2.0, taper=3.0, shorting=700.0, c_g=24)
+    assert points.differences(sized, zvs, spiral)[0].startswith("arrangement: simplified / zvs")
