@@ -163,3 +163,38 @@ throwaway sign-off configurations, the others by counting and by the load's own 
      - medium
      - Each view has its own hand figure, from single-device runs with that view's ``pre_layout``, and a window of 5 % around it. ``make load`` measures both views.
      - ``make load`` and ``tests/test_load_cap.py``, which removes one sink NMOS from each built netlist (both fail) and checks each window just inside and just past its edges.
+
+Review of the simplified arrangement at the study's point
+---------------------------------------------------------
+
+The K and helper study moved the driver to the reference's Fig. 1 arrangement (int drives
+leg 1, no ZVS helpers) with a 5.6 nH spiral, leg 2 at twice its starting size, 30 pF of
+C_G and 700 um of Mns, which the plan had kept as a study variant. A reading that had no
+part in the study hunted faults of that change on the schematic: the steady bench with
+device currents, the study's stop deck at six phases and three corners, an operating point
+with stop high, and a restart made by hand from the stop deck (stop high for 5 ns, then
+released). Only a fault shown with a failing case is entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SA-1
+     - Released at phase 0.0 of clk_in after 5 ns of stop, the load reaches 1.150·VDD at fast_cold and 1.123·VDD at fast_hot, past the 1.1·VDD of overshoot_restart, and vg reaches 1.164·VDD. Released at phase 0.2 the load reaches 1.183·VDD. Mph, Mns and park are released together from one stop buffer, so the chain restarts on a rising vg with 30 pF of C_G, and the first L_F current (61 to 76 mA, against 29 mA in steady state) is pushed back into vg.
+     - high
+     - The planned sense on vg holds park and Mns until vg is back near vdd and releases them after a bounded delay, and the restart bench holds the fast corners in its fixed list. A slower header turn-on follows if the overshoot remains.
+     - The restart bench of the gating part at every corner (overshoot_restart and inner_peak_restart). Until it lands, the row stands in ``signoff/pending`` with the hand figures.
+
+The same reading found nothing for crowbar current between Mp1 and Mn1 (at most 0.25 pC
+per cycle, at fast_hot, 2 to 4 % of Mn1's charge), steady overshoot (1.026·VDD at the load,
+1.040·VDD on int), the stop transient (settle at most 0.536 ns, no recrossing, inner nodes
+at most 1.039·VDD), the stopped current (32.2 uA at fast_hot, of which Mph 29.6 uA), the
+header drop (17.3 mV at slow_hot) or the duty (49.4 to 50.7 %). After stop, int falls to
+-0.91 V at fast_cold and forward-biases Mn2's drain junction. No limit of the plan bounds
+an inner node from below, so this is not entered as a fault. The mismatch samples were not
+rerun in this reading, and the restart was not run on the earlier ZVS point.
