@@ -241,9 +241,9 @@ def test_tables_of_a_generator_not_in_the_file_are_refused(tmp_path):
 
 def test_driver_cell_table_is_checked(tmp_path):
     text = DRIVER.read_text()
-    for old, new, message in (('arrangement = "zvs"', 'arrangement = "resonant"',
+    for old, new, message in (('arrangement = "simplified"', 'arrangement = "resonant"',
                                "arrangement = 'resonant': must be one of 'zvs', 'simplified'"),
-                              ('arrangement = "zvs"', 'arrangment = "zvs"',
+                              ('arrangement = "simplified"', 'arrangment = "simplified"',
                                r"\[cells.clock_driver\] has unknown keys: arrangment"),
                               ("[reference_chain.per_um]", "[reference_chains.per_um]",
                                "unknown top-level keys: reference_chains")):
