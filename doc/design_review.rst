@@ -21,7 +21,7 @@ Findings
      - With L_F at 8 nH the inductor current peaks near VDD/(4·L_F·f), about 15 to 17 mA at slow_hot, into a C_clk of about 3.5 pF. The inductor alone needs at least 63 ps to bring clk from 0.97 V down to 0.63 V, where Mp3 starts to conduct, so at tt clk never reached 10 % and duty was 58 %, and at slow_hot clk toggled at a third of the input rate.
      - high
      - Each helper gets a bypass device whose strength bounds the dead time, and leg 2 is sized for the peak inductor current. The K and helper study uses rise, fall, duty and overshoot at slow_hot, fast_cold and ss at −40 °C as pass marks before it minimises power.
-     - The steady bench counts clk edges against clk_in (edge_errors, a binding row of the project's own, 0 at all six corners on the schematic, ``signoff run signoff/clock_driver.toml``). The K sweep, both arrangements and ss at −40 °C come with the K and helper study and are not built yet.
+     - The steady bench counts clk edges against clk_in (edge_errors, a binding row of the project's own, 0 at all six corners on the schematic, ``signoff run signoff/clock_driver.toml``). The K and helper study (``make study``, "K and helper study") runs the steady bench at slow_hot, fast_cold and ss at −40 °C for both arrangements and K from 0.25 to 4 and ranks only the points that pass; the chosen point meets every steady row at the six corners and at all 42 crossings (``make crossings``).
    * - DR-2
      - Raising stop turned Mns on 140 to 310 ps before Mph was off, while clk_in kept running. When stop arrived with clk low, the next input edge pulled clk back to 1.21 V through Mp1 (about 240 mA against 100 mA in Mns), which failed gating_recross at 2 of 4 phases at tt and at 5 of 8 at ss.
      - high
@@ -152,7 +152,7 @@ throwaway sign-off configurations, the others by counting and by the load's own 
      - The study chose sizes without Mns, which the stop transient later grows. At K = 0.25 the current into clk after stop is about twice that at K = 1, and the study shrinks Mn1, so Mns may grow from 250 to 500 to 1000 um, adding 0.13 to 0.40 pF to clk and 2 to 5 ps to a 49 ps edge.
      - medium
      - The study sizes Mns for each K from one stop transient at the worst phase at slow_hot and ranks the point with that Mns in place, keeping an edge margin for layout.
-     - Not built yet: the K and helper study's pass map.
+     - ``make study``: for each K and C_G group the study sizes Mns from a stop transient at the worst allowed phase at slow_hot, and ranks the point with that Mns on clk ("K and helper study", its Mns table). The chosen point carries 700 um of Mns.
    * - DS-4
      - Signoff records a figure only through a row. A ``[[goal]]`` on a bench figure gives "this run measured no figure", and a bench that no row reads is not run, so the locked goals could never be recorded and a contract bench would never run.
      - medium

@@ -54,7 +54,10 @@ Two commands do all set-up on a fresh clone:
 
 `make layout`, `make netlists`, `make rings`, `make models`, `make extract`, `make load`
 (the sink load's switched capacitance at 2 GHz) and `make benches` (the driver's
-schematics, L_F's model and bench decks) run single stages. Outputs go to `build/` (Tcl in
+schematics, L_F's model and bench decks) run single stages. `make study` (the K and helper
+study, about 300 ngspice runs) and `make crossings` (the steady bench at the corner
+crossings that sign-off does not run) are run by hand, outside CI, and rewrite their tables
+in `doc/`. Outputs go to `build/` (Tcl in
 `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in `build/cells`,
 bench decks in `build/benches`).
 
@@ -173,4 +176,6 @@ bench's post script reads what ngspice wrote:
 | `doc/primitives.rst` | the inverter, guard rings, switch arrays, decap array and sink load, with their sign-off figures |
 | `doc/spiral.rst` | the spiral, its shield, model, composed extraction and calibration |
 | `doc/clock_driver.rst` | the driver, its reference chains, benches, sign-off figures, supply sweep and hand model |
+| `doc/study.rst` | the K and helper study: method, pass map, ranked points, loss terms and the chosen point |
+| `doc/crossings.rst` | the steady bench at the corner crossings that CI does not run |
 | `doc/design_review.rst` | the plan's review findings, with the fix and the test or run that covers each |
