@@ -47,11 +47,11 @@ def positive(value, what):
     return float(value)
 
 
-def fet(design, kind, width_um, what):
+def fet(design, kind, width_um, what, length_um=None):
     """Model, width, length and finger count of one transistor.
 
     The finger count is the least one that keeps fingers within the design's finger width
-    and puts every finger on the kit grid.
+    and puts every finger on the kit grid. The length is the design's unless given.
     """
     devices = table(design, "devices")
     kit = design["kit_module"]
@@ -60,7 +60,10 @@ def fet(design, kind, width_um, what):
     width_nm = round(width * 1000)
     if abs(width_nm - width * 1000) > 1e-6 or width_nm % grid:
         raise SizeError(f"{what}: width {width_um} um is off the {grid / 1000:g} um grid")
-    length = positive(devices["length"], "devices.length")
+    length = positive(devices["length"] if length_um is None else length_um,
+                      "devices.length" if length_um is None else f"{what} length")
+    if length_um is not None and round(length * 1000) % grid:
+        raise SizeError(f"{what}: length {length_um} um is off the {grid / 1000:g} um grid")
     finger = positive(devices[f"{kind}_finger"], f"devices.{kind}_finger")
     least = max(1, math.ceil(width_nm / round(finger * 1000) - 1e-9))
     fingers = next((count for count in range(least, 2 * least + 1)
@@ -111,6 +114,38 @@ def spiral_parameters(design):
     return {key: f"{value:g}" for key, value in deck_parameters(spiral_geometry_of(design)).items()}
 
 
+STAGES = {"header_driver": 3, "shorting_driver": 4, "discharge_driver": 2}
+SENSE = {"diode": "pmos", "sink": "nmos", "sense": "pmos", "load": "nmos"}
+DETECT = {"detect": "nmos", "pull_up": "pmos"}
+
+
+def sized_table(design, node, kinds, what):
+    """Transistors of a table that gives each one's width and length (key and key_length)."""
+    if not isinstance(node, dict):
+        raise SizeError(f"{what} must be a table of widths and lengths, not {node!r}")
+    return {key: fet(design, kind, node.get(key), f"{what}.{key}",
+                     node.get(f"{key}_length"))
+            for key, kind in kinds.items()}
+
+
+def gating_logic(design, gating):
+    """Sizes of the stop and restart logic: latches, gates, drivers of Mph and Mns, the sense
+    of vg and the detector of a low vg."""
+    sizes = {key: pair(design, gating.get(key), f"driver.gating.{key}")
+             for key in ("logic", "keeper", "clock_inverter", "park_latch")}
+    for key, count in STAGES.items():
+        stages = gating.get(key)
+        if not isinstance(stages, list) or len(stages) != count:
+            raise SizeError(f"driver.gating.{key} must list {count} [nmos, pmos] stages")
+        sizes[key] = [pair(design, stage, f"driver.gating.{key}[{index}]")
+                      for index, stage in enumerate(stages)]
+    sizes["discharge"] = fet(design, "nmos", gating.get("discharge"), "driver.gating.discharge")
+    sizes["sense"] = sized_table(design, gating.get("sense"), SENSE, "driver.gating.sense")
+    sizes["power_detect"] = sized_table(design, gating.get("power_detect"), DETECT,
+                                        "driver.gating.power_detect")
+    return sizes
+
+
 def driver_sizes(design):
     driver = table(design, "driver")
     arrangement = design["cells"].get("clock_driver", {}).get("arrangement", "zvs")
@@ -119,13 +154,12 @@ def driver_sizes(design):
                           f"{', '.join(ARRANGEMENTS)}")
     gating = table(design, "driver", "gating")
     buffer = gating.get("stop_buffer")
-    if not isinstance(buffer, list) or len(buffer) != 4:
-        raise SizeError("driver.gating.stop_buffer must list four [nmos, pmos] stages, so that "
-                        "park is taken after the second and the output has the polarity of stop")
+    if not isinstance(buffer, list) or len(buffer) != 2:
+        raise SizeError("driver.gating.stop_buffer must list two [nmos, pmos] stages, so that "
+                        "the buffered stop has the polarity of stop")
     sizes = {
         "arrangement": arrangement,
         "park_gate": pair(design, driver.get("park_gate"), "driver.park_gate"),
-        "park_latch": pair(design, driver.get("park_latch"), "driver.park_latch"),
         "s1": pair(design, driver.get("s1"), "driver.s1"),
         "s2": pair(design, driver.get("s2"), "driver.s2"),
         "leg2": pair(design, driver.get("leg2"), "driver.leg2"),
@@ -134,6 +168,7 @@ def driver_sizes(design):
         "shorting": fet(design, "nmos", gating.get("shorting"), "driver.gating.shorting"),
         "stop_buffer": [pair(design, stage, f"driver.gating.stop_buffer[{index}]")
                         for index, stage in enumerate(buffer)],
+        **gating_logic(design, gating),
         "c_f": decap(design, table(design, "driver", "c_f"), "driver.c_f"),
         "c_g": decap(design, table(design, "driver", "c_g"), "driver.c_g"),
     }
