@@ -60,7 +60,7 @@ def test_driver_has_its_ports_nets_and_real_devices(design):
     assert ports(text) == ["clk_in", "stop", "clk", "vdd", "vss"]
     found = devices(text)
     nets = {net for pins, _, _ in found.values() for net in pins}
-    assert {"vg", "int", "gp", "gn", "a", "park", "stop_g"} <= nets
+    assert {"vg", "int", "gp", "gn", "a", "park", "hdr_g", "mns_g", "rdy", "wake"} <= nets
     assert {model for _, model, _ in found.values()} == {"sg13_lv_nmos", "sg13_lv_pmos",
                                                          "cap_cmim", "inductor2"}
     assert " m=" not in text
@@ -69,11 +69,45 @@ def test_driver_has_its_ports_nets_and_real_devices(design):
     assert found["XMP1"][0] == ["clk", "gp", "vg", "vg"]
     assert found["XMP3"][0] == ["gn", "clk", "gn_up", "vg"]
     assert found["XMN3"][0] == ["gp", "clk", "gp_down", "vss"]
-    assert found["XMPH"][0] == ["vg", "stop_g", "vdd", "vdd"]
-    assert found["XMNS"][0] == ["clk", "stop_g", "vss", "vss"]
+    assert found["XMPH"][0] == ["vg", "hdr_g", "vdd", "vdd"]
+    assert found["XMNS"][0] == ["clk", "mns_g", "vss", "vss"]
+    assert found["XMVD"][0] == ["vg", "dis", "vss", "vss"]
     assert sum(1 for name in found if name.startswith("XCF_")) == 40
     assert sum(1 for name in found if name.startswith("XCG_")) == 8
     assert found["XMP1"][2] == {"w": "1150u", "l": "0.13u", "ng": "200"}
+
+
+def test_stop_logic_latches_park_on_clk_in_high_and_senses_vg(design):
+    found = devices(clock_driver.schematic(design, "clock_driver"))
+    # the park latch passes rel while clk_in is high and holds park while it is low
+    assert found["XPLFN2"][0] == ["park", "clk_in", "plf_n", "vss"]
+    assert found["XPLFP2"][0] == ["park", "clk_in_n", "plf_p", "vdd"]
+    assert found["XPLBN2"][0] == ["park", "clk_in_n", "plb_n", "vss"]
+    # release needs stop low, ready and wake; stop comes straight from the pin
+    assert {found[f"XRELN{index}"][0][1] for index in (1, 2, 3)} == {"stop", "rdy_n", "wake_b"}
+    # the sense pmos compares vg with a reference a diode drop below vdd
+    assert found["XVSP"][0] == ["vs", "ref", "vg", "vdd"]
+    assert found["XVSD"][0] == ["ref", "ref", "vdd", "vdd"]
+    assert found["XVSK"][0][1] == "sense_on" and found["XVSK"][2]["l"] == "0.5u"
+    # every gate of the stop logic runs from vdd, never from the gated rail
+    for name, (pins, model, _) in found.items():
+        if name[1:3] in ("SB", "WM", "WS", "RD", "RE", "PL", "HD", "SD", "DV", "SE", "MN"):
+            if model == "sg13_lv_pmos" and not name.startswith("XMN"):
+                assert pins[3] == "vdd", name
+
+
+def test_gating_sizes_are_checked(design):
+    for key, value, message in (("stop_buffer", [[4.0, 9.2]], "two"),
+                                ("header_driver", [[24.0, 55.2], [80.0, 184.0]], "3 "),
+                                ("shorting_driver", [[4.0, 9.2]] * 3, "4 "),
+                                ("sense", {"diode": 4.0}, "sense.sink"),
+                                ("power_detect", {"detect": 0.15, "detect_length": 2.001,
+                                                  "pull_up": 0.15}, "off the"),
+                                ("discharge", 0.0, "positive")):
+        variant = copied(design)
+        variant["driver"]["gating"][key] = value
+        with pytest.raises(SizeError, match=message):
+            clock_driver.schematic(variant, "clock_driver")
 
 
 def test_simplified_arrangement_drives_leg1_from_int(design):
