@@ -132,7 +132,7 @@ def gating_logic(design, gating):
     """Sizes of the stop and restart logic: latches, gates, drivers of Mph and Mns, the sense
     of vg and the detector of a low vg."""
     sizes = {key: pair(design, gating.get(key), f"driver.gating.{key}")
-             for key in ("logic", "keeper", "clock_inverter", "park_latch")}
+             for key in ("logic", "keeper", "clock_inverter", "park_latch", "release")}
     for key, count in STAGES.items():
         stages = gating.get(key)
         if not isinstance(stages, list) or len(stages) != count:

@@ -25,3 +25,10 @@ XB1P{{ tag }} in_b{{ tag }} {{ node }} vdd_bench vdd_bench {{ inverters[0].pmos.
 XB2N{{ tag }} clk_in{{ tag }} in_b{{ tag }} 0 0 {{ inverters[1].nmos.model }} w={{ inverters[1].nmos.w }}u l={{ inverters[1].nmos.l }}u ng={{ inverters[1].nmos.ng }}
 XB2P{{ tag }} clk_in{{ tag }} in_b{{ tag }} vdd_bench vdd_bench {{ inverters[1].pmos.model }} w={{ inverters[1].pmos.w }}u l={{ inverters[1].pmos.l }}u ng={{ inverters[1].pmos.ng }}
 {%- endmacro %}
+
+{#- start state of the stop logic's latches in the driver instance x: running, with park
+    released, the header awake and ready set, and int at clk's level so that L_F starts with
+    no current #}
+{%- macro running(x) -%}
+v({{ x }}.int)=0 v({{ x }}.park)=0 v({{ x }}.park_b)={vdd} v({{ x }}.wake)={vdd} v({{ x }}.wake_b)=0 v({{ x }}.wake_m)={vdd} v({{ x }}.wake_mb)=0 v({{ x }}.rdy)={vdd} v({{ x }}.rdy_n)=0
+{%- endmacro %}

@@ -25,7 +25,7 @@ Xload{{ tag }} clk{{ tag }} vdd_sink 0 {{ load }}
 
 * Start state: clk_in high. Each driver's int is held at clk's level for the operating
 * point, so that L_F starts with no current instead of the full supply across it.
-.ic{% for pulse in pulses %}{% for circuit in circuits if circuit.stop %} v(x{{ circuit.name }}_{{ pulse.tag }}.int)=0{% endfor %}{% endfor %}
+.ic{% for pulse in pulses %}{% for circuit in circuits if circuit.stop %} {{ c.running("x" ~ circuit.name ~ "_" ~ pulse.tag) }}{% endfor %}{% endfor %}
 
 .control
 set wr_singlescale

@@ -18,7 +18,7 @@ Xload clk vdd_sink 0 {{ load }}
 
 * Start state: clk_in high, so int is high and clk low. int is held at clk's level for the
 * operating point, so that L_F starts with no current instead of the full supply across it.
-.ic v(xdut.int)=0
+.ic {{ c.running("xdut") }}
 
 .control
 set wr_singlescale

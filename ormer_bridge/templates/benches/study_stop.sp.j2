@@ -17,7 +17,7 @@ Vload clk_out clk dc 0
 Xload clk vdd_sink 0 {{ load }}
 
 * Start state: clk_in high, int held at clk's level for the operating point
-.ic v(xdut.int)=0
+.ic {{ c.running("xdut") }}
 
 .control
 set wr_singlescale
