@@ -218,3 +218,120 @@ def rounded(value, digits=4):
     if not math.isfinite(value):
         raise WaveformError(f"a figure came out as {value}")
     return float(f"{value:.{digits}g}")
+
+
+def settle_time(time, values, level, start, end):
+    """Time from start to the last moment in [start, end] at which the waveform is above the
+    level, so that it stays at or below the level from then to end.
+
+    0 when it is at or below the level over the whole window, and end - start when it is
+    still above the level at end.
+    """
+    time, values = check(time, values)
+    start, end = window(time, start, end)
+    if sample(time, values, end) > level:
+        return end - start
+    falls = [moment for moment, sense in crossings(time, values, level)
+             if sense < 0 and start <= moment <= end]
+    return falls[-1] - start if falls else 0.0
+
+
+def recrossings(time, values, low, middle, start, end):
+    """Crossings of middle in (settled, end], where settled is the first time in [start, end]
+    that the waveform falls through low.
+
+    A pulse that was on its way at start (the waveform below low at start, then up and
+    down again) ends with that first fall and is not counted; a pulse cut short there is
+    left to false_pulses. When the waveform never falls through low in the window, nothing
+    in it has settled and every crossing of middle from start on counts.
+    """
+    time, values = check(time, values)
+    start, end = window(time, start, end)
+    falls = [moment for moment, sense in crossings(time, values, low)
+             if sense < 0 and start <= moment <= end]
+    settled = falls[0] if falls else start
+    return sum(1 for moment, _ in crossings(time, values, middle) if settled < moment <= end)
+
+
+def excursions(time, values, level):
+    """Every stretch of the run above the level, as (begin, finish, peak). begin is None
+    when the run starts above the level, and finish None when it ends above it."""
+    time, values = check(time, values)
+    stretches = []
+    begin = None if values[0] > level else False
+    for moment, sense in crossings(time, values, level):
+        if sense > 0:
+            begin = moment
+        elif begin is not False:
+            stretches.append((begin, moment))
+            begin = False
+    if begin is not False:
+        stretches.append((begin, None))
+    result = []
+    for begin, finish in stretches:
+        low = time[0] if begin is None else begin
+        high = time[-1] if finish is None else finish
+        result.append((begin, finish, extreme(time, values, low, high, max)))
+    return result
+
+
+def false_pulses(time, clk, inputs, low, middle, high, period, latency, start, end,
+                 judged=None):
+    """Count of false or partial clk pulses among the stretches above low that end inside
+    [start, end].
+
+    A stretch that never reaches high is a runt and counts one. Each pulse of a stretch
+    that does (a rise through middle and the next fall) counts one when it is narrower
+    than 40 % of the period, or when no falling edge of inputs lies a latency before it,
+    within a quarter period; each input edge answers one pulse only, and inputs holds only
+    the edges that may be answered. With latency None (the clock never ran) every pulse
+    lacks its input. A stretch still open at the end of the run cannot be judged and is
+    left out, and so is one whose peak stays under judged, when that is given.
+    """
+    time, clk = check(time, clk)
+    start, end = window(time, start, end)
+    falling_inputs = [moment for moment, sense in inputs if sense < 0]
+    middles = crossings(time, clk, middle)
+    used = set()
+    count = 0
+    for begin, finish, peak in excursions(time, clk, low):
+        if finish is None or not start <= finish <= end:
+            continue
+        if judged is not None and peak < judged:
+            continue
+        if peak < high:
+            count += 1
+            continue
+        first = time[0] if begin is None else begin
+        edges = [(moment, sense) for moment, sense in middles if first <= moment <= finish]
+        for rise in [moment for moment, sense in edges if sense > 0]:
+            fall = next((moment for moment, sense in edges if sense < 0 and moment > rise), finish)
+            if fall - rise < 0.4 * period:
+                count += 1
+                continue
+            answer = None
+            if latency is not None:
+                answer = next((index for index, moment in enumerate(falling_inputs)
+                               if index not in used
+                               and abs(rise - moment - latency) <= period / 4), None)
+            if answer is None:
+                count += 1
+            else:
+                used.add(answer)
+    return count
+
+
+def first_full_edge(time, clk, low, high, start, end):
+    """Time at which the first rise from low to high after start leaves low, or None when
+    no rise reaches high before end without falling back through low."""
+    time, clk = check(time, clk)
+    start, end = window(time, start, end)
+    lows = crossings(time, clk, low)
+    highs = [moment for moment, sense in crossings(time, clk, high) if sense > 0]
+    for enter in [moment for moment, sense in lows if sense > 0 and moment >= start]:
+        leave = next((moment for moment in highs if moment > enter), None)
+        if leave is None or leave > end:
+            return None
+        if not any(sense < 0 and enter < moment < leave for moment, sense in lows):
+            return enter
+    return None
