@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ormer_bridge.benches import decks, runner, steady
+from ormer_bridge.benches import contract, decks, gating, restart, runner, steady
 from ormer_bridge.benches import waveform as wave
 from ormer_bridge.benches.reader import read_settings, read_table
 from ormer_bridge.blocks import clock_driver, sink_load
@@ -91,3 +91,44 @@ def test_per_um_values_of_the_design_are_the_devices_run(tmp_path):
     measured = devices.measure(design, "typical", tmp_path)
     for name, value in design["reference_chain"]["per_um"].items():
         assert measured[name] == pytest.approx(value, rel=0.005), name
+
+
+def run_short(built, bench, text):
+    """A short deck of a bench, beside the full one, run by hand at typical."""
+    (built / "benches" / f"{bench}_short.sp").write_text(text)
+    corner = runner.corners("signoff/clock_driver.limits.toml")["typical"]
+    folder = decks.hand_wrapper(f"{bench}_short", "typical", corner, built)
+    runner.run(folder, "deck.sp")
+    return folder
+
+
+@needs_ngspice
+def test_gating_deck_runs_one_phase_at_typical(built):
+    design = load_design("design/sg13g2/clock_driver.toml")
+    folder = run_short(built, "gating", decks.gating_deck(design, phases=[120]))
+    phases, values = gating.figures(folder)
+    assert phases[0]["phase_ps"] == pytest.approx(120, abs=1)
+    # the stopped current is a leakage, and clk settles inside the window
+    assert 0 < values["stopped_ua"] < 1000
+    assert values["settle_ns"] < design["benches"]["gating"]["window_periods"] * 0.5
+
+
+@needs_ngspice
+def test_restart_deck_runs_one_case_at_typical(built):
+    design = load_design("design/sg13g2/clock_driver.toml")
+    folder = run_short(built, "restart", decks.restart_deck(design, cases=[[0, 1]]))
+    cases, values = restart.figures(folder)
+    assert cases[0]["stop_periods"] == pytest.approx(1, abs=0.01)
+    # the clock is back in step with clk_in by the end of the run
+    assert values["tail_edge_errors"] == 0
+    assert values["first_edge_cycles"] < design["benches"]["restart"]["after_periods"]
+
+
+@needs_ngspice
+def test_contract_deck_runs_at_typical(built):
+    design = load_design("design/sg13g2/clock_driver.toml")
+    folder = run_short(built, "contract", decks.contract_deck(design))
+    values = contract.figures(folder)
+    # with clk_in static and stop low the supply lies across L_F
+    assert values["frozen_ma"] > 10
+    assert values["powerup_clk_peak_frac"] < 1

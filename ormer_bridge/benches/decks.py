@@ -2,19 +2,19 @@
 
     python3 -m ormer_bridge.benches.decks DESIGN OUT [--limits FILE]
 
-writes OUT/benches/steady.sp, steady_probe.sp and saving.sp from the design file. signoff
-supplies models, cells, temperature and vdd to these decks; for a run by hand, each
-OUT/benches/hand/BENCH-CORNER/ holds a deck.sp that loads the kit's corner libraries, the
-cells and the L_F model and then includes the bench deck, beside a .spiceinit that loads
-the kit's OSDI models on one thread.
+writes OUT/benches/steady.sp, steady_probe.sp, saving.sp, gating.sp, restart.sp and
+contract.sp from the design file. signoff supplies models, cells, temperature and vdd to
+these decks; for a run by hand, each OUT/benches/hand/BENCH-CORNER/ holds a deck.sp that
+loads the kit's corner libraries, the cells and the L_F model and then includes the bench
+deck, beside a .spiceinit that loads the kit's OSDI models on one thread.
 
     python3 -m ormer_bridge.benches.decks DESIGN OUT --bench steady --corner NAME \
         --process ss --vdd 1.08 --temp -40 [--res wcs --cap wcs] \
         [--grid-resistance 0.05 --grid-inductance 100e-12] [--warmup-periods 20]
 
 writes the wrapper of one bench at any corner instead, with the grid model's values and
-the warmup in place of the design's when they are given (OUT/benches/BENCH-NAME.sp then
-holds the deck).
+the warmup (steady and saving only) in place of the design's when they are given
+(OUT/benches/BENCH-NAME.sp then holds the deck).
 """
 
 import argparse
@@ -32,7 +32,7 @@ from ..render import render
 from .runner import SECTIONS, BenchError, corners, make_corner, model_lines, spiceinit_text
 
 LIMITS = "signoff/clock_driver.limits.toml"
-BENCHES = ("steady", "saving")
+BENCHES = ("steady", "saving", "gating", "restart", "contract")
 CELLS = ("clock_driver", "reference_chain", "matched_chain")
 # the driver, the FO4 reference and the matched chain all invert clk_in
 INVERTING = 1
@@ -90,6 +90,10 @@ def grid(design, override=None):
     return {"resistance": f"{resistance:g}", "inductance": f"{inductance:g}", "reason": lines}
 
 
+def arrangement(design):
+    return design["cells"]["clock_driver"].get("arrangement", "zvs")
+
+
 def common(design, grid_values=None):
     inverters = table(design, "benches").get("input_inverters")
     if not isinstance(inverters, list) or len(inverters) != 2:
@@ -106,11 +110,10 @@ def steady_deck(design, probes=False, grid_values=None, warmup_periods=None):
     frequency = table(design, "benches").get("frequency")
     shape = pulse(design, frequency)
     stop = (counts["warmup_periods"] + counts["measured_periods"]) * shape["seconds"]
-    arrangement = design["cells"]["clock_driver"].get("arrangement", "zvs")
     return render("benches/steady.sp.j2", cell="clock_driver", pulse=shape,
                   measured=counts["measured_periods"], step=f"{max_step / 2:g}",
                   stop=f"{stop:.6g}", max_step=f"{max_step:g}", probes=probes,
-                  arrangement=arrangement, **common(design, grid_values))
+                  arrangement=arrangement(design), **common(design, grid_values))
 
 
 def saving_deck(design, grid_values=None, warmup_periods=None):
@@ -131,6 +134,129 @@ def saving_deck(design, grid_values=None, warmup_periods=None):
                   measured=counts["measured_periods"], step=f"{max_step / 2:g}",
                   stop=f"{stop:.6g}", max_step=f"{max_step:g}",
                   reference_extra_pf=f"{extra:.6g}", **common(design, grid_values))
+
+
+def whole(settings, key, where, least=1):
+    value = settings.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SizeError(f"{where}.{key} must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def offsets(values, period, where):
+    """Stop times after a rising edge of clk_in, in ps, each inside one period."""
+    if not isinstance(values, list) or not values:
+        raise SizeError(f"{where} must list at least one offset in ps")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not 0 <= value * 1e-12 < period:
+            raise SizeError(f"{where}: offset {value!r} ps is not within one period")
+    if len(set(values)) != len(values):
+        raise SizeError(f"{where} names an offset twice")
+    return [float(value) for value in values]
+
+
+def restart_cases(values, period, where):
+    """[offset in ps, length in whole periods] pairs. A length of 0 holds stop high from the
+    operating point on, which stands for a stop long enough for vg to settle."""
+    if not isinstance(values, list) or not values:
+        raise SizeError(f"{where} must list at least one [offset_ps, periods] case")
+    cases = []
+    for value in values:
+        if not isinstance(value, list) or len(value) != 2:
+            raise SizeError(f"{where}: a case is [offset_ps, periods], not {value!r}")
+        offset = offsets([value[0]], period, where)[0]
+        periods = value[1]
+        if isinstance(periods, bool) or not isinstance(periods, int) or periods < 0:
+            raise SizeError(f"{where}: a stop of {periods!r} periods is not a whole number of "
+                            f"0 or more")
+        cases.append((offset, periods))
+    if len(set(cases)) != len(cases):
+        raise SizeError(f"{where} names a case twice")
+    return cases
+
+
+def stop_settings(design, bench, keys):
+    """Period counts, the largest step and the input's shape of a stop bench."""
+    settings = table(design, "benches", bench)
+    counts = {key: whole(settings, key, f"benches.{bench}") for key in keys}
+    max_step = positive(settings.get("max_step"), f"benches.{bench}.max_step")
+    shape = pulse(design, table(design, "benches").get("frequency"))
+    return settings, counts, max_step, shape
+
+
+def gating_deck(design, phases=None, tail=None, grid_values=None):
+    """Steady clocking, then stop at each phase after a rising edge of clk_in, and the
+    operating points with stop high; the phases default to the design's CI list. tail
+    (seconds) adds one run that long, stopped at the first phase with clk_in held high a
+    little over two periods later, for the supply current once vg has settled."""
+    settings, counts, max_step, shape = stop_settings(design, "gating",
+                                                      ("warmup_periods", "window_periods"))
+    period = shape["seconds"]
+    chosen = offsets(settings.get("phases") if phases is None else phases, period,
+                     "benches.gating.phases")
+    # The input starts high, so rising edge number warmup + 1 of clk_in comes three quarters
+    # of a period after the warm-up and the bench inverters' delay; the run that finds it
+    # goes half a period further.
+    reference = (counts["warmup_periods"] + 1.25) * period
+    window = counts["window_periods"]
+    stop = reference + max(chosen) * 1e-12 + (window + 0.5) * period
+    extra = None
+    if tail is not None:
+        length = positive(tail, "the gating tail")
+        # held high at a whole period, where the ideal input is high already
+        freeze = (counts["warmup_periods"] + 3) * period
+        if not length > freeze + window * period:
+            raise SizeError(f"a gating tail of {length:g} s ends before the stop window does")
+        extra = {"freeze_at": f"{freeze:.6g}", "stop": f"{length:.6g}",
+                 "step": f"{length / 40000:.6g}", "max_step": f"{length / 20000:.6g}"}
+    times = [{"offset_ps": f"{offset:g}", "offset": f"{offset * 1e-12:.6g}"} for offset in chosen]
+    return render("benches/gating.sp.j2", cell="clock_driver", pulse=shape, phases=times,
+                  tail=extra, window=window, stop_edge_half=f"{float(shape['edge']) / 2:.6g}",
+                  reference=f"{reference:.6g}", edge_count=counts["warmup_periods"] + 1,
+                  step=f"{max_step / 2:g}", stop=f"{stop:.6g}", max_step=f"{max_step:g}",
+                  arrangement=arrangement(design), **common(design, grid_values))
+
+
+def restart_deck(design, cases=None, grid_values=None):
+    """Steady clocking, then stop at each case's phase for its count of periods, released at
+    the same phase, and clocking again; the cases default to the design's CI list."""
+    settings, counts, max_step, shape = stop_settings(design, "restart",
+                                                      ("warmup_periods", "after_periods"))
+    period = shape["seconds"]
+    chosen = restart_cases(settings.get("cases") if cases is None else cases, period,
+                           "benches.restart.cases")
+    reference = (counts["warmup_periods"] + 1.25) * period
+    after = counts["after_periods"]
+    rendered = [{"offset_ps": f"{offset:g}", "offset": f"{offset * 1e-12:.6g}",
+                 "periods": periods, "length": f"{periods * period:.6g}",
+                 "stop": f"{reference + offset * 1e-12 + (periods + after + 0.5) * period:.6g}"}
+                for offset, periods in chosen]
+    return render("benches/restart.sp.j2", cell="clock_driver", pulse=shape, cases=rendered,
+                  stop_edge_half=f"{float(shape['edge']) / 2:.6g}", reference=f"{reference:.6g}",
+                  release=f"{reference + period:.6g}",
+                  edge_count=counts["warmup_periods"] + 1, step=f"{max_step / 2:g}",
+                  max_step=f"{max_step:g}", arrangement=arrangement(design),
+                  **common(design, grid_values))
+
+
+def contract_deck(design, grid_values=None):
+    """clk_in clocking and then frozen high, and frozen low, with stop low; and power-up with
+    stop high while clk_in clocks, is frozen high and is frozen low."""
+    _, counts, max_step, shape = stop_settings(
+        design, "contract", ("clocking_periods", "frozen_periods", "ramp_periods", "hold_periods"))
+    period = shape["seconds"]
+    clocking = counts["clocking_periods"]
+    # the ideal input is high at each whole period and low half a period later
+    frozen = [{"time": f"{clocking * period:.6g}", "level": 1},
+              {"time": f"{(clocking + 0.5) * period:.6g}", "level": 0}]
+    powerups = [{"time": "1", "level": 1}, {"time": "-1", "level": 1}, {"time": "-1", "level": 0}]
+    return render("benches/contract.sp.j2", cell="clock_driver", pulse=shape, frozen=frozen,
+                  powerups=powerups, ramp_time=f"{counts['ramp_periods'] * period:.6g}",
+                  frozen_periods=counts["frozen_periods"],
+                  frozen_stop=f"{(clocking + counts['frozen_periods'] + 0.5) * period:.6g}",
+                  powerup_stop=f"{(counts['ramp_periods'] + counts['hold_periods']) * period:.6g}",
+                  step=f"{max_step / 2:g}", max_step=f"{max_step:g}", **common(design, grid_values))
 
 
 def hand_wrapper(bench, corner_name, corner, out, deck=None, kit=None):
@@ -163,10 +289,17 @@ def corner_wrapper(design, bench, name, corner, out, grid_values=None, warmup_pe
     deck = None
     if grid_values is not None or warmup_periods is not None:
         deck = f"{bench}-{name}.sp"
-        render_deck = steady_deck if bench == "steady" else saving_deck
+        if bench in ("steady", "saving"):
+            render_deck = steady_deck if bench == "steady" else saving_deck
+            text = render_deck(design, grid_values=grid_values, warmup_periods=warmup_periods)
+        elif warmup_periods is not None:
+            raise BenchError(f"bench '{bench}' takes its warmup from the design file only")
+        else:
+            render_deck = {"gating": gating_deck, "restart": restart_deck,
+                           "contract": contract_deck}[bench]
+            text = render_deck(design, grid_values=grid_values)
         Path(out, "benches").mkdir(parents=True, exist_ok=True)
-        Path(out, "benches", deck).write_text(render_deck(design, grid_values=grid_values,
-                                                          warmup_periods=warmup_periods))
+        Path(out, "benches", deck).write_text(text)
     return hand_wrapper(bench, name, corner, out, deck=deck, kit=design["kit_module"])
 
 
@@ -174,7 +307,8 @@ def write(design, out, limits=LIMITS):
     folder = Path(out, "benches")
     folder.mkdir(parents=True, exist_ok=True)
     texts = {"steady.sp": steady_deck(design), "steady_probe.sp": steady_deck(design, probes=True),
-             "saving.sp": saving_deck(design)}
+             "saving.sp": saving_deck(design), "gating.sp": gating_deck(design),
+             "restart.sp": restart_deck(design), "contract.sp": contract_deck(design)}
     for name, text in texts.items():
         (folder / name).write_text(text)
     written = [folder / name for name in texts]

@@ -48,7 +48,7 @@ def sweep(design, out, limits, jobs):
     for vdd in values:
         corner = dict(base, vdd=vdd)
         name = f"{corner_name}-{vdd:.2f}"
-        for bench in decks.BENCHES:
+        for bench in ("steady", "saving"):
             folders[bench, vdd] = decks.hand_wrapper(bench, name, corner, out)
     run_all(list(folders.values()), jobs=jobs)
     rows = []

@@ -8,8 +8,8 @@
 {%- endmacro %}
 
 {#- ideal source, counted, and the grid model to the circuit's vdd #}
-{%- macro supply(tag, grid) -%}
-Vsupply{{ tag }} src{{ tag }} 0 dc {vdd}
+{%- macro supply(tag, grid, level="dc {vdd}") -%}
+Vsupply{{ tag }} src{{ tag }} 0 {{ level }}
 Rgrid{{ tag }} src{{ tag }} grid{{ tag }} {{ grid.resistance }}
 Lgrid{{ tag }} grid{{ tag }} vdd{{ tag }} {{ grid.inductance }}
 {%- endmacro %}
@@ -24,4 +24,11 @@ XB1N{{ tag }} in_b{{ tag }} {{ node }} 0 0 {{ inverters[0].nmos.model }} w={{ in
 XB1P{{ tag }} in_b{{ tag }} {{ node }} vdd_bench vdd_bench {{ inverters[0].pmos.model }} w={{ inverters[0].pmos.w }}u l={{ inverters[0].pmos.l }}u ng={{ inverters[0].pmos.ng }}
 XB2N{{ tag }} clk_in{{ tag }} in_b{{ tag }} 0 0 {{ inverters[1].nmos.model }} w={{ inverters[1].nmos.w }}u l={{ inverters[1].nmos.l }}u ng={{ inverters[1].nmos.ng }}
 XB2P{{ tag }} clk_in{{ tag }} in_b{{ tag }} vdd_bench vdd_bench {{ inverters[1].pmos.model }} w={{ inverters[1].pmos.w }}u l={{ inverters[1].pmos.l }}u ng={{ inverters[1].pmos.ng }}
+{%- endmacro %}
+
+{#- the ideal pulse on raw, passed to node until freeze_at and held at freeze_level (1 high,
+    0 low) from then on, scaled with the bench supply so that it ramps with it #}
+{%- macro frozen_input(node, pulse) -%}
+Vraw raw 0 pulse({vdd} 0 {{ pulse.first }} {{ pulse.edge }} {{ pulse.edge }} {{ pulse.width }} {{ pulse.period }})
+B{{ node }} {{ node }} 0 v = (time < {freeze_at} ? v(raw) : {vdd*freeze_level}) * v(vdd_bench) / {vdd}
 {%- endmacro %}
