@@ -12,7 +12,7 @@ DESIGN_SG13G2 = design/sg13g2/primitives.toml
 DESIGN_DRIVER = design/sg13g2/clock_driver.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings extract_load load benches crossings signoff study test clean
+.PHONY: all venv layout netlists models extract rings extract_load load benches crossings sweep signoff study test clean
 
 all: layout netlists load benches signoff
 
@@ -85,6 +85,16 @@ benches: netlists
 # doc/crossings.rst, and exits non-zero when a case misses a row or gives no result.
 crossings: benches extract_load
 	$(PYTHON) -m ormer_bridge.studies.crossings --design $(DESIGN_DRIVER) --out build --doc doc --jobs 2
+
+# Outside CI: the gating and restart benches at every stop phase of the allowed window and
+# past it, and the restart at several stop lengths, at every corner; writes
+# build/sweep/design/sweep.csv, summary.csv and report.txt, and exits non-zero when a run
+# gives no result. SWEEP_PATCH runs a patch of the design file over the same cases.
+SWEEP_JOBS ?= 2
+
+sweep: benches
+	$(PYTHON) -m ormer_bridge.studies.stop_sweep --design $(DESIGN_DRIVER) --out build/sweep \
+	  --jobs $(SWEEP_JOBS) $(if $(SWEEP_PATCH),--patch $(SWEEP_PATCH))
 
 # The K and helper study (not run in CI): about 400 ngspice runs, STUDY_JOBS at a time, into
 # build/study, with its tables and plot in doc/. The supply sweep then runs at the sizes of
