@@ -8,8 +8,8 @@
 {%- endmacro %}
 
 {#- ideal source, counted, and the grid model to the circuit's vdd #}
-{%- macro supply(tag, grid) -%}
-Vsupply{{ tag }} src{{ tag }} 0 dc {vdd}
+{%- macro supply(tag, grid, level="dc {vdd}") -%}
+Vsupply{{ tag }} src{{ tag }} 0 {{ level }}
 Rgrid{{ tag }} src{{ tag }} grid{{ tag }} {{ grid.resistance }}
 Lgrid{{ tag }} grid{{ tag }} vdd{{ tag }} {{ grid.inductance }}
 {%- endmacro %}
@@ -29,6 +29,13 @@ XB2P{{ tag }} clk_in{{ tag }} in_b{{ tag }} vdd_bench vdd_bench {{ inverters[1].
 {#- start state of the stop logic's latches in the driver instance x: running, with park
     released, the header awake and ready set, and int at clk's level so that L_F starts with
     no current #}
-{%- macro running(x) -%}
-v({{ x }}.int)=0 v({{ x }}.park)=0 v({{ x }}.park_b)={vdd} v({{ x }}.wake)={vdd} v({{ x }}.wake_b)=0 v({{ x }}.wake_m)={vdd} v({{ x }}.wake_mb)=0 v({{ x }}.rdy)={vdd} v({{ x }}.rdy_n)=0
+{%- macro running(x, high="{vdd}") -%}
+v({{ x }}.int)=0 v({{ x }}.park)=0 v({{ x }}.park_b)={{ high }} v({{ x }}.wake)={{ high }} v({{ x }}.wake_b)=0 v({{ x }}.wake_m)={{ high }} v({{ x }}.wake_mb)=0 v({{ x }}.rdy)={{ high }} v({{ x }}.rdy_n)=0 v({{ x }}.rdy_s)={{ high }} v({{ x }}.rdy_sn)=0
+{%- endmacro %}
+
+{#- the ideal pulse on raw, passed to node until freeze_at and held at freeze_level (1 high,
+    0 low) from then on, scaled with the bench supply so that it ramps with it #}
+{%- macro frozen_input(node, pulse) -%}
+Vraw raw 0 pulse({vdd} 0 {{ pulse.first }} {{ pulse.edge }} {{ pulse.edge }} {{ pulse.width }} {{ pulse.period }})
+B{{ node }} {{ node }} 0 v = (time < {freeze_at} ? v(raw) : {vdd*freeze_level}) * v(vdd_bench) / {vdd}
 {%- endmacro %}
