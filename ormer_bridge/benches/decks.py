@@ -211,8 +211,12 @@ def gating_deck(design, phases=None, tail=None, grid_values=None):
         extra = {"freeze_at": f"{freeze:.6g}", "stop": f"{length:.6g}",
                  "step": f"{length / 40000:.6g}", "max_step": f"{length / 20000:.6g}"}
     times = [{"offset_ps": f"{offset:g}", "offset": f"{offset * 1e-12:.6g}"} for offset in chosen]
+    # clk_in held low from just after the ideal input's first fall, for twenty periods
+    held_low = {"freeze_at": f"{float(shape['first']) + 2 * float(shape['edge']):.6g}",
+                "run": f"{20 * period:.6g}", "start": f"{16 * period:.6g}",
+                "average": f"{4 * period:.6g}"}
     return render("benches/gating.sp.j2", cell="clock_driver", pulse=shape, phases=times,
-                  tail=extra, window=window, stop_edge_half=f"{float(shape['edge']) / 2:.6g}",
+                  tail=extra, stopped_tail=held_low, window=window, stop_edge_half=f"{float(shape['edge']) / 2:.6g}",
                   reference=f"{reference:.6g}", edge_count=counts["warmup_periods"] + 1,
                   step=f"{max_step / 2:g}", stop=f"{stop:.6g}", max_step=f"{max_step:g}",
                   arrangement=arrangement(design), **common(design, grid_values))

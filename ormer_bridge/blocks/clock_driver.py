@@ -116,7 +116,7 @@ def spiral_parameters(design):
 
 STAGES = {"header_driver": 3, "shorting_driver": 4, "discharge_driver": 2}
 SENSE = {"diode": "pmos", "sink": "nmos", "sense": "pmos", "load": "nmos"}
-DETECT = {"detect": "nmos", "pull_up": "pmos"}
+DETECT = {"detect": "nmos", "pull_up": "pmos", "clamp": "nmos"}
 
 
 def sized_table(design, node, kinds, what):

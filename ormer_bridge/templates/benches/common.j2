@@ -27,10 +27,13 @@ XB2P{{ tag }} clk_in{{ tag }} in_b{{ tag }} vdd_bench vdd_bench {{ inverters[1].
 {%- endmacro %}
 
 {#- start state of the stop logic's latches in the driver instance x: running, with park
-    released, the header awake and ready set, and int at clk's level so that L_F starts with
-    no current #}
-{%- macro running(x, high="{vdd}") -%}
-v({{ x }}.int)=0 v({{ x }}.park)=0 v({{ x }}.park_b)={{ high }} v({{ x }}.wake)={{ high }} v({{ x }}.wake_b)=0 v({{ x }}.wake_m)={{ high }} v({{ x }}.wake_mb)=0 v({{ x }}.rdy)={{ high }} v({{ x }}.rdy_n)=0 v({{ x }}.rdy_s)={{ high }} v({{ x }}.rdy_sn)=0
+    released, the header awake and ready set, or stopped when the parameter named by
+    stopped is 1; int sits at clk's level, so that L_F starts with no current. high is the
+    level of a high node. #}
+{%- macro running(x, high="{vdd}", stopped=None) -%}
+{%- if stopped %}{% set on = "{vdd*(1-" ~ stopped ~ ")}" %}{% set off = "{vdd*" ~ stopped ~ "}" %}
+{%- else %}{% set on = high %}{% set off = "0" %}{% endif -%}
+v({{ x }}.int)=0 v({{ x }}.park)={{ off }} v({{ x }}.park_b)={{ on }} v({{ x }}.wake)={{ on }} v({{ x }}.wake_b)={{ off }} v({{ x }}.wake_m)={{ on }} v({{ x }}.wake_mb)={{ off }} v({{ x }}.rdy)={{ on }} v({{ x }}.rdy_n)={{ off }} v({{ x }}.rdy_s)={{ on }} v({{ x }}.rdy_sn)={{ off }}
 {%- endmacro %}
 
 {#- the ideal pulse on raw, passed to node until freeze_at and held at freeze_level (1 high,

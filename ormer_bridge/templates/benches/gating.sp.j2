@@ -23,14 +23,18 @@ Xload clk vdd_sink 0 {{ load }}
 
 * Start state: clk_in high, so int is high and clk low. int is held at clk's level for the
 * operating point, so that L_F starts with no current instead of the full supply across it,
-* and the latches of the stop logic start running.
-.ic {{ c.running("xdut") }}
+* and the latches of the stop logic start running, or stopped when stop starts high.
+.ic {{ c.running("xdut", stopped="stop_start") }}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* supply current with stop high and clk_in held high, then low
+* Supply current with stop high and clk_in held high, from an operating point, where the
+* open park latch makes the stopped state the only one. With clk_in low the latch holds,
+* and an operating point can settle in the running state, which a stop never reaches while
+* clk_in runs; so clk_in falls once after that operating point, and the current is the
+* average over the last {{ stopped_tail.average }} s of {{ stopped_tail.run }} s.
 alterparam stop_start=1
 alterparam freeze_at=-1
 alterparam freeze_level=1
@@ -38,10 +42,12 @@ reset
 op
 let stopped_high = -i(vsupply)
 echo "stopped_high = $&stopped_high" > gating.op
+alterparam freeze_at={{ stopped_tail.freeze_at }}
 alterparam freeze_level=0
 reset
-op
-let stopped_low = -i(vsupply)
+tran {{ step }} {{ stopped_tail.run }} 0 {{ max_step }}
+meas tran supply_low avg i(vsupply) from={{ stopped_tail.start }} to={{ stopped_tail.run }}
+let stopped_low = -supply_low
 echo "stopped_low = $&stopped_low" >> gating.op
 alterparam stop_start=0
 alterparam freeze_at=1

@@ -21,8 +21,8 @@ Xload clk vdd_sink 0 {{ load }}
 
 * Start state: clk_in high, so int is high and clk low. int is held at clk's level for the
 * operating point, so that L_F starts with no current instead of the full supply across it,
-* and the latches of the stop logic start running.
-.ic {{ c.running("xdut") }}
+* and the latches of the stop logic start running, or stopped when stop starts high.
+.ic {{ c.running("xdut", stopped="stop_start") }}
 
 .control
 set wr_singlescale
