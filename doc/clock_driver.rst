@@ -22,8 +22,8 @@ Operation
 
 ``clk_in`` passes the park gate, S1 and S2 to node ``a``, which drives leg 2. Leg 2 drives
 ``int``, and ``int`` drives the gates of leg 1. The park gate, S1, S2 and both legs each
-invert, so ``clk`` is the complement of ``clk_in`` (the latency is 214 ps at typical, from the
-steady bench). While ``int`` is high and ``clk`` low, the current in L_F grows from ``int`` to
+invert, so ``clk`` is the complement of ``clk_in`` (the latency is 224 ps at typical and 318 ps
+at slow_hot, from the steady bench). While ``int`` is high and ``clk`` low, the current in L_F grows from ``int`` to
 ``clk`` through Mp2 and Mn1. When ``int`` falls, that current keeps flowing out of ``int`` and
 into ``clk``, so it helps Mn2 pull ``int`` down and lifts ``clk`` ahead of Mp1. The falling
 edge mirrors it. With L_F at 5.6 nH the peak current is about 23 mA at typical.
@@ -37,20 +37,108 @@ the inductor has pulled ``clk`` down. A bypass device in parallel with each help
 dead time. In the study no point of this arrangement rose faster than 77.9 ps at slow_hot,
 because the helper sides slew the leg-1 gates slowly there, so it is not signed off.
 
-Stopping
---------
+Stopping and restarting
+-----------------------
 
-``stop`` passes a four-stage buffer on ``vdd``. After two stages it enters the park latch, which
-is open while ``clk_in`` is high. Because the driver inverts, that is the half-cycle in which
-``clk`` is low, so park never cuts a clock pulse short. Park forces the park gate's output low,
-which holds ``a`` low, ``int`` high and ``clk`` low. The last buffer stage drives the gates of
-Mph (off when ``stop`` is high) and Mns (on), so park comes first and the header turns off
-after it. C_F decouples ``vdd`` on the grid side of Mph and C_G decouples the gated rail ``vg``.
+All of the stop logic runs from ``vdd``, so it works while the gated rail ``vg`` is down. Its
+job is to order three events on a stop (park the chain, turn Mph off, hold ``clk`` with Mns)
+and to undo them on a restart without sending the load a pulse that ``clk_in`` did not send.
 
-The sense on ``vg`` that holds park and Mns on restart until the rail is up is not built yet.
-It comes with the gating and restart benches, which also set the stop buffer. Mns comes from
-the K and helper study's stop transient at slow_hot (``doc/study.rst``), and those benches
-must confirm it.
+**Park.** The park gate ``p = NOR(clk_in, park)`` in front of S1 holds ``a`` low, ``int`` high
+and ``clk`` low. ``park`` comes from a latch that is open while ``clk_in`` is high. Because
+the driver inverts, ``p`` is low in that half-cycle whatever ``park`` does, so ``park`` can
+never cut a pulse short. The latch's input ``rel`` is a NOR3 of the ``stop`` pin, the
+inverted ready and the inverted wake, so a stop reaches ``park`` through two gates. A stop that
+arrives while ``clk_in`` is low waits for the next rising edge of ``clk_in``, and the pulse in
+flight completes.
+
+**Header and discharge.** Mph turns off once ``park`` is set: its gate driver is an AOI22 and
+two inverters, and the AOI22 also turns Mph off at once while ``stop`` is high and ``vg`` is
+below an NMOS threshold, as at power-up. Two inverters after Mph's gate turn on a 200 um NMOS
+from ``vg`` to ``vss``. It takes C_G's charge straight to ground. Without it, ``vg`` drained
+through Mp2, L_F and Mn1 over about half a nanosecond, ``int`` rang down to -0.74 V, and Mp1
+(gate on ``int``) turned on against Mns while ``vg`` was still at 0.5 V. At slow_hot that lifted
+``clk`` to 0.24 V, past 0.2·VDD, 1.05 to 1.1 ns after the stop (hand probe).
+
+**Mns.** Mns is on while ``park`` is set or ``vg`` is down. A 20 um NMOS with its gate on the
+``stop`` pin clamps ``clk`` from the first few tenths of a volt of a power-up, before the
+logic on ``vdd`` can turn Mns on. Without it the load's own ramping supply coupled ``clk`` up to
+0.24·VDD at typical_low (contract bench by hand).
+
+**Wake.** On a restart Mph must turn on at a known time before the first pulse, because from
+the moment ``vg`` is up until ``int`` first falls the full rail lies across L_F and its current
+grows by VDD/L_F, about 0.21 mA/ps. ``stop`` is therefore sampled at the rising edge of
+``clk_in`` by a master-slave pair, and its output ``wake`` turns Mph on.
+
+**Ready.** A sense on ``vg`` sets ``ready`` once ``vg`` is within a fixed fraction of ``vdd``:
+a diode-connected PMOS sets a reference one threshold below ``vdd``, and a wider PMOS from
+``vg`` with that reference on its gate lifts ``vs`` against a weak load. The sense is biased
+only while the chain is parked with ``stop`` low and ``ready`` not yet set, so it draws nothing
+while the clock runs or is stopped. ``ready`` passes a latch that is open while ``clk_in`` is
+low, so the park latch only ever sees a settled value. ``park`` is released at the first rising
+edge of ``clk_in`` after ``ready``, Mns turns off with it, and the first pulse follows the next
+falling edge of ``clk_in``.
+
+The table gives the restart's events after ``stop`` falls, for a stop of four periods 100 ps
+after a rising edge of the ideal input (hand probe of the schematic, ``build/probe``, not kept).
+
+==============================  =========  ==========  =========
+Event, ps after ``stop`` falls  typical    slow_hot    fast_cold
+==============================  =========  ==========  =========
+``wake`` rises                  606        830         541
+Mph's gate at VDD/2             780        1185        663
+``vg`` at 0.9·VDD               982        1447        822
+``ready`` set                   1105       1707        890
+``park`` released               1551       2242        1017
+first ``clk`` rise              1796       2939        1338
+L_F current at that rise        82 mA      49 mA       94 mA
+==============================  =========  ==========  =========
+
+.. figure:: clock_driver_stop.png
+
+   A stop at slow_hot 0.2 ps after ``clk_in`` rises, and a restart at typical after a stop of
+   four periods at 51 ps, from the sign-off run of ``signoff/clock_driver.toml``
+   (``python3 -m ormer_bridge.studies.stop_plot --gating build/signoff/clock_driver/spec/gating/slow_hot
+   --gating-case 1 --restart build/signoff/clock_driver/spec/restart/typical --restart-case 3
+   --out doc/clock_driver_stop.png``).
+
+Restart overshoot
+~~~~~~~~~~~~~~~~~
+
+The restart misses two binding rows on the schematic: the load reaches 1.11 to 1.17·VDD
+(overshoot_restart, limit 1.1) and the restart bench counts one false pulse in most cases
+(false_pulses, limit 0). Both come from one cause, which the simplified arrangement makes
+hard to avoid. While the chain is parked, ``int`` is high and ``clk`` is low, so once ``vg`` is
+up the full rail lies across L_F and its current grows by VDD/L_F, about 0.21 mA/ps at typical,
+towards 90 to 120 mA through the 11 to 14 ohm of Mp2, L_F and Mn1. It grows until ``int`` first
+falls, which is the sense delay, the wait for the park latch and the chain's delay of 200 to
+320 ps after ``vg`` is up. The first rise then carries 50 to 95 mA against 23 to 29 mA in
+steady clocking. Part of that current sags ``int`` through Mp2 before the chain's own edge
+arrives, so Mp1 lifts ``clk`` about 200 ps early (the false pulse), and the rest is pushed
+through Mp1 back into ``vg`` and C_G, which peak at 1.05 to 1.23·VDD (inner_peak_restart).
+
+Removing the wait would need ``ready`` within about a quarter period of Mph turning on at
+every corner, while at slow_hot ``vg`` alone takes 260 ps to reach 0.9·VDD after Mph's gate.
+In the ZVS arrangement leg 2 could hold ``int`` low while parked, because ``int`` does not drive
+leg 1 there, and L_F would carry nothing until release; the simplified arrangement has no
+such node. The recorded attempts, each on the schematic at the study's sizes:
+
+======================================================  ============================  =======================
+Attempt                                                 Worst load peak               False or partial pulses
+======================================================  ============================  =======================
+Mph, Mns and park from one stop buffer (review SA-1)    1.150 (fast_cold)             not counted
+Header woken at ``clk_in``'s rise, sense of ``vg``,     1.156 typical, 1.206 after a  1 to 3 at 16 periods
+ready straight into the park latch                      16-period stop (fast_cold)
+Same, release gate upsized, Mph's gate slowed           1.175 (fast_hot)              1 to 3
+Small soft header from wake, Mph at ready               1.153 (fast_cold), and no         runts
+                                                        restart at slow_hot
+Mns released only while ``clk_in`` is low               1.227 (fast_cold)             narrow first pulse
+Design file (ready through a latch open while           1.170 (typical)               0 to 4 per corner
+``clk_in`` is low), sign-off run
+======================================================  ============================  =======================
+
+The first five rows are hand probes of the restart (``build/probe``, not kept). The rows stay
+in ``signoff/pending`` with these figures.
 
 Ports
 -----
@@ -65,8 +153,28 @@ vdd     supply     1.2 V grid, carries C_F
 vss     supply     ground and substrate
 ======  =========  ===========================================================================
 
-``stop`` must be high whenever ``clk_in`` is static, because a static ``clk_in`` with ``stop``
-low puts the full supply across L_F (case DR-11). The nets ``vg`` and ``int`` (and ``gp`` and
+``stop`` has a timing contract with ``clk_in``, which the release-2 gater keeps:
+
+=============================  ================================================================
+Rule                           Value
+=============================  ================================================================
+when ``stop`` may change       while ``clk_in`` is high, from its rising edge until the setup
+                               time before its falling edge
+setup of ``stop`` to the       @@SETUP@@
+falling edge of ``clk_in``
+shortest stop                  one period, so that ``stop`` is high at a rising edge of
+                               ``clk_in`` and the header sleeps; the restart bench's shortest
+                               case
+``stop`` while ``clk_in`` is   high; ``stop`` is raised while ``clk_in`` still runs, at least
+static                         one high phase of ``clk_in`` before it stops, and stays high at
+                               power-up
+=============================  ================================================================
+
+The park latch only opens while ``clk_in`` is high, so a ``stop`` raised after ``clk_in`` has
+stopped low never parks the chain, and a static ``clk_in`` with ``stop`` low puts the full
+supply across L_F (case DR-11). The contract bench records that current: 38.9 mA at slow_hot,
+69.6 mA at typical and 113.8 mA at fast_cold (row frozen_current, ``signoff run
+signoff/clock_driver.toml``). The nets ``vg`` and ``int`` (and ``gp`` and
 ``gn`` in the ZVS arrangement) keep these names in the schematic, so benches probe them as
 ``v(xdut.vg)`` and so on.
 
@@ -80,7 +188,8 @@ All transistors are sg13_lv devices at L = 0.13 um, in fingers of at most 5 um (
 Device                Size                    Reason
 ====================  ======================  ==================================================
 park gate (NOR2)      5 / 23 per input        about 60 fF at ``clk_in`` with the latch
-park latch            1 / 2.3                 holds park only, so minimum size
+park latch, release   12 / 27.6 each device   the setup time of ``stop``, and the park gate's
+                                              load
 S1, S2                27.9 / 64.3,            a taper of three from node ``a``; four cost 2.7 ps
                       83.8 / 192.8            of rise at slow_hot in the study
 Mn2 / Mp2 (leg 2)     250 / 580               a fan-out of two into leg 1; with four no point of
@@ -90,9 +199,23 @@ Mn1 / Mp1 (leg 1)     500 / 1150              the smallest that meets rise at sl
 Mph                   2500 (PMOS)             average header drop at slow_hot, leakage at
                                               fast_hot
 Mns                   700 (NMOS)              settles ``clk`` within 0.8 ns of ``stop`` at the
-                                              worst phase at slow_hot in the study
-stop buffer           2/4.6 to 100/230        four stages tapering by about four into Mph and
-                                              Mns
+                                              worst phase at slow_hot in the study; 0.33 ns
+                                              with the stop logic (gating bench)
+Mph driver            AOI22 24 / 55.2, then   Mph off within about 250 ps of ``park`` at
+                      80 / 184, 240 / 552     slow_hot, so that ``vg`` collapses early
+Mns driver            NOR2 4 / 9.2, then      Mns on within about 250 ps of ``park``
+                      10 / 23 to 100 / 230
+vg discharge          200 (NMOS), driven by   drains C_G before ``int`` rings below ``vss``
+                      8 / 18.4, 32 / 73.6
+clamp on ``clk``      20 (NMOS), gate on      holds ``clk`` during a power-up before the logic
+                      ``stop``                works
+stop logic            gates and keepers       latches, wake, ready and the detector of a low
+                      2 / 4.6, clock          ``vg`` (a 1 / 0.5 um NMOS against a 0.15 / 4 um
+                      inverter 8 / 18.4       PMOS)
+vg sense              4 um diode, 2 / 0.5 um  trips near ``vdd`` whatever the PMOS threshold,
+                      sink, 8 um sense PMOS,  and is biased only while waiting for ``vg``
+                      0.6 / 2 um load
+stop buffer           4 / 9.2, 8 / 18.4       ``stop_1`` and ``stop_2`` into the header's gate
 C_F                   5 x 8 units, 28.9       50.3 pF on ``vdd``, as the primitives'
                                               decap_array
 C_G                   2 x 12 units, 28.9      30 pF on ``vg`` for the edge currents past Mph;
@@ -124,13 +247,13 @@ energy return alone.
 Benches
 -------
 
-Both benches are plain ngspice decks with a title line and a ``.control`` block, rendered from
+The benches are plain ngspice decks with a title line and a ``.control`` block, rendered from
 the design file into ``build/benches``. signoff supplies the kit's models, the cells, the
 temperature and ``{vdd}``. Each deck writes its waveforms with ``wrdata`` and its settings with
-``echo``, and a post script (``python3 -m ormer_bridge.benches.steady`` or ``.saving``) prints
+``echo``, and a post script (``python3 -m ormer_bridge.benches.steady``, for example) prints
 the figures from them. The post scripts never give up on a misbehaving circuit. A missing or
-stalled edge gives a failing figure, and the count of wrong edges goes to the binding row
-``edge_errors`` of the project's own, held to 0, because signoff takes a run that gives no value
+stalled edge gives a failing figure, and counts of misbehaviour go to binding rows of the
+project's own, held to 0 (``edge_errors``, ``false_pulses``, ``stop_pulses``, ``powerup_pulses``), because signoff takes a run that gives no value
 as no catch for a fault.
 
 Every circuit is fed from its own ideal source through the same grid model, 0.1 ohm and 50 pH
@@ -180,6 +303,41 @@ reference's load charge per cycle over VDD plus its last stage's drains from the
 (the schematic has no wiring), and ``hand_ratio`` is equation (1) over the reference's power at
 2 GHz.
 
+The gating, restart and contract benches (``python3 -m ormer_bridge.benches.gating``,
+``.restart`` and ``.contract``) start the same way, with the latches of the stop logic set
+running, or stopped when ``stop`` starts high. Their phases count from a rising edge of
+``clk_in`` at the driver's pin, inside the window in which ``stop`` may change.
+
+=====================  ============================================================================
+Figure                 Definition
+=====================  ============================================================================
+settle_ns              from the 50 % point of ``stop`` to the last time ``clk`` is above 0.2·VDD in
+                       a window of ten periods, worst of the phases
+recrossings            crossings of VDD/2 by ``clk`` after it first falls through 0.2·VDD, so a
+                       pulse already on its way when ``stop`` rises is not counted
+stopped_ua             supply current with ``stop`` high, the higher of an operating point with
+                       ``clk_in`` high and the average over two nanoseconds, ten periods after
+                       ``clk_in`` has fallen from that point
+false_pulses (gating)  pulses after ``stop`` that cross VDD/2 and stay under 0.8·VDD, are narrower
+                       than 40 % of the period, or answer no edge of ``clk_in`` sent before stop
+overshoot_frac         highest load voltage from ``stop`` rising to the end of the run, over VDD
+false_pulses           excursions above 0.2·VDD that stay under 0.8·VDD, pulses narrower than 40 %
+(restart)              of the period, and pulses that answer no input pulse within a quarter period
+                       of the steady latency
+first_edge_cycles      periods from ``stop`` falling to the first full-swing ``clk`` edge
+inner_peak_frac        highest of ``vg`` and ``int`` (and ``gp``, ``gn``) over VDD
+frozen_ma              supply current over the tenth period after ``clk_in`` freezes at either
+                       level with ``stop`` low, the higher
+powerup_pulses         excursions of ``clk`` above 0.2·VDD while every supply and ``stop`` ramp
+                       from 0 over 20 periods, with ``clk_in`` clocking, frozen high and frozen low
+=====================  ============================================================================
+
+CI runs a fixed list of cases at each corner: gating at 0, 51, 86 and 120 ps after ``clk_in``
+rises, and restart after stops of one period at 0 and 120 ps, of four periods at 51 ps, and
+from an operating point with ``stop`` high, released at 120 ps. ``make sweep`` runs every
+allowed phase, the phases past the window and stops of 1, 2, 4 and 16 periods at every corner
+(``python3 -m ormer_bridge.studies.stop_sweep``), and its worst cases set that list.
+
 To run a deck by hand, build it with ``make benches`` and run the wrapper of a corner. Each
 ``build/benches/hand/BENCH-CORNER/deck.sp`` loads the kit's corner libraries, the temperature,
 ``vdd``, the cells and the L_F model, and includes the bench deck; its folder holds a
@@ -192,34 +350,68 @@ To run a deck by hand, build it with ``make benches`` and run the wrapper of a c
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/clock_driver.toml`` took 74 s of wall time for the six corners of the
-steady bench, its 30 mismatch samples and the saving bench, at the sizes above. It ends OPEN:
-every binding row it measures is met on the schematic, and the rows stay open because the cells have
-no layout yet and the gating and restart benches are not written yet.
+``signoff run -j 3 signoff/clock_driver.toml`` ran the six corners of every bench, the 30
+mismatch samples and the three planted faults on the schematic, at the sizes above (14.4 min of
+wall time for spec on a loaded machine). It ends OPEN, because the cells have no layout yet
+and two rows of the restart are missed. The steady bench gives:
 
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
 Corner          rise  fall  duty   drop    overshoot  load     power   vg     edge
                 (ps)  (ps)  (%)    (mV)    (VDD)      (pF)     (mW)    min    errors
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
-typical         33.1  24.2  48.8   15.3    1.017      2.433    22.74   1.116  0
-typical_low     38.2  28.4  48.9   14.7    1.008      2.353    17.15   1.009  0
-typical_high    30.1  21.5  48.9   15.9    1.020      2.478    28.79   1.222  0
-slow_hot        46.4  36.7  50.7   17.3    0.966      2.066    15.77   1.013  0
-fast_cold       26.8  18.1  49.4   12.5    1.026      2.637    30.28   1.213  0
-fast_hot        32.5  22.6  50.7   15.4    1.007      2.591    31.69   1.210  0
+typical         33.5  24.1  49.0   15.2    1.014      2.432    22.97   1.115  0
+typical_low     38.6  28.3  49.3   14.5    1.003      2.351    17.25   1.008  0
+typical_high    30.5  21.5  48.9   15.9    1.020      2.478    29.17   1.222  0
+slow_hot        47.3  37.5  51.4   17.3    0.963      2.059    16.04   1.012  0
+fast_cold       26.8  18.2  49.3   12.4    1.030      2.639    30.57   1.214  0
+fast_hot        32.2  22.7  50.3   15.3    1.010      2.594    31.97   1.212  0
 ==============  ====  ====  =====  ======  =========  =======  ======  =====  ======
 
-Over 30 mismatch samples at typical the duty cycle stays between 48.3 and 49.6 %. The saving
-bench gives, at typical:
+The stop logic added 0.9 ps to the rise at slow_hot against the study's point (46.4 ps), from
+the clamp's drain on ``clk`` and the latches' load on ``clk_in``. Over 30 mismatch samples at
+typical the duty cycle stays between 48.5 and 49.6 %.
+
+The stop, restart and contract benches give:
+
+==============  =======  =====  =====  =========  =======  =====  =====  =======  ========
+Corner          settle   re-    stop   stopped    restart  false  inner  inner    frozen
+                (ns)     cross  pulse  (uA)       peak     pulse  stop   restart  (mA)
+                                                  (VDD)           (VDD)  (VDD)
+==============  =======  =====  =====  =========  =======  =====  =====  =======  ========
+typical         0.227    0      0      0.28       1.170    4      1.017  1.146    69.6
+typical_low     0.279    0      0      0.25       1.137    0      1.024  1.105    50.6
+typical_high    0.192    0      0      0.34       1.142    4      1.018  1.179    90.2
+slow_hot        0.332    0      0      1.36       1.112    4      1.043  1.047    38.9
+fast_cold       0.157    0      0      0.37       1.149    0      1.031  1.233    113.8
+fast_hot        0.173    0      0      41.42      1.151    3      1.023  1.215    100.7
+==============  =======  =====  =====  =========  =======  =====  =====  =======  ========
+
+Every stop meets gating_settle (limit 1 ns), gating_recross (0) and stopped_current (50 uA),
+and no power-up sends a pulse (powerup_pulses 0 at every corner). The restart misses
+overshoot_restart at every corner and false_pulses at four of the six, for the reason given
+under "Restart overshoot". Of the 41.4 uA at fast_hot, most is Mph's leakage into the discharged
+``vg`` (29.6 uA in the review's probe of the study's point), and the rest is the leakage of the
+stop logic's drivers.
+
+Three planted faults run in the same sign-off, each a patch of the design file that signoff
+applies to a copy, and all three are caught (faults 3 of 3). With Mph cut to a twentieth
+(header_twentieth), the header drops 291 mV at typical and 358 mV at slow_hot against
+header_drop's 25 mV. With Mns cut to a tenth (mns_tenth and mns_tenth_recross), the stop at
+slow_hot settles after 1.093 ns with two recrossings, and typical_low shows two recrossings,
+so the fault fails both gating_settle and gating_recross. The case that catches it is the one
+the plan foresaw: as ``vg`` collapses, ``int`` rings below ``vss``, Mp1 turns on from the
+remaining ``vg`` and only Mns holds ``clk`` low.
+
+The saving bench gives, at typical:
 
 =========================  ========  ===========  =======
 Circuit                    2 GHz     1.5 GHz      Unit
 =========================  ========  ===========  =======
-driver                     22.70     16.24        mW
+driver                     22.88     16.43        mW
 FO4 reference              10.54     7.93         mW
 matched chain              26.55     19.87        mW
-saving against FO4         -115.3    -104.7       %
-saving against matched     14.5      18.3         %
+saving against FO4         -117.0    -107.1       %
+saving against matched     13.9      17.3         %
 =========================  ========  ===========  =======
 
 Both saving rows against the FO4 chain miss by far. The edge rows at slow_hot need leg 1 at
@@ -277,11 +469,44 @@ node ``a``, which equation (3) counts as an FO4 chain at a third of C_clk while 
 is within 3 % of the simulated 23.2 mA. ``doc/study.rst`` compares equation (3) with
 simulation over K for both arrangements.
 
+Budget
+------
+
+The plan gives one clock_driver sign-off 100 CPU-minutes of simulation, faults included. The
+table counts the runs of ``signoff run signoff/clock_driver.toml``. The CPU time of one run on
+the schematic comes from the hand wrappers at typical, scaled to the 4.1 s of a quiet steady
+run by the ratio of each bench to the steady bench on the same loaded machine. The extracted
+column scales by 14.6, the plan's one minute for an extracted steady run over 4.1 s.
+
+=======================  ======  ========  ===========  ==========  ===========
+Bench or fault           Runs    Corners   One run,     Schematic   Extracted,
+                                           schematic    (CPU-min)   estimate
+                                           (s)                      (CPU-min)
+=======================  ======  ========  ===========  ==========  ===========
+steady                   1       6         4.1          0.4         6.0
+steady, duty_mc          30      1         4.1          2.1         30.0
+saving                   1       1         16.5         0.3         4.0
+gating                   1       6         41           4.1         60
+restart                  1       6         36           3.6         53
+contract                 1       6         19           1.9         28
+header_twentieth         1       6         4.1          0.4         6.0
+mns_tenth (settle)       1       6         41           4.1         60
+mns_tenth (recross)      1       6         41           4.1         60
+**total**                                               **21.0**    **307**
+=======================  ======  ========  ===========  ==========  ===========
+
+On the schematic the sign-off fits with room to spare. After extraction the estimate is three
+times the budget, so the extracted runs cannot simply replace the schematic ones. The plan
+allows the bench lengths to shrink in cycles, never in corners or samples: two warm-up periods
+instead of four and windows of six periods instead of ten roughly halve gating, restart and
+the mns_tenth runs, and a power-up ramp of ten periods halves the contract bench, which
+together bring the estimate to about 177 CPU-minutes. The rest must come from a cheaper
+extracted netlist, so the budget stays open (``signoff/pending``, budget:extracted) until the
+driver's layout gives a measured extracted run.
+
 What waits for the layout
 -------------------------
 
 The driver, the reference chain and the matched chain have no layout yet, so DRC, LVS,
-extraction and every row after extraction wait for it. The gating and restart benches (rows
-stopped_current, gating_settle, gating_recross, overshoot_restart and the inner-peak stretch
-rows), the sense on ``vg`` for restart, and the faults mns_tenth and header_twentieth come with
-the stop and restart work.
+extraction and every row after extraction wait for it, and so do the extracted runs of the
+budget below.

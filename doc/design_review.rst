@@ -26,12 +26,12 @@ Findings
      - Raising stop turned Mns on 140 to 310 ps before Mph was off, while clk_in kept running. When stop arrived with clk low, the next input edge pulled clk back to 1.21 V through Mp1 (about 240 mA against 100 mA in Mns), which failed gating_recross at 2 of 4 phases at tt and at 5 of 8 at ss.
      - high
      - A park gate in front of S1, supplied from vdd and driven by the buffered stop, holds the chain in the half-cycle with clk low. Stopping parks the chain first and then turns the header off. Restart turns the header on and unparks on the same edge, which R2-1 below revisits.
-     - The gating bench with stop at 8 phases or more at every corner, counting crossings from the first entry below 0.2·VDD. It comes with the driver's layout and is not built yet.
+     - The gating bench (``signoff run signoff/clock_driver.toml``) stops at 0, 51, 86 and 120 ps after ``clk_in`` rises at all six corners on the schematic: no recrossing, no cut or extra pulse (stop_pulses), settle at most 0.332 ns. ``make sweep`` runs every allowed phase and the phases past the window, which set the setup time in the port table. The park gate's latch is open while ``clk_in`` is high, because the driver inverts.
    * - DR-3
      - With Mns cut to a tenth (25 µm), settle stayed between 0.6 and 0.95 ns at every phase and no recrossing appeared, because L_F, leg 2 and Mn1 also drain clk. A fault entry in signoff names exactly one row, so a fault that must fail "gating_settle or gating_recross" cannot be written.
      - high
      - mns_tenth gets one fault entry for each row it is shown to fail. The gating bench must contain the stop transient after vg collapses, when Mn1 loses its gate drive and the energy left in C_G and L_F drives clk, because that case sizes Mns. If no case catches the tenth without weakening the design, the fault stays listed as a miss with its analysis.
-     - The mns_tenth fault run of the gating bench over 8 phases at every corner, beside the full-size run. It comes with the driver's layout and is not built yet. The fault is listed in signoff/pending as fault:mns_tenth.
+     - Two fault entries in ``signoff/clock_driver.toml``, mns_tenth (fails spec:gating_settle) and mns_tenth_recross (fails spec:gating_recross), run the gating bench at all six corners beside the full-size run; both are caught (``signoff run signoff/clock_driver.toml``, faults 3 of 3): at slow_hot the stop settles after 1.093 ns with two recrossings, against 0.332 ns and none at full size. ``make sweep SWEEP_PATCH=tests/faults/mns_tenth.patch`` runs the fault over every phase.
    * - DR-4
      - Magic's extresist crashed (exit 139) on a TopMetal2 wire cell without MOS devices. The first model used R at 2 GHz, 1.4 to 1.9 times the DC value that Magic reports, so r_ratio could never fall inside 0.8 to 1.2, and Magic's TopMetal2 sheet resistance also moves with the extraction style (11, 15 and 7 mΩ/sq).
      - high
@@ -71,12 +71,12 @@ Findings
      - With clk_in static and stop low, int and clk rest at opposite levels and the full supply lies across L_F. The probe drew 40 mA at tt, and about 100 mA is expected with the real R_dc.
      - medium
      - stop must be high whenever clk_in is static. It defaults high at power-up, and the release-2 gater keeps that contract.
-     - A contract bench with clk_in frozen at each level and stop low, printing the supply current, and a power-up bench. It comes with the driver's layout and is not built yet. It is listed in signoff/pending as study:contract.
+     - The contract bench at every corner: ``clk_in`` frozen at either level with ``stop`` low draws 38.9 mA at slow_hot, 69.6 mA at typical and 113.8 mA at fast_cold (stretch row frozen_current, no bound), and a power-up with ``stop`` high sends no pulse (powerup_pulses 0 at every corner, with a 20 um clamp on ``clk`` from the ``stop`` pin). The driver's port table states the contract.
    * - DR-12
      - When stop landed in the energy-return phase, vg rose to 1.57 V on a 1.32 V supply. Signoff does not judge voltages across devices, and the specification has no row for it.
      - medium
      - The peaks of vg and int from stop to restart are printed and recorded. Every inner node is kept at or below 1.1·VDD as a design target.
-     - The gating and restart benches, printing gating.inner_peak_frac and restart.inner_peak_frac. They come with the driver's layout and are not built yet.
+     - The gating and restart benches print gating.inner_peak_frac (at most 1.043·VDD, met) and restart.inner_peak_frac (1.047 to 1.233·VDD, over the 1.1 target at five corners). The restart's peak stands in ``signoff/pending`` beside the restart overshoot, which has the same cause ("Clock driver", section "Restart overshoot").
    * - DR-13
      - A light grid model (0.05 Ω, 100 pH) against 50 pF of C_F lifted the load to 1.109·VDD at fast_cold, while 0.1 Ω gave 1.049·VDD. The overshoot margin therefore depends on the grid model.
      - medium
@@ -105,7 +105,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - After a long stop, vg, gp and the chain nodes sit near 0 V. When the chain is released as Mph turns on, Mp1 (1150 µm) conducts while gp lags vg and pulls clk up with vg, and S2 starts from the wrong level, so the load sees a pulse that clk_in never sent, followed by partial pulses. The restart row limits only the overshoot, so every row passes.
      - high
      - Restart turns Mph on first and holds park and Mns until vg is up, then releases both after a short, bounded delay. The restart bench fails on any false or partial pulse on clk.
-     - Not built yet. Listed in signoff/pending as review:restart_false_pulse.
+     - Built: Mph turns on from ``wake`` at a rising edge of ``clk_in``, a sense on ``vg`` sets ``ready``, and park and Mns are released at the first rising edge of ``clk_in`` after it. The restart bench's false_pulses row fails on any false or partial pulse, and it still counts one early first pulse in most cases (0 to 4 per corner), because L_F's current grows while the chain waits with ``vg`` up ("Clock driver", section "Restart overshoot"). Listed in ``signoff/pending`` as review:restart_false_pulse and false_pulses.
    * - R2-2
      - Because stop has no defined phase to clk_in, a stop that falls 40 ps before clk_in falls lets the park gate pass a 40 ps runt. A stop that rises just after clk_in has risen, while clk is still low, lets the edge already inside the chain raise clk before park cuts it short, which gives two recrossings against a limit of none.
      - high
@@ -120,7 +120,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - With 8 nH, L_F carries about 19 mA into clk just after clk rises (1.2 V × 500 ps / (4 × 8 nH)). If park cuts the pulse there, Mp1 turns off while Mn1 waits for a bypass, because Mp3's gate is the high clk, and clk climbs about 6 mV/ps into 3 pF, past 1.1·VDD in about 20 ps. A restart bench that stops at a harmless phase still passes.
      - high
      - The restart bench sweeps every allowed stop phase and several stop lengths, from the shortest allowed, and prints the highest load voltage from stop rising to steady clocking. The port table states the minimum stop length.
-     - Not built yet. Listed in signoff/pending as review:restart_stop_phases.
+     - The restart bench at every corner holds stops of one period at both ends of the window, one of four periods and one from an operating point with ``stop`` high, and ``make sweep`` restarts at every allowed phase after stops of 1, 2, 4 and 16 periods; both print the highest load voltage. The shortest stop (one period) is in the port table. overshoot_restart is missed at every corner (1.112 to 1.170·VDD), so the row stays in ``signoff/pending`` as review:restart_stop_phases beside overshoot_restart.
 
 Review of the driver stage
 --------------------------
@@ -142,12 +142,12 @@ throwaway sign-off configurations, the others by counting and by the load's own 
      - A fault that voided one corner's run while the other corners printed 1014.7 and 979.6 mV against a 500 mV bound was answered "no item went from pass to fail (1 of 3 runs gave no value)". With Mns at a tenth the restart symptom is a partial clk pulse, which would void a bench that stops at it; with Mph at a twentieth a skipped edge would hide a header drop that is still defined.
      - high
      - Benches print every figure they can and never void their own run. Counts of misbehaviour (edge_errors, false_pulses, powerup_pulses) go to binding rows of the project's own, held to 0.
-     - The steady bench never voids a run: a stalled edge counts as half a period, and edge_errors carries the misbehaviour to a binding row of the project's own. The restart and contract benches and the two fault entries come with the gating part and are not built yet.
+     - Every bench prints every figure it can and never voids its own run. The steady bench counts wrong edges (edge_errors), the gating bench cut or extra pulses after stop (stop_pulses), the restart bench false or partial pulses (false_pulses) and the contract bench pulses at power-up (powerup_pulses), each a binding row of the project's own held to 0 in ``signoff/clock_driver.toml``. The two fault entries of mns_tenth and the one of header_twentieth run those benches (``signoff run signoff/clock_driver.toml``).
    * - DS-2
      - Six corners by 8 gating cases, 6 by 16 restart cases, and two mns_tenth entries each rerunning the sweep come to about 163 CPU-minutes at half a steady run per case (283 at a full one), against a budget of 100.
      - high
      - CI runs a fixed list of about four cases per bench and corner (the sweep's worst, the shortest and the longest stop). The full sweep runs outside CI and sets that list, and the budget is a table in the driver's document.
-     - Not built yet: it comes with the gating and restart benches. The printed configuration times in ``.ci/run`` hold it afterwards.
+     - CI runs four gating and four restart cases per corner, chosen from ``make sweep``, and the budget is a table in "Clock driver", section "Budget": 21 CPU-minutes on the schematic. The extracted runs are estimated at 307 CPU-minutes, 177 after the cuts in cycles that the plan allows, so the budget stays open in ``signoff/pending`` (budget:extracted) until the driver's layout gives a measured extracted run.
    * - DS-3
      - The study chose sizes without Mns, which the stop transient later grows. At K = 0.25 the current into clk after stop is about twice that at K = 1, and the study shrinks Mn1, so Mns may grow from 250 to 500 to 1000 um, adding 0.13 to 0.40 pF to clk and 2 to 5 ps to a 49 ps edge.
      - medium
@@ -157,7 +157,7 @@ throwaway sign-off configurations, the others by counting and by the load's own 
      - Signoff records a figure only through a row. A ``[[goal]]`` on a bench figure gives "this run measured no figure", and a bench that no row reads is not run, so the locked goals could never be recorded and a contract bench would never run.
      - medium
      - The goals became stretch rows of the locked limits (saving_matched_2g, inner_peak_gating, inner_peak_restart, and jitter of the oscillator; saving_matched_1g on SKY130), and the contract bench gets rows of the project's own.
-     - The locked limits now hold those stretch rows, ``signoff lock`` passes, and each stretch row without a bench stands in ``signoff/pending`` under a ``stretch:`` key. The contract rows come with the gating part and are not built yet.
+     - The locked limits hold the stretch rows, ``signoff lock`` passes, and the contract bench runs through rows of the project's own: powerup_pulses (binding, 0 at every corner) and frozen_current (stretch, no bound, 38.9 to 113.8 mA). inner_peak_gating and inner_peak_restart are printed by the gating and restart benches.
    * - DS-5
      - The extracted sink load reads 2.254 pF and the schematic 2.465 pF, because Magic writes ``pre_layout=0``. With one sink NMOS removed the schematic reads 2.167 pF and the extracted cell 1.952 pF, so a single window wide enough for both intact views lets the damaged schematic through.
      - medium
@@ -188,7 +188,7 @@ released). Only a fault shown with a failing case is entered.
      - Released at phase 0.0 of clk_in after 5 ns of stop, the load reaches 1.150·VDD at fast_cold and 1.123·VDD at fast_hot, past the 1.1·VDD of overshoot_restart, and vg reaches 1.164·VDD. Released at phase 0.2 the load reaches 1.183·VDD. Mph, Mns and park are released together from one stop buffer, so the chain restarts on a rising vg with 30 pF of C_G, and the first L_F current (61 to 76 mA, against 29 mA in steady state) is pushed back into vg.
      - high
      - The planned sense on vg holds park and Mns until vg is back near vdd and releases them after a bounded delay, and the restart bench holds the fast corners in its fixed list. A slower header turn-on follows if the overshoot remains.
-     - The restart bench of the gating part at every corner (overshoot_restart and inner_peak_restart). Until it lands, the row stands in ``signoff/pending`` with the hand figures.
+     - The restart bench at every corner (overshoot_restart and inner_peak_restart). With the sense on ``vg`` built, the load still reaches 1.112 to 1.170·VDD and ``vg`` 1.233·VDD, because L_F's current grows from the moment ``vg`` is up until ``int`` first falls. "Clock driver", section "Restart overshoot", records the six attempts, and overshoot_restart stays in ``signoff/pending`` with those figures.
 
 The same reading found nothing for crowbar current between Mp1 and Mn1 (at most 0.25 pC
 per cycle, at fast_hot, 2 to 4 % of Mn1's charge), steady overshoot (1.026·VDD at the load,

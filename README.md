@@ -55,9 +55,12 @@ Two commands do all set-up on a fresh clone:
 `make layout`, `make netlists`, `make rings`, `make models`, `make extract`, `make load`
 (the sink load's switched capacitance at 2 GHz) and `make benches` (the driver's
 schematics, L_F's model and bench decks) run single stages. `make study` (the K and helper
-study, about 300 ngspice runs) and `make crossings` (the steady bench at the corner
-crossings that sign-off does not run) are run by hand, outside CI, and rewrite their tables
-in `doc/`. Outputs go to `build/` (Tcl in
+study, about 300 ngspice runs), `make crossings` (the steady bench at the corner
+crossings that sign-off does not run) and `make sweep` (every stop phase and restart length
+at every corner, about 340 runs, which sets the fixed lists of the gating and restart
+benches) are run by hand, outside CI. The first two rewrite their tables in `doc/`; the
+sweep writes `build/sweep/design/summary.csv`, and `SWEEP_PATCH=tests/faults/mns_tenth.patch`
+runs a planted fault over the same cases. Outputs go to `build/` (Tcl in
 `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in `build/cells`,
 bench decks in `build/benches`).
 
