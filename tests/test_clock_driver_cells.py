@@ -84,7 +84,9 @@ def test_stop_logic_latches_park_on_clk_in_high_and_senses_vg(design):
     assert found["XPLFP2"][0] == ["park", "clk_in_n", "plf_p", "vdd"]
     assert found["XPLBN2"][0] == ["park", "clk_in_n", "plb_n", "vss"]
     # release needs stop low, ready and wake; stop comes straight from the pin
-    assert {found[f"XRELN{index}"][0][1] for index in (1, 2, 3)} == {"stop", "rdy_n", "wake_b"}
+    assert {found[f"XRELN{index}"][0][1] for index in (1, 2, 3)} == {"stop", "rdy_sn", "wake_b"}
+    # ready reaches rel through a latch open while clk_in is low
+    assert found["XRSFN2"][0] == ["rdy_s", "clk_in_n", "rsf_n", "vss"]
     # the sense pmos compares vg with a reference a diode drop below vdd
     assert found["XVSP"][0] == ["vs", "ref", "vg", "vdd"]
     assert found["XVSD"][0] == ["ref", "ref", "vdd", "vdd"]
@@ -190,7 +192,9 @@ def test_decks_leave_models_temperature_and_vdd_to_signoff(design):
         assert "0.1 ohm and 5e-11 H" in text and "bumps'" in text
     saving = decks.saving_deck(design)
     assert saving.count(" clock_driver\n") == 2 and saving.count(" reference_chain\n") == 2
-    assert ".ic v(xdriver_2g.int)=0 v(xdriver_1g5.int)=0" in saving
+    start = next(line for line in logical_lines(saving) if line.startswith(".ic "))
+    for tag in ("2g", "1g5"):
+        assert f"v(xdriver_{tag}.int)=0 v(xdriver_{tag}.park)=0 v(xdriver_{tag}.park_b)={{vdd}}" in start
 
 
 def test_hand_wrapper_loads_the_corner(tmp_path):

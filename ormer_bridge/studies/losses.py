@@ -25,16 +25,27 @@ GROUPS = (
     ("bridge_uw", ("MN1", "MP1", "MN2", "MP2")),
     ("gate_drivers_uw", ("GNN", "GNP", "MP3", "GNB", "GPP", "GPN", "MN3", "GPB")),
     ("chain_uw", ("S1N", "S1P", "S2N", "S2P", "PGN1", "PGN2", "PGP1", "PGP2")),
-    ("park_stop_uw", ("PLIN", "PLIP", "PLFP1", "PLFP2", "PLFN1", "PLFN2", "PLON",
-                                    "PLOP", "PLBP1", "PLBP2", "PLBN1", "PLBN2", "SB1N", "SB1P",
-                                    "SB2N", "SB2P", "SB3N", "SB3P", "SB4N", "SB4P")),
+    ("park_stop_uw", ("SB1N", "SB1P", "SB2N", "SB2P", "CKIN", "CKIP", "WMFP1", "WMFP2",
+                      "WMFN2", "WMFN1", "WMON", "WMOP", "WMBP1", "WMBP2", "WMBN2", "WMBN1",
+                      "WSFP1", "WSFP2", "WSFN2", "WSFN1", "WSON", "WSOP", "WSBP1", "WSBP2",
+                      "WSBN2", "WSBN1", "VLN", "VLP", "VL1N", "VL1P", "VL2N", "VL2P", "SENN1",
+                      "SENN2", "SENN3", "SENP1", "SENP2", "SENP3", "VSD", "VSK", "VSP", "VSL",
+                      "RDNN1", "RDNN2", "RDNP1", "RDNP2", "RDYN1", "RDYN2", "RDYP1", "RDYP2",
+                      "RSFP1", "RSFP2", "RSFN2", "RSFN1", "RSON", "RSOP", "RSBP1", "RSBP2",
+                      "RSBN2", "RSBN1", "RELN1", "RELN2", "RELN3", "RELP1", "RELP2", "RELP3",
+                      "PLFP1", "PLFP2", "PLFN2", "PLFN1", "PLON", "PLOP", "PLBP1", "PLBP2",
+                      "PLBN2", "PLBN1", "HDXN1", "HDXN2", "HDXP1", "HDXP2", "HDANA1",
+                      "HDANA2", "HDANB1", "HDANB2", "HDAPA1", "HDAPA2", "HDAPB1", "HDAPB2",
+                      "HD1N", "HD1P", "HD2N", "HD2P", "DV1N", "DV1P", "DV2N", "DV2P", "MVD",
+                      "MNRN1", "MNRN2", "MNRP1", "MNRP2", "SD1N", "SD1P", "SD2N", "SD2P",
+                      "SD3N", "SD3P")),
     ("header_uw", ("MPH",)),
-    ("mns_uw", ("MNS",)),
+    ("mns_uw", ("MNS", "MNH")),
 )
 LABELS = {"spiral_uw": "spiral", "bridge_uw": "bridge switches",
           "gate_drivers_uw": "gate drivers and helpers", "chain_uw": "chain and park gate",
-          "park_stop_uw": "park latch and stop buffer", "header_uw": "header Mph",
-          "mns_uw": "Mns", "load_uw": "into the load's sinks", "grid_uw": "grid model", "rest_uw": "rest (decaps, rounding)"}
+          "park_stop_uw": "stop logic, vg discharge", "header_uw": "header Mph",
+          "mns_uw": "Mns and its clamp", "load_uw": "into the load's sinks", "grid_uw": "grid model", "rest_uw": "rest (decaps, rounding)"}
 FET = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
 
 

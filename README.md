@@ -178,7 +178,7 @@ bench's post script reads what ngspice wrote:
 |---|---|
 | `doc/primitives.rst` | the inverter, guard rings, switch arrays, decap array and sink load, with their sign-off figures |
 | `doc/spiral.rst` | the spiral, its shield, model, composed extraction and calibration |
-| `doc/clock_driver.rst` | the driver, its reference chains, benches, sign-off figures, supply sweep and hand model |
+| `doc/clock_driver.rst` | the driver, its stop and restart logic, port contract, reference chains, benches, sign-off figures, budget, supply sweep and hand model |
 | `doc/study.rst` | the K and helper study: method, pass map, ranked points, loss terms and the chosen point |
 | `doc/crossings.rst` | the steady bench at the corner crossings that CI does not run |
 | `doc/design_review.rst` | the plan's review findings, with the fix and the test or run that covers each |
