@@ -160,8 +160,9 @@ Rule                           Value
 =============================  ================================================================
 when ``stop`` may change       while ``clk_in`` is high, from its rising edge until the setup
                                time before its falling edge
-setup of ``stop`` to the       @@SETUP@@
-falling edge of ``clk_in``
+setup of ``stop`` to the       130 ps at 2 GHz (``stop`` changes within 120 ps after ``clk_in``
+falling edge of ``clk_in``     rises); ``make sweep`` let a pulse through from 160 ps after the
+                               rise at slow_hot, 180 ps at typical_low and 200 ps elsewhere
 shortest stop                  one period, so that ``stop`` is high at a rising edge of
                                ``clk_in`` and the header sleeps; the restart bench's shortest
                                case
@@ -333,7 +334,7 @@ powerup_pulses         excursions of ``clk`` above 0.2·VDD while every supply a
 =====================  ============================================================================
 
 CI runs a fixed list of cases at each corner: gating at 0, 51, 86 and 120 ps after ``clk_in``
-rises, and restart after stops of one period at 0 and 120 ps, of four periods at 51 ps, and
+rises, and restart after stops of one period at 0 and 120 ps, of four periods at 0 ps, and
 from an operating point with ``stop`` high, released at 120 ps. ``make sweep`` runs every
 allowed phase, the phases past the window and stops of 1, 2, 4 and 16 periods at every corner
 (``python3 -m ormer_bridge.studies.stop_sweep``), and its worst cases set that list.

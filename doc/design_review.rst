@@ -110,7 +110,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - Because stop has no defined phase to clk_in, a stop that falls 40 ps before clk_in falls lets the park gate pass a 40 ps runt. A stop that rises just after clk_in has risen, while clk is still low, lets the edge already inside the chain raise clk before park cuts it short, which gives two recrossings against a limit of none.
      - high
      - The park gate is latched so that it changes only while clk_in is low, and the gater must change stop in that phase with a stated setup time. The gating and restart benches sweep that window and fail any short pulse.
-     - Not built yet. Listed in signoff/pending as review:stop_phase.
+     - Built: the park latch is open while ``clk_in`` is high (the driver inverts, so that is the half-cycle in which ``p`` is held low), and the port table states the window and the setup time of ``stop``. The gating bench fails any cut or extra pulse (stop_pulses) and the restart bench any false or partial one. ``make sweep`` found no failure at any phase of the window (0 to 120 ps after ``clk_in`` rises) at any corner; the first phase past it that lets a pulse through is 160 ps at slow_hot.
    * - R2-3
      - Drawn closed, the shield's vss ring is a shorted turn around the winding. At 2 GHz a ring of about 1 nH and 15 Ω, coupled at 0.4 to the 8 nH spiral, reflects about 8 Ω into the spiral's 12.5 Ω and lowers L, so Q falls from 8 to about 5. DRC, LVS, the spiral rows and the driver rows all pass, because L comes from a formula and R from the winding alone.
      - high
