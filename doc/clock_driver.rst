@@ -97,7 +97,7 @@ L_F current at that rise        82 mA      49 mA       94 mA
 .. figure:: clock_driver_stop.png
 
    A stop at slow_hot 0.2 ps after ``clk_in`` rises, and a restart at typical after a stop of
-   four periods at 51 ps, from the sign-off run of ``signoff/clock_driver.toml``
+   four periods at 0 ps, from the sign-off run of ``signoff/clock_driver.toml``
    (``python3 -m ormer_bridge.studies.stop_plot --gating build/signoff/clock_driver/spec/gating/slow_hot
    --gating-case 1 --restart build/signoff/clock_driver/spec/restart/typical --restart-case 3
    --out doc/clock_driver_stop.png``).
@@ -351,8 +351,8 @@ To run a deck by hand, build it with ``make benches`` and run the wrapper of a c
 Sign-off on the schematic
 -------------------------
 
-``signoff run -j 3 signoff/clock_driver.toml`` ran the six corners of every bench, the 30
-mismatch samples and the three planted faults on the schematic, at the sizes above (14.4 min of
+``signoff run -j 5 signoff/clock_driver.toml`` ran the six corners of every bench, the 30
+mismatch samples and the three planted faults on the schematic, at the sizes above (5.4 min of
 wall time for spec on a loaded machine). It ends OPEN, because the cells have no layout yet
 and two rows of the restart are missed. The steady bench gives:
 
@@ -382,8 +382,8 @@ Corner          settle   re-    stop   stopped    restart  false  inner  inner  
 typical         0.227    0      0      0.28       1.170    4      1.017  1.146    69.6
 typical_low     0.279    0      0      0.25       1.137    0      1.024  1.105    50.6
 typical_high    0.192    0      0      0.34       1.142    4      1.018  1.179    90.2
-slow_hot        0.332    0      0      1.36       1.112    4      1.043  1.047    38.9
-fast_cold       0.157    0      0      0.37       1.149    0      1.031  1.233    113.8
+slow_hot        0.332    0      0      1.36       1.135    4      1.043  1.049    38.9
+fast_cold       0.157    0      0      0.37       1.149    0      1.031  1.235    113.8
 fast_hot        0.173    0      0      41.42      1.151    3      1.023  1.215    100.7
 ==============  =======  =====  =====  =========  =======  =====  =====  =======  ========
 

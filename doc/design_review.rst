@@ -76,7 +76,7 @@ Findings
      - When stop landed in the energy-return phase, vg rose to 1.57 V on a 1.32 V supply. Signoff does not judge voltages across devices, and the specification has no row for it.
      - medium
      - The peaks of vg and int from stop to restart are printed and recorded. Every inner node is kept at or below 1.1·VDD as a design target.
-     - The gating and restart benches print gating.inner_peak_frac (at most 1.043·VDD, met) and restart.inner_peak_frac (1.047 to 1.233·VDD, over the 1.1 target at five corners). The restart's peak stands in ``signoff/pending`` beside the restart overshoot, which has the same cause ("Clock driver", section "Restart overshoot").
+     - The gating and restart benches print gating.inner_peak_frac (at most 1.043·VDD, met) and restart.inner_peak_frac (1.049 to 1.235·VDD, over the 1.1 target at five corners). The restart's peak stands in ``signoff/pending`` beside the restart overshoot, which has the same cause ("Clock driver", section "Restart overshoot").
    * - DR-13
      - A light grid model (0.05 Ω, 100 pH) against 50 pF of C_F lifted the load to 1.109·VDD at fast_cold, while 0.1 Ω gave 1.049·VDD. The overshoot margin therefore depends on the grid model.
      - medium
@@ -120,7 +120,7 @@ The second reading gave no severities. Those below follow the scale of the first
      - With 8 nH, L_F carries about 19 mA into clk just after clk rises (1.2 V × 500 ps / (4 × 8 nH)). If park cuts the pulse there, Mp1 turns off while Mn1 waits for a bypass, because Mp3's gate is the high clk, and clk climbs about 6 mV/ps into 3 pF, past 1.1·VDD in about 20 ps. A restart bench that stops at a harmless phase still passes.
      - high
      - The restart bench sweeps every allowed stop phase and several stop lengths, from the shortest allowed, and prints the highest load voltage from stop rising to steady clocking. The port table states the minimum stop length.
-     - The restart bench at every corner holds stops of one period at both ends of the window, one of four periods and one from an operating point with ``stop`` high, and ``make sweep`` restarts at every allowed phase after stops of 1, 2, 4 and 16 periods; both print the highest load voltage. The shortest stop (one period) is in the port table. overshoot_restart is missed at every corner (1.112 to 1.170·VDD), so the row stays in ``signoff/pending`` as review:restart_stop_phases beside overshoot_restart.
+     - The restart bench at every corner holds stops of one period at both ends of the window, one of four periods and one from an operating point with ``stop`` high, and ``make sweep`` restarts at every allowed phase after stops of 1, 2, 4 and 16 periods; both print the highest load voltage. The shortest stop (one period) is in the port table. overshoot_restart is missed at every corner (1.135 to 1.170·VDD), so the row stays in ``signoff/pending`` as review:restart_stop_phases beside overshoot_restart.
 
 Review of the driver stage
 --------------------------
@@ -188,7 +188,7 @@ released). Only a fault shown with a failing case is entered.
      - Released at phase 0.0 of clk_in after 5 ns of stop, the load reaches 1.150·VDD at fast_cold and 1.123·VDD at fast_hot, past the 1.1·VDD of overshoot_restart, and vg reaches 1.164·VDD. Released at phase 0.2 the load reaches 1.183·VDD. Mph, Mns and park are released together from one stop buffer, so the chain restarts on a rising vg with 30 pF of C_G, and the first L_F current (61 to 76 mA, against 29 mA in steady state) is pushed back into vg.
      - high
      - The planned sense on vg holds park and Mns until vg is back near vdd and releases them after a bounded delay, and the restart bench holds the fast corners in its fixed list. A slower header turn-on follows if the overshoot remains.
-     - The restart bench at every corner (overshoot_restart and inner_peak_restart). With the sense on ``vg`` built, the load still reaches 1.112 to 1.170·VDD and ``vg`` 1.233·VDD, because L_F's current grows from the moment ``vg`` is up until ``int`` first falls. "Clock driver", section "Restart overshoot", records the six attempts, and overshoot_restart stays in ``signoff/pending`` with those figures.
+     - The restart bench at every corner (overshoot_restart and inner_peak_restart). With the sense on ``vg`` built, the load still reaches 1.135 to 1.170·VDD and ``vg`` 1.235·VDD, because L_F's current grows from the moment ``vg`` is up until ``int`` first falls. "Clock driver", section "Restart overshoot", records the six attempts, and overshoot_restart stays in ``signoff/pending`` with those figures.
 
 The same reading found nothing for crowbar current between Mp1 and Mn1 (at most 0.25 pC
 per cycle, at fast_hot, 2 to 4 % of Mn1's charge), steady overshoot (1.026·VDD at the load,
