@@ -9,12 +9,9 @@ average over the last period of its run. powerup_pulses counts every stretch of 
 in the power-up runs, with VDD the supply's final value.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from . import waveform as wave
+from . import post, waveform as wave
 from .gating import missing_vectors
 from .reader import ReadError, read_settings, read_table
 
@@ -59,21 +56,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.contract")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("contract: no run folder; give --dir or set $SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(Path(args.dir))
-        lines = [f"{name} = {wave.rounded(value, 6)}" for name, value in values.items()]
-    except (ReadError, wave.WaveformError) as error:
-        print(f"contract: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post.run("contract", lambda folder: (figures(folder), None), argv)
 
 
 if __name__ == "__main__":

@@ -8,12 +8,9 @@ window_periods from the 50 % point of stop. The worst phase of each figure is pr
 every phase's figures go to gating_phases.csv.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from . import waveform as wave
+from . import post, waveform as wave
 from .reader import ReadError, read_settings, read_table
 
 SETTINGS = ("period", "phases", "window_periods", "tail", "inverting")
@@ -130,23 +127,11 @@ def write_cases(path, cases):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.gating")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("gating: no run folder; give --dir or set $SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(args.dir)
-    try:
+    def compute(folder):
         phases, values = figures(folder)
-        lines = [f"{name} = {wave.rounded(value, 6)}" for name, value in values.items()]
-    except (ReadError, wave.WaveformError) as error:
-        print(f"gating: {error}", file=sys.stderr)
-        return 1
-    write_cases(folder / "gating_phases.csv", phases)
-    print("\n".join(lines))
-    return 0
+        return values, lambda: write_cases(folder / "gating_phases.csv", phases)
+
+    return post.run("gating", compute, argv)
 
 
 if __name__ == "__main__":

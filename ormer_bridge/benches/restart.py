@@ -9,12 +9,9 @@ several periods of clocking after the release. The worst case of each figure is 
 false_pulses is the sum over the cases, and every case's figures go to restart_cases.csv.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from . import waveform as wave
+from . import post, waveform as wave
 from .gating import (VECTORS, inner_peak, latency_before, missing_vectors, phase_of,
                      write_cases)
 from .reader import ReadError, read_settings, read_table
@@ -93,23 +90,11 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.restart")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("restart: no run folder; give --dir or set $SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(args.dir)
-    try:
+    def compute(folder):
         cases, values = figures(folder)
-        lines = [f"{name} = {wave.rounded(value, 6)}" for name, value in values.items()]
-    except (ReadError, wave.WaveformError) as error:
-        print(f"restart: {error}", file=sys.stderr)
-        return 1
-    write_cases(folder / "restart_cases.csv", cases)
-    print("\n".join(lines))
-    return 0
+        return values, lambda: write_cases(folder / "restart_cases.csv", cases)
+
+    return post.run("restart", compute, argv)
 
 
 if __name__ == "__main__":

@@ -9,14 +9,12 @@ reference and the matched chain at each frequency, and hand_ratio is equation (1
 first frequency over the reference chain's simulated power there.
 """
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 from ..models import hand
-from . import waveform as wave
+from . import post, waveform as wave
 from .reader import ReadError, read_table, read_values
 
 CIRCUITS = ("driver", "reference", "matched")
@@ -79,27 +77,16 @@ def figures(folder, settings):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.saving")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("saving: no run folder; give --dir or set $SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    path = Path(args.dir, "saving.settings")
-    try:
+    def compute(folder):
+        path = folder / "saving.settings"
         if not path.is_file():
             raise ReadError(f"{path} does not exist")
         text = path.read_text(errors="replace")
         names = [match.lower() for match in re.findall(r"(?m)^\s*(period_\w+)\s*=", text)]
         settings = read_values(text, [*SETTINGS, *names], str(path))
-        values = figures(args.dir, settings)
-        lines = [f"{name} = {wave.rounded(value, 6)}" for name, value in values.items()]
-    except (ReadError, wave.WaveformError, hand.HandModelError) as error:
-        print(f"saving: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return figures(str(folder), settings), None
+
+    return post.run("saving", compute, argv, errors=(hand.HandModelError,))
 
 
 if __name__ == "__main__":

@@ -7,12 +7,9 @@ over the last measured periods at the load's clk pin, which is the far sink's in
 the schematic, and printed as 'name = number'.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from . import waveform as wave
+from . import post, waveform as wave
 from .reader import ReadError, read_settings, read_table
 
 SETTINGS = ("period", "measured_periods", "inverting")
@@ -55,23 +52,11 @@ def figures(data, settings):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ormer_bridge.benches.steady")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("steady: no run folder; give --dir or set $SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(args.dir)
-    try:
+    def compute(folder):
         settings = read_settings(folder / "steady.settings", SETTINGS)
-        values = figures(read_table(folder / "steady.dat"), settings)
-        lines = [f"{name} = {wave.rounded(value, 6)}" for name, value in values.items()]
-    except (ReadError, wave.WaveformError) as error:
-        print(f"steady: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return figures(read_table(folder / "steady.dat"), settings), None
+
+    return post.run("steady", compute, argv)
 
 
 if __name__ == "__main__":

@@ -63,16 +63,8 @@ def figures(data, settings):
     low = 0.2 * vdd
     crossings = [(moment, sense) for moment, sense in wave.crossings(time, clk, low)
                  if moment >= start]
-    if wave.sample(time, clk, end) > low:
-        settle = end - start
-    elif crossings:
-        settle = crossings[-1][0] - start
-    else:
-        settle = 0.0
-    downs = [moment for moment, sense in crossings if sense < 0]
-    first_low = downs[0] if downs else (start if wave.sample(time, clk, start) < low else None)
-    recrossings = 0 if first_low is None else sum(
-        1 for moment, _ in wave.crossings(time, clk, vdd / 2) if moment > first_low)
+    settle = wave.settle_time(time, clk, low, start, end)
+    recrossings = wave.recrossings(time, clk, low, vdd / 2, start, end)
     # The bump is the highest clk once the gated rail has fallen below 0.8 VDD, which is
     # what Mns holds down while C_G empties through L_F. A runt pulse that the park latch
     # lets through comes earlier, while the chain still runs on vg, and is left to the
