@@ -12,7 +12,7 @@ DESIGN_SG13G2 = design/sg13g2/primitives.toml
 DESIGN_DRIVER = design/sg13g2/clock_driver.toml
 CONFIGS = primitives clock_driver oscillator primitives_sky130 clock_driver_sky130 oscillator_sky130
 
-.PHONY: all venv layout netlists models extract rings extract_load load benches crossings sweep signoff study test clean
+.PHONY: all venv layout netlists models extract rings extract_load load benches crossings sweep restart_study signoff study test clean
 
 all: layout netlists load benches signoff
 
@@ -95,6 +95,16 @@ SWEEP_JOBS ?= 2
 sweep: benches
 	$(PYTHON) -m ormer_bridge.studies.stop_sweep --design $(DESIGN_DRIVER) --out build/sweep \
 	  --jobs $(SWEEP_JOBS) $(if $(SWEEP_PATCH),--patch $(SWEEP_PATCH))
+
+# Outside CI: the restart directions of doc/clock_driver.rst (Restart overshoot), each a
+# patch of the design file, with the steady bench and make sweep's restart cases at every
+# corner; writes doc/clock_driver_restart.rst. About 150 ngspice runs.
+RESTART_PATCHES = $(sort $(wildcard design/sg13g2/restart/*.patch))
+
+restart_study: benches
+	$(PYTHON) -m ormer_bridge.studies.restart_directions --design $(DESIGN_DRIVER) \
+	  --out build/restart_directions --doc doc --jobs $(SWEEP_JOBS) \
+	  $(addprefix --patch ,$(RESTART_PATCHES))
 
 # The K and helper study (not run in CI): about 400 ngspice runs, STUDY_JOBS at a time, into
 # build/study, with its tables and plot in doc/. The supply sweep then runs at the sizes of

@@ -119,9 +119,8 @@ through Mp1 back into ``vg`` and C_G, which peak at 1.05 to 1.23·VDD (inner_pea
 
 Removing the wait would need ``ready`` within about a quarter period of Mph turning on at
 every corner, while at slow_hot ``vg`` alone takes 260 ps to reach 0.9·VDD after Mph's gate.
-In the ZVS arrangement leg 2 could hold ``int`` low while parked, because ``int`` does not drive
-leg 1 there, and L_F would carry nothing until release; the simplified arrangement has no
-such node. The recorded attempts, each on the schematic at the study's sizes:
+The first six attempts below changed the timing of the wake and the release, and none
+changed the parked state:
 
 ======================================================  ============================  =======================
 Attempt                                                 Worst load peak               False or partial pulses
@@ -130,15 +129,85 @@ Mph, Mns and park from one stop buffer (review SA-1)    1.150 (fast_cold)       
 Header woken at ``clk_in``'s rise, sense of ``vg``,     1.156 typical, 1.206 after a  1 to 3 at 16 periods
 ready straight into the park latch                      16-period stop (fast_cold)
 Same, release gate upsized, Mph's gate slowed           1.175 (fast_hot)              1 to 3
-Small soft header from wake, Mph at ready               1.153 (fast_cold), and no         runts
+Small soft header from wake, Mph at ready               1.153 (fast_cold), and no     runts
                                                         restart at slow_hot
 Mns released only while ``clk_in`` is low               1.227 (fast_cold)             narrow first pulse
 Design file (ready through a latch open while           1.170 (typical)               0 to 4 per corner
 ``clk_in`` is low), sign-off run
 ======================================================  ============================  =======================
 
-The first five rows are hand probes of the restart (``build/probe``, not kept). The rows stay
-in ``signoff/pending`` with these figures.
+The first five rows are hand probes of the restart (``build/probe``, not kept).
+
+Two further directions were then built into the generator, each selected from the design
+file, and compared at every corner with the steady bench and every restart case of
+``make sweep`` (8 phases by 5 stop lengths, 40 cases per corner). Both are patches of the
+design file in ``design/sg13g2/restart/``, and ``make restart_study`` gives the table
+below.
+
+**Release at wake** (``release_on = "wake"``, direction B). Park is released at the same
+rising edge of ``clk_in`` that wakes Mph, without the sense of ``vg``, so ``vg`` rises only
+during the half period before the first rise and L_F's ramp is shorter. The ramp then
+depends on how fast ``vg`` rises, which differs by a factor of two over the corners. At
+typical the load peaks at 1.053·VDD, but at the fast corners ``vg`` is up early and the
+peak reaches 1.216·VDD (fast_cold), and five corners still count false or partial pulses.
+
+**Hold** (``restart = "hold"``, direction A). From the fall of ``stop`` while parked until
+a short delay after the release, S1 (now NOR(p, hold)) holds ``a`` high, so leg 2 holds
+``int`` low while Mns holds ``clk`` low, and L_F carries nothing while ``vg`` comes up. The
+delay shortens the first high phase of ``int``, so that the first rise starts near the
+steady current. Mp1 can no longer take its gate from ``int``, because a low ``int`` would
+turn it on against Mns, so it gets a node of its own, ``gp``:
+
+- an NMOS pass from ``int`` pulls ``gp`` down with ``int``, which L_F's current pulls down
+  ahead of leg 2;
+- an NMOS on ``a`` with a wide footer helps it, and a PMOS on ``a`` pulls ``gp`` up;
+- while ``hold`` is set the pass and the footer are off and a 10 um PMOS holds ``gp`` at
+  ``vg``;
+- the pass opens again only once ``hold`` has fallen and ``int`` has risen after it (a latch
+  of two NOR gates, reset by ``hold``), so ``gp`` cannot dip while ``a`` is still high.
+
+Hand probes of three earlier forms of ``gp``'s driver (a NOR and inverter fork from S1, a
+transmission gate from ``int``, and a NAND from ``a`` with a footer) gave rise times of 55
+to 114 ps at slow_hot, because ``gp`` then lagged ``int`` by 40 to 80 ps. The pass from ``int``
+keeps ``gp`` in step with ``int``'s fast fall. Two sizings of this form were run:
+
+- with the chain at the design's sizes (``a_hold_chain_as_designed``), to measure what the
+  override alone costs;
+- with the front of the chain larger (park gate 12/46, S1 50/150, S2 200/460 um) and Mph at
+  2800 um for the header drop at the higher current (``a_hold``).
+
+.. include:: clock_driver_restart.rst
+
+The hold removes the restart overshoot. With ``a_hold`` the load peaks at 1.032 to
+1.073·VDD at five corners and 0.986·VDD at slow_hot, and those five corners have no false
+pulse in any of the 40 cases. The override alone costs 17.4 ps of rise at slow_hot (64.7
+against 47.3 ps), 9.3 mV of header drop there (26.6 mV, over the 25 mV row) and 34 % of
+power at typical (30.9 against 23.0 mW). The cost is structural: Mp1's gate is about two
+thirds of the gate width on ``int``, and in the simplified arrangement L_F's current moves
+that charge on every edge, so once the gate leaves ``int`` its own driver must supply the
+charge, and the chain in front of it must be larger for ``gp`` to fall with ``int``. With
+that chain (``a_hold``) every steady row is met at every corner (rise 47.0 ps at slow_hot,
+header drop 24.6 mV), at 52 % more power at typical (35.0 against 23.0 mW).
+
+``a_hold`` still fails at slow_hot. After the release one or two clock pulses peak at 0.79
+to 0.80·VDD, which count as partial pulses (10 in 9 of the 40 cases), and the first full
+edge comes 9 to 10 periods after stop falls, so in 20 cases the clock is not back in step
+over the bench's last four periods (36 late edges). At that corner the release path needs
+about a period more than elsewhere: ``ready`` reaches the park latch late in the half period
+in which the latch is open, ``park`` falls only partly before it closes, and the hold's
+delay then lets ``int`` rise late in the next half period, so the first rises carry little
+current. Hand probes of the fixes did not close it: a larger park latch loads ``clk_in``
+and slowed the steady rise at slow_hot to 52.4 ps, a shorter delay of the pass moved the
+partial pulses to fast_cold, and a larger output stage of the ready latch made ``ready``
+itself later.
+
+The design file therefore keeps the parked state with ``int`` high. The hold is the only
+direction that reaches the restart rows, at the price of half again the driver's power and
+a header drop within 0.4 mV of its row, and it is not yet clean at slow_hot. The rows
+overshoot_restart and false_pulses stay in ``signoff/pending`` with the design file's
+figures, and the hold's figures are written beside them. Closing them would need the hold
+with a release path of its own at slow_hot and the power cost accepted against the stretch
+rows.
 
 Ports
 -----

@@ -188,7 +188,7 @@ released). Only a fault shown with a failing case is entered.
      - Released at phase 0.0 of clk_in after 5 ns of stop, the load reaches 1.150·VDD at fast_cold and 1.123·VDD at fast_hot, past the 1.1·VDD of overshoot_restart, and vg reaches 1.164·VDD. Released at phase 0.2 the load reaches 1.183·VDD. Mph, Mns and park are released together from one stop buffer, so the chain restarts on a rising vg with 30 pF of C_G, and the first L_F current (61 to 76 mA, against 29 mA in steady state) is pushed back into vg.
      - high
      - The planned sense on vg holds park and Mns until vg is back near vdd and releases them after a bounded delay, and the restart bench holds the fast corners in its fixed list. A slower header turn-on follows if the overshoot remains.
-     - The restart bench at every corner (overshoot_restart and inner_peak_restart). With the sense on ``vg`` built, the load still reaches 1.135 to 1.170·VDD and ``vg`` 1.235·VDD, because L_F's current grows from the moment ``vg`` is up until ``int`` first falls. "Clock driver", section "Restart overshoot", records the six attempts, and overshoot_restart stays in ``signoff/pending`` with those figures.
+     - The restart bench at every corner (overshoot_restart and inner_peak_restart). With the sense on ``vg`` built, the load still reaches 1.135 to 1.170·VDD and ``vg`` 1.235·VDD, because L_F's current grows from the moment ``vg`` is up until ``int`` first falls. "Clock driver", section "Restart overshoot", records six attempts on the wake and the release and three on the parked state. The hold of direction A, with ``int`` and ``clk`` both low while ``vg`` comes up, meets the peak at every corner (``make restart_study``) but still gives partial pulses at slow_hot and costs 52 % of power at typical, so the design file keeps the ramp and overshoot_restart stays in ``signoff/pending`` with its figures.
 
 The same reading found nothing for crowbar current between Mp1 and Mn1 (at most 0.25 pC
 per cycle, at fast_hot, 2 to 4 % of Mn1's charge), steady overshoot (1.026·VDD at the load,

@@ -114,8 +114,15 @@ def spiral_parameters(design):
     return {key: f"{value:g}" for key, value in deck_parameters(spiral_geometry_of(design)).items()}
 
 
+# How the chain waits for vg on a restart. "ramp": parked with int high, so L_F's current
+# grows from the moment vg is up until the first rise; "hold": int and clk are both held
+# low from stop's fall until a fixed delay after the release, and Mp1 takes its gate from
+# int through a pass that opens only after the hold (doc/clock_driver.rst, Restart
+# overshoot). "ready" or "wake": what park waits for after stop falls.
+RESTARTS = ("ramp", "hold")
 STAGES = {"header_driver": 3, "shorting_driver": 4, "discharge_driver": 2}
 SENSE = {"diode": "pmos", "sink": "nmos", "sense": "pmos", "load": "nmos"}
+LEG1_GATE = {"pass": "nmos", "pull_down": "nmos", "footer": "nmos", "pull_up": "pmos", "hold": "pmos"}
 DETECT = {"detect": "nmos", "pull_up": "pmos", "clamp": "nmos"}
 
 
@@ -139,6 +146,34 @@ def gating_logic(design, gating):
             raise SizeError(f"driver.gating.{key} must list {count} [nmos, pmos] stages")
         sizes[key] = [pair(design, stage, f"driver.gating.{key}[{index}]")
                       for index, stage in enumerate(stages)]
+    release_on = gating.get("release_on", "ready")
+    if release_on not in ("ready", "wake"):
+        raise DesignError(f"driver.gating.release_on '{release_on}' is not ready or wake")
+    sizes["release_on"] = release_on
+    restart = gating.get("restart", "ramp")
+    if restart not in RESTARTS:
+        raise DesignError(f"driver.gating.restart '{restart}' is not one of {', '.join(RESTARTS)}")
+    sizes["restart"] = restart
+    arrangement = design["cells"].get("clock_driver", {}).get("arrangement", "zvs")
+    if restart == "hold" and arrangement != "simplified":
+        raise DesignError("driver.gating.restart 'hold' gives Mp1 a gate of its own, which "
+                          "only the simplified arrangement lacks")
+    if restart == "hold":
+        sizes["s1_hold"] = pair(design, gating.get("s1_hold"), "driver.gating.s1_hold")
+        stages = gating.get("pass_driver")
+        if not isinstance(stages, list) or len(stages) != 3:
+            raise SizeError("driver.gating.pass_driver must list 3 [nmos, pmos] stages")
+        sizes["pass_driver"] = [pair(design, stage, f"driver.gating.pass_driver[{index}]")
+                                for index, stage in enumerate(stages)]
+        for key in ("hold_driver", "hold_delay"):
+            stages = gating.get(key)
+            if not isinstance(stages, list) or not stages or len(stages) % 2:
+                raise SizeError(f"driver.gating.{key} must list an even number of "
+                                f"[nmos, pmos] stages")
+            sizes[key] = [pair(design, stage, f"driver.gating.{key}[{index}]")
+                          for index, stage in enumerate(stages)]
+        sizes["leg1_gate"] = sized_table(design, gating.get("leg1_gate"), LEG1_GATE,
+                                         "driver.gating.leg1_gate")
     sizes["discharge"] = fet(design, "nmos", gating.get("discharge"), "driver.gating.discharge")
     sizes["sense"] = sized_table(design, gating.get("sense"), SENSE, "driver.gating.sense")
     sizes["power_detect"] = sized_table(design, gating.get("power_detect"), DETECT,

@@ -60,7 +60,10 @@ crossings that sign-off does not run) and `make sweep` (every stop phase and res
 at every corner, about 340 runs, which sets the fixed lists of the gating and restart
 benches) are run by hand, outside CI. The first two rewrite their tables in `doc/`; the
 sweep writes `build/sweep/design/summary.csv`, and `SWEEP_PATCH=tests/faults/mns_tenth.patch`
-runs a planted fault over the same cases. Outputs go to `build/` (Tcl in
+runs a planted fault over the same cases. `make restart_study` runs the restart directions
+of the driver's document (each a patch of the design file in `design/sg13g2/restart/`) with
+the steady bench and the sweep's restart cases at every corner, and rewrites
+`doc/clock_driver_restart.rst`. Outputs go to `build/` (Tcl in
 `build/tcl`, Magic views in `build/mag`, GDS in `build/gds`, schematics in `build/cells`,
 bench decks in `build/benches`).
 
@@ -94,7 +97,7 @@ kit, or a design file that names it, and the build folder as arguments.
 | `ormer_bridge/studies/` | runs outside sign-off, summarised in `doc/` |
 | `ormer_bridge/templates/` | Jinja2 schematics (`cells/`) and bench decks with `.control` blocks (`benches/`) |
 | `ormer_bridge/spice.py` | reading netlist text: logical lines, and numbers with scale suffixes |
-| `design/sg13g2/` | sizes, one file for each block |
+| `design/sg13g2/` | sizes, one file for each block, and patches of the driver's file for the restart directions (`restart/`) |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | pytest; own inputs in `tests/cases`, fault patches in `tests/faults` |
 
