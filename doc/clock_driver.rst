@@ -154,8 +154,10 @@ peak reaches 1.216·VDD (fast_cold), and five corners still count false or parti
 **Hold** (``restart = "hold"``, direction A). From the fall of ``stop`` while parked until
 a short delay after the release, S1 (now NOR(p, hold)) holds ``a`` high, so leg 2 holds
 ``int`` low while Mns holds ``clk`` low, and L_F carries nothing while ``vg`` comes up. The
-delay shortens the first high phase of ``int``, so that the first rise starts near the
-steady current. Mp1 can no longer take its gate from ``int``, because a low ``int`` would
+delay was meant to shorten the first high phase of ``int``, so that the first rise would
+start near the steady current. In the runs ``hold`` falls while ``clk_in`` is low, so the
+first high phase is a whole half period from zero current and the first pulse is the
+highest of the restart (review RA-4). Mp1 can no longer take its gate from ``int``, because a low ``int`` would
 turn it on against Mns, so it gets a node of its own, ``gp``:
 
 - an NMOS pass from ``int`` pulls ``gp`` down with ``int``, which L_F's current pulls down
@@ -178,6 +180,11 @@ keeps ``gp`` in step with ``int``'s fast fall. Two sizings of this form were run
 
 .. include:: clock_driver_restart.rst
 
+The rows of the design file repeat the sign-off run's figures (47.3 ps of rise at slow_hot,
+1.170·VDD at typical), and its power at typical is within 0.5 % of the saving bench's 22.88
+mW, so the study's benches and sign-off's agree. The false pulses are counted over the 40
+cases, where sign-off runs four.
+
 The hold removes the restart overshoot. With ``a_hold`` the load peaks at 1.032 to
 1.073·VDD at five corners and 0.986·VDD at slow_hot, and those five corners have no false
 pulse in any of the 40 cases. The override alone costs 17.4 ps of rise at slow_hot (64.7
@@ -189,25 +196,35 @@ charge, and the chain in front of it must be larger for ``gp`` to fall with ``in
 that chain (``a_hold``) every steady row is met at every corner (rise 47.0 ps at slow_hot,
 header drop 24.6 mV), at 52 % more power at typical (35.0 against 23.0 mW).
 
-``a_hold`` still fails at slow_hot. After the release one or two clock pulses peak at 0.79
-to 0.80·VDD, which count as partial pulses (10 in 9 of the 40 cases), and the first full
+``a_hold`` still fails three binding rows, false_pulses at slow_hot and two that only the
+review's runs show. At slow_hot, after the release, one or two clock pulses peak at 0.79 to
+0.80·VDD, which count as partial pulses (10 in 9 of the 40 cases), and the first full
 edge comes 9 to 10 periods after stop falls, so in 20 cases the clock is not back in step
 over the bench's last four periods (36 late edges). At that corner the release path needs
 about a period more than elsewhere: ``ready`` reaches the park latch late in the half period
 in which the latch is open, ``park`` falls only partly before it closes, and the hold's
 delay then lets ``int`` rise late in the next half period, so the first rises carry little
 current. Hand probes of the fixes did not close it: a larger park latch loads ``clk_in``
-and slowed the steady rise at slow_hot to 52.4 ps, a shorter delay of the pass moved the
-partial pulses to fast_cold, and a larger output stage of the ready latch made ``ready``
-itself later.
+and slowed the steady rise at slow_hot to 52.4 ps, a shorter fixed delay before the pass opens
+(before the latch replaced it) moved the partial pulses to fast_cold, and a larger output stage of the ready latch made ``ready``
+itself later. The review of the hold ("Design review", RA-1 to RA-13) found the cause of
+the late first edges: the latch that opens ``gp``'s pass sets only on the second high phase
+of ``int`` at slow_hot, so Mp1 stays off for the first two rises. It also found two more
+binding rows that the hold misses and the study does not run. With ``stop`` 120 ps after
+the rise of ``clk_in`` at slow_hot the park latch closes with ``park`` at 0.6 V, Mns stays
+off and ``clk`` recrosses VDD/2 (gating_recross, RA-2). The stopped current at fast_hot is
+51.0 uA against 50 uA, from the larger Mph and the leakage of the hold's wide drivers
+(RA-3).
 
 The design file therefore keeps the parked state with ``int`` high. The hold is the only
-direction that reaches the restart rows, at the price of half again the driver's power and
-a header drop within 0.4 mV of its row, and it is not yet clean at slow_hot. The rows
+direction that brings the restart peak under 1.1·VDD at every corner, but in this sizing it
+trades the restart rows for gating_recross and stopped_current, costs half again the
+driver's power, and leaves 0.4 mV of header drop before extraction. The rows
 overshoot_restart and false_pulses stay in ``signoff/pending`` with the design file's
-figures, and the hold's figures are written beside them. Closing them would need the hold
-with a release path of its own at slow_hot and the power cost accepted against the stretch
-rows.
+figures, and the hold's figures are written beside them. Closing them with the hold would
+need a release of ``hold`` at a fixed phase of ``clk_in`` (RA-4), a faster latch for the pass
+(RA-1), a buffered ``park`` (RA-2), drivers that leak less (RA-3), and the power cost
+accepted against the stretch rows.
 
 Ports
 -----

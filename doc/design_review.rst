@@ -198,3 +198,96 @@ header drop (17.3 mV at slow_hot) or the duty (49.4 to 50.7 %). After stop, int 
 -0.91 V at fast_cold and forward-biases Mn2's drain junction. No limit of the plan bounds
 an inner node from below, so this is not entered as a fault. The mismatch samples were not
 rerun in this reading, and the restart was not run on the earlier ZVS point.
+
+Review of the hold restart
+--------------------------
+
+The hold restart (``restart = "hold"`` in the generator, direction A of "Clock driver",
+section "Restart overshoot") gives the chain a parked state with ``int`` and ``clk`` both low
+and gives Mp1 a gate node of its own. A reading that had no part in it was given the plan's
+driver, stop and specification sections, the template's hold blocks, the size checks and
+the candidate patch ``design/sg13g2/restart/a_hold.patch``, and hunted faults with the
+restart bench at four corners and the gating bench at two, with extra probes. The design
+file does not take the hold, so no fix below is in the signed-off block. The fix column
+says what the hold would need before it could be taken, and the last column what covers
+the case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RA-1
+     - The latch that opens ``gp``'s pass sets only on the second high phase of ``int`` at slow_hot (870 ps after ``int`` first rises), so Mp1 stays off for the first two rises and L_F alone lifts ``clk`` to 0.83 and then 0.79 to 0.80·VDD. A second pulse at 0.793·VDD is a partial pulse (false_pulses). At typical and typical_low the pass opens 50 to 158 ps after ``int`` has fallen.
+     - high
+     - None in the design file. The hold would need the latch set from ``a`` falling or sized for speed (its set gate is a minimum gate with a fan-out of about seven).
+     - ``make restart_study`` (10 partial pulses over 40 cases at slow_hot, ``doc/clock_driver_restart.rst``), and overshoot_restart and false_pulses in ``signoff/pending``.
+   * - RA-2
+     - With ``stop`` 120 ps after the rise of ``clk_in`` at slow_hot the park latch closes with ``park`` at 0.56 to 0.65 V, so Mns stays off and ``clk`` recrosses VDD/2 with a peak of 0.553·VDD (gating_recross). The patch's larger park gate and the hold's gate on ``park`` load the unchanged park latch.
+     - high
+     - None in the design file, whose park gate is unchanged and whose gating sweep has no recrossing. The hold would need a buffered copy of ``park`` for the park gate.
+     - The review's gating run only. ``make restart_study`` runs no gating case, so the hold's gating is not covered by any kept run.
+   * - RA-3
+     - The stopped current of the hold is 51.0 uA at fast_hot against 50 uA: 3.5 uA more from Mph at 2800 um and 6.0 uA from the leakage of the hold's wide drivers on ``vdd``.
+     - high
+     - None in the design file (41.4 uA, sign-off run). The hold would need its drivers sized for their static loads or given longer channels, and Mph kept at 2500 um.
+     - The review's gating run only; the design file's stopped_current is a sign-off row.
+   * - RA-4
+     - ``hold`` falls while ``clk_in`` is low at every corner run, so the delay never shortens the first high phase of ``int``, the first pulse is the highest of the restart (1.069·VDD at fast_cold against 1.030 in steady clocking), and the release costs one period more.
+     - medium
+     - The hold would need its release clocked by ``clk_in`` at a fixed phase. The description in "Clock driver" now says what the delay does in the runs.
+     - ``make restart_study`` (restart peak per corner).
+   * - RA-5
+     - At fast_cold ``hold`` falls within about 10 ps of ``p`` rising, and ``s1`` bumps to 0.195 V. A longer high phase of ``clk_in`` or mismatch could turn that into a runt while Mns is still on.
+     - medium
+     - The clocked release of RA-4 removes the race.
+     - Not covered; no bench varies the input's duty cycle.
+   * - RA-6
+     - ``gp`` is held only by the 10 um PMOS while the pass is shut, and the edges of ``clk`` couple it to 1.22 to 1.29·VDD. The restart and gating benches write only ``vg`` and ``int``, so inner_peak_restart cannot see it.
+     - medium
+     - The hold's benches would need ``gp`` and ``hold_g`` in their waveforms, and RA-1's fix shortens the time ``gp`` floats.
+     - Not covered while the hold is not taken; the design file has no ``gp`` in the simplified arrangement.
+   * - RA-7
+     - Mns waits for ``hold`` through a NOR3 with three 9.2 um PMOS in series, and at slow_hot it clears the first rise by only 100 ps.
+     - medium
+     - The hold would need ``hold``'s PMOS next to the NOR3's output, or wider ones, and a restart run at ss, 1.08 V and -40 C.
+     - Not covered.
+   * - RA-8
+     - The NMOS that pulls ``s1`` low for ``hold`` is 4 um against the 660 um input of S2, so in a one-period stop ``s1`` sits at 0.42 V for about 400 ps and S2 and leg 2 conduct through. No row fails.
+     - medium
+     - The hold would need ``s1_hold``'s NMOS at least as wide as S1's, with a check of that ratio.
+     - Not covered.
+   * - RA-9
+     - ``hold_g`` takes 270 ps to close after ``hold`` rises, and meanwhile the pass ties ``gp`` to ``int`` at -0.64 V, so Mp1 conducts against Mns and ``clk`` rises to 0.12·VDD. Gating still settles.
+     - low
+     - The hold would need the pass closed within one stage of ``hold``.
+     - Not covered.
+   * - RA-10
+     - The hold's steady rows pass with little margin before extraction (header drop 24.6 of 25 mV, rise 47.0 of 50 ps at slow_hot), and about 4 pF of added switched capacitance accounts for its 12 mW.
+     - medium
+     - None in the design file. Recorded in "Clock driver", section "Restart overshoot".
+     - ``make restart_study``.
+   * - RA-11
+     - The size checks let through sizes the template cannot use: more than two stages of ``hold_driver``, and the hold with ``release_on = "wake"``, where ``int`` could rise before ``vg`` is up. The latch's set gate has no size of its own, and no ratio is checked.
+     - low
+     - ``hold_driver`` must now list exactly two stages, and the hold with ``release_on = "wake"`` is refused. The ratio checks and a size for the set gate are not added while the hold is not taken.
+     - ``tests/test_restart_directions.py``.
+   * - RA-12
+     - At slow_hot the first full pulse of the hold comes about nine periods after ``stop`` falls, so the restart bench's ten periods see only one or two full pulses after it, and a fault on a later pulse would be missed.
+     - low
+     - The hold would need a longer window (after_periods) and its latency in the port table.
+     - ``make restart_study`` counts the late edges (36 at slow_hot).
+   * - RA-13
+     - When Mph turns on after a stop at fast_cold, ``vdd`` rings and ``vg`` peaks at 1.226·VDD. This comes from the header and the decaps, which the hold does not change apart from Mph's width.
+     - low
+     - None. The design file's ``vg`` reaches 1.235·VDD at fast_cold on restart for the reason of the restart overshoot, recorded in inner_peak_restart.
+     - inner_peak_restart (stretch) in ``signoff/pending``.
+
+RA-1 to RA-9, RA-12 and RA-13 were shown by the reading's runs, RA-10 rests on the study's
+figures and the netlist, and RA-11 on reading the checks. The reading did not run power-up,
+a frozen ``clk_in``, the steady and saving benches, the fast_hot and typical_high restarts or
+the crossings. Two stops raised again before the restart had finished gave no false pulse.

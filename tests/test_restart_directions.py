@@ -59,7 +59,7 @@ def test_release_at_wake_leaves_the_sense_out_of_rel(tmp_path):
 
 @pytest.mark.parametrize("key, value, error, message", [
     ("hold_delay", [[2.0, 4.6]], SizeError, "even number"),
-    ("hold_driver", [], SizeError, "even number"),
+    ("hold_driver", [[8.0, 18.4]] * 4, SizeError, "2 "),
     ("pass_driver", [[8.0, 36.8], [40.0, 92.0]], SizeError, "3"),
     ("leg1_gate", {"pass": 300.0}, SizeError, "leg1_gate.pull_down"),
     ("s1_hold", [4.0], SizeError, r"\[nmos, pmos\]"),
@@ -77,6 +77,10 @@ def test_hold_in_the_zvs_arrangement_is_refused(tmp_path):
     design = direction("a_hold", tmp_path)
     design["cells"]["clock_driver"]["arrangement"] = "zvs"
     with pytest.raises(DesignError, match="only the simplified"):
+        clock_driver.schematic(design, "clock_driver")
+    design["cells"]["clock_driver"]["arrangement"] = "simplified"
+    design["driver"]["gating"]["release_on"] = "wake"
+    with pytest.raises(DesignError, match="needs release_on 'ready'"):
         clock_driver.schematic(design, "clock_driver")
 
 
@@ -114,3 +118,13 @@ def test_a_patch_of_another_file_fails_the_study(tmp_path, capsys):
                        "--corner", "typical", "--cells", "nowhere"])
     assert code == 1 and "touches Makefile" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_a_run_without_its_waveforms_fails_to_read(tmp_path):
+    from ormer_bridge.benches.reader import ReadError
+
+    (tmp_path / "steady.settings").write_text("period = 5e-10\nmeasured_periods = 4\n")
+    with pytest.raises(ReadError):
+        study.figures("steady", tmp_path)
+    with pytest.raises(ReadError):
+        study.figures("restart", tmp_path)

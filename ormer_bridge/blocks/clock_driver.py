@@ -158,6 +158,9 @@ def gating_logic(design, gating):
     if restart == "hold" and arrangement != "simplified":
         raise DesignError("driver.gating.restart 'hold' gives Mp1 a gate of its own, which "
                           "only the simplified arrangement lacks")
+    if restart == "hold" and release_on == "wake":
+        raise DesignError("driver.gating.restart 'hold' needs release_on 'ready': released "
+                          "at wake, int would rise before vg is up")
     if restart == "hold":
         sizes["s1_hold"] = pair(design, gating.get("s1_hold"), "driver.gating.s1_hold")
         stages = gating.get("pass_driver")
@@ -165,6 +168,9 @@ def gating_logic(design, gating):
             raise SizeError("driver.gating.pass_driver must list 3 [nmos, pmos] stages")
         sizes["pass_driver"] = [pair(design, stage, f"driver.gating.pass_driver[{index}]")
                                 for index, stage in enumerate(stages)]
+        stages = gating.get("hold_driver")
+        if not isinstance(stages, list) or len(stages) != 2:
+            raise SizeError("driver.gating.hold_driver must list 2 [nmos, pmos] stages")
         for key in ("hold_driver", "hold_delay"):
             stages = gating.get(key)
             if not isinstance(stages, list) or not stages or len(stages) % 2:
