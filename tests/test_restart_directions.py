@@ -99,7 +99,8 @@ def test_combine_takes_the_worst_peak_in_both_orders_and_adds_the_pulses(first, 
     row = study.combine(found, ["typical"])["typical"]
     assert row["overshoot_frac"] == 1.13
     assert row["false_pulses"] == 3 and row["tail_edge_errors"] == 1
-    assert row["power_uw"] == pytest.approx(23.0)
+    assert row["power_uw"] == 23000.0
+    assert "23.0" in study.table_text([("design", {"typical": row}, [])], ["typical"], "the study")
 
 
 def test_a_corner_with_a_failed_or_missing_run_gets_no_row():

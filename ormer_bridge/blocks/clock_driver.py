@@ -121,6 +121,7 @@ def spiral_parameters(design):
 # overshoot). "ready" or "wake": what park waits for after stop falls.
 RESTARTS = ("ramp", "hold")
 STAGES = {"header_driver": 3, "shorting_driver": 4, "discharge_driver": 2}
+HOLD_STAGES = {"hold_driver": 2, "pass_driver": 3}
 SENSE = {"diode": "pmos", "sink": "nmos", "sense": "pmos", "load": "nmos"}
 LEG1_GATE = {"pass": "nmos", "pull_down": "nmos", "footer": "nmos", "pull_up": "pmos", "hold": "pmos"}
 DETECT = {"detect": "nmos", "pull_up": "pmos", "clamp": "nmos"}
@@ -135,17 +136,22 @@ def sized_table(design, node, kinds, what):
             for key, kind in kinds.items()}
 
 
+def stage_list(design, gating, key, count):
+    """A list of exactly count [nmos, pmos] stages of the gating table."""
+    stages = gating.get(key)
+    if not isinstance(stages, list) or len(stages) != count:
+        raise SizeError(f"driver.gating.{key} must list {count} [nmos, pmos] stages")
+    return [pair(design, stage, f"driver.gating.{key}[{index}]")
+            for index, stage in enumerate(stages)]
+
+
 def gating_logic(design, gating):
     """Sizes of the stop and restart logic: latches, gates, drivers of Mph and Mns, the sense
     of vg and the detector of a low vg."""
     sizes = {key: pair(design, gating.get(key), f"driver.gating.{key}")
              for key in ("logic", "keeper", "clock_inverter", "park_latch", "release")}
     for key, count in STAGES.items():
-        stages = gating.get(key)
-        if not isinstance(stages, list) or len(stages) != count:
-            raise SizeError(f"driver.gating.{key} must list {count} [nmos, pmos] stages")
-        sizes[key] = [pair(design, stage, f"driver.gating.{key}[{index}]")
-                      for index, stage in enumerate(stages)]
+        sizes[key] = stage_list(design, gating, key, count)
     release_on = gating.get("release_on", "ready")
     if release_on not in ("ready", "wake"):
         raise DesignError(f"driver.gating.release_on '{release_on}' is not ready or wake")
@@ -163,21 +169,13 @@ def gating_logic(design, gating):
                           "at wake, int would rise before vg is up")
     if restart == "hold":
         sizes["s1_hold"] = pair(design, gating.get("s1_hold"), "driver.gating.s1_hold")
-        stages = gating.get("pass_driver")
-        if not isinstance(stages, list) or len(stages) != 3:
-            raise SizeError("driver.gating.pass_driver must list 3 [nmos, pmos] stages")
-        sizes["pass_driver"] = [pair(design, stage, f"driver.gating.pass_driver[{index}]")
-                                for index, stage in enumerate(stages)]
-        stages = gating.get("hold_driver")
-        if not isinstance(stages, list) or len(stages) != 2:
-            raise SizeError("driver.gating.hold_driver must list 2 [nmos, pmos] stages")
-        for key in ("hold_driver", "hold_delay"):
-            stages = gating.get(key)
-            if not isinstance(stages, list) or not stages or len(stages) % 2:
-                raise SizeError(f"driver.gating.{key} must list an even number of "
-                                f"[nmos, pmos] stages")
-            sizes[key] = [pair(design, stage, f"driver.gating.{key}[{index}]")
-                          for index, stage in enumerate(stages)]
+        for key, count in HOLD_STAGES.items():
+            sizes[key] = stage_list(design, gating, key, count)
+        delay = gating.get("hold_delay")
+        if not isinstance(delay, list) or not delay or len(delay) % 2:
+            raise SizeError("driver.gating.hold_delay must list an even number of "
+                            "[nmos, pmos] stages")
+        sizes["hold_delay"] = stage_list(design, gating, "hold_delay", len(delay))
         sizes["leg1_gate"] = sized_table(design, gating.get("leg1_gate"), LEG1_GATE,
                                          "driver.gating.leg1_gate")
     sizes["discharge"] = fet(design, "nmos", gating.get("discharge"), "driver.gating.discharge")

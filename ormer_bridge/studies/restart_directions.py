@@ -26,39 +26,34 @@ from ..benches import decks, restart, steady
 from ..benches.reader import ReadError, read_settings, read_table
 from ..benches.runner import BenchError, corners, run
 from ..benches.waveform import WaveformError
-from ..blocks import clock_driver
 from ..design import DesignError, load_design
 from ..kits import KitError
 from ..layout.cell import SizeError
-from .stop_sweep import patched, sweep_lists
+from .stop_sweep import patched, restart_decks, sweep_lists, write_cells
 
 COMMAND = "python3 -m ormer_bridge.studies.restart_directions"
 DESIGN = "design/sg13g2/clock_driver.toml"
-# figures of each corner: (name, bench, figure, how the cases are combined, format)
-COLUMNS = (("rise ps", "steady", "rise_ps", None, ".1f"),
-           ("header mV", "steady", "header_drop_mv", None, ".1f"),
-           ("power mW", "steady", "power_uw", None, ".1f"),
-           ("restart peak", "restart", "overshoot_frac", max, ".3f"),
-           ("false pulses", "restart", "false_pulses", sum, ".0f"),
-           ("late edges", "restart", "tail_edge_errors", sum, ".0f"))
+# figures of each corner: (heading, bench, figure, how the cases are combined, scale to
+# the heading's unit, format)
+COLUMNS = (("rise ps", "steady", "rise_ps", None, 1, ".1f"),
+           ("header mV", "steady", "header_drop_mv", None, 1, ".1f"),
+           ("power mW", "steady", "power_uw", None, 1e-3, ".1f"),
+           ("restart peak", "restart", "overshoot_frac", max, 1, ".3f"),
+           ("false pulses", "restart", "false_pulses", sum, 1, ".0f"),
+           ("late edges", "restart", "tail_edge_errors", sum, 1, ".0f"))
 
 
 def render(design, folder, cells):
     """The cells, L_F's model, the steady deck and the restart decks of the sweep's cases
     under folder; returns {deck name: bench}."""
-    if clock_driver.main([str(design["path"]), str(folder)]) != 0:
-        raise DesignError("the driver's cells could not be written")
-    shutil.copy(Path(cells, "sink_load.spice"), folder / "cells" / "sink_load.spice")
-    lists = sweep_lists(design)
+    write_cells(design, folder, cells)
+    texts = {"steady": ("steady", decks.steady_deck(design)),
+             **restart_decks(design, sweep_lists(design))}
     benches = folder / "benches"
     benches.mkdir(parents=True, exist_ok=True)
-    (benches / "steady.sp").write_text(decks.steady_deck(design))
-    chosen = {"steady": "steady"}
-    for length in lists["restart_lengths"]:
-        cases = [[phase, length] for phase in lists["restart_phases"]]
-        (benches / f"restart_{length}.sp").write_text(decks.restart_deck(design, cases=cases))
-        chosen[f"restart_{length}"] = "restart"
-    return chosen
+    for name, (_, text) in texts.items():
+        (benches / f"{name}.sp").write_text(text)
+    return {name: bench for name, (bench, _) in texts.items()}
 
 
 def figures(bench, folder):
@@ -80,14 +75,9 @@ def combine(found, names):
         cases = [case for deck, value in runs.items() if deck != "steady" for case in value]
         if "steady" not in runs or not cases:
             continue
-        row = {}
-        for _, bench, figure, pick, _ in COLUMNS:
-            if bench == "steady":
-                row[figure] = runs["steady"][figure]
-            else:
-                row[figure] = pick(case[figure] for case in cases)
-        row["power_uw"] = row["power_uw"] / 1000
-        table[corner] = row
+        table[corner] = {figure: runs["steady"][figure] if bench == "steady"
+                         else pick(case[figure] for case in cases)
+                         for _, bench, figure, pick, _, _ in COLUMNS}
     return table
 
 
@@ -124,21 +114,21 @@ def direction(design_path, patch, out, limits, jobs, names, cells):
     rows = combine(found, names)
     with (folder / "summary.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", *(figure for _, _, figure, _, _ in COLUMNS)])
+        writer.writerow(["corner", *(figure for _, _, figure, _, _, _ in COLUMNS)])
         for corner, row in rows.items():
-            writer.writerow([corner, *(row[figure] for _, _, figure, _, _ in COLUMNS)])
+            writer.writerow([corner, *(row[figure] for _, _, figure, _, _, _ in COLUMNS)])
     return name, rows, failures
 
 
 def table_text(results, names, command):
     """The generated rst table: one block of rows for each direction."""
-    heads = ["Direction", "Corner", *(head for head, _, _, _, _ in COLUMNS)]
+    heads = ["Direction", "Corner", *(head for head, *_ in COLUMNS)]
     lines = []
     for name, rows, _ in results:
         for corner in names:
             row = rows.get(corner)
-            values = [format(row[figure], fmt) if row else "no result"
-                      for _, _, figure, _, fmt in COLUMNS]
+            values = [format(row[figure] * scale, fmt) if row else "no result"
+                      for _, _, figure, _, scale, fmt in COLUMNS]
             lines.append([name, corner, *values])
     widths = [max(len(str(cell)) for cell in column) for column in zip(heads, *lines)]
     rule = "  ".join("=" * width for width in widths)

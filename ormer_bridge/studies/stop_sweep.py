@@ -79,6 +79,15 @@ def patched(design_path, patch, folder):
     return target
 
 
+def restart_decks(design, lists):
+    """{deck name: ("restart", text)}, one deck of every restart phase for each length."""
+    texts = {}
+    for length in lists["restart_lengths"]:
+        cases = [[phase, length] for phase in lists["restart_phases"]]
+        texts[f"restart_{length}"] = ("restart", decks.restart_deck(design, cases=cases))
+    return texts
+
+
 def decks_of(design, lists, baseline):
     """{deck name: (bench whose figures it gives, text)}."""
     texts = {"gating": ("gating", decks.gating_deck(design, phases=lists["gating_phases"])),
@@ -86,17 +95,19 @@ def decks_of(design, lists, baseline):
     if baseline:
         texts["tail"] = ("tail", decks.gating_deck(design, phases=lists["gating_phases"][:1],
                                                    tail=lists["tail"]))
-    for length in lists["restart_lengths"]:
-        cases = [[phase, length] for phase in lists["restart_phases"]]
-        texts[f"restart_{length}"] = ("restart", decks.restart_deck(design, cases=cases))
-    return texts
+    return {**texts, **restart_decks(design, lists)}
+
+
+def write_cells(design, folder, cells):
+    """The driver's cells and L_F's model under folder, beside a copy of the load's."""
+    if clock_driver.main([str(design["path"]), str(folder)]) != 0:
+        raise DesignError("the driver's cells could not be written")
+    shutil.copy(Path(cells, "sink_load.spice"), folder / "cells" / "sink_load.spice")
 
 
 def render(design, folder, lists, cells, baseline):
     """The cells, L_F's model and the sweep's decks under folder: {deck name: bench}."""
-    if clock_driver.main([str(design["path"]), str(folder)]) != 0:
-        raise DesignError("the driver's cells could not be written")
-    shutil.copy(Path(cells, "sink_load.spice"), folder / "cells" / "sink_load.spice")
+    write_cells(design, folder, cells)
     benches = folder / "benches"
     benches.mkdir(parents=True, exist_ok=True)
     chosen = {}
