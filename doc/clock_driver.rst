@@ -232,12 +232,30 @@ Ports
 ======  =========  ===========================================================================
 Port    Direction  Description
 ======  =========  ===========================================================================
-clk_in  input      clock from the gater, full swing; ``clk`` is its complement
-stop    input      high stops the clock: chain parked, header off, Mns on; high at power-up
+clk_in  input      clock from the gater, full swing; ``clk`` is its complement; 96.8 um of
+                   gate, about 167 fF; the rows hold with ``clk_in`` from an 8 / 18.4 um
+                   inverter, as in every bench
+stop    input      high stops the clock: chain parked, header off, Mns on; high at power-up;
+                   79.4 um of gate, about 137 fF
 clk     output     clock node, to the load's mesh
 vdd     supply     1.2 V grid, carries C_F
 vss     supply     ground and substrate
 ======  =========  ===========================================================================
+
+The capacitances are the gate widths on each pin times 1.723 fF/um, the input charge per
+cycle of a switching inverter at typical (section "Reference chains"). On ``clk_in`` they are
+the clock inverter of the latches (8 / 18.4 um), the park gate's pair (5 / 23 um) and the clock
+devices of the park, wake and ready latches. On ``stop`` they are the first stage of the stop
+buffer (4 / 9.2 um), one input of the release NOR3 (12 / 27.6 um), the ready gate (2 / 4.6 um)
+and the 20 um clamp on ``clk``, whose drain swings with ``clk``, so that share is only a rough
+figure.
+
+The bench's 8 / 18.4 um inverter is itself driven by a 2 / 4.6 um one from an ideal pulse, and
+``clk_in``'s edges at the pin take 53 to 119 ps (10 to 90 %) over the six corners. A weaker
+gater misses the rows. From the 2 / 4.6 um inverter alone the edges at the pin take 225 to 230
+ps at typical. At slow_hot ``clk_in`` then swings only between 0.22 and 0.83·VDD, and the
+steady bench counts 2 edge errors at a duty of 56.4 % (hand probes of the steady bench at the
+present sizes, not kept).
 
 ``stop`` has a timing contract with ``clk_in``, which the release-2 gater keeps:
 
@@ -249,6 +267,9 @@ when ``stop`` may change       while ``clk_in`` is high, from its rising edge un
 setup of ``stop`` to the       130 ps at 2 GHz (``stop`` changes within 120 ps after ``clk_in``
 falling edge of ``clk_in``     rises); ``make sweep`` let a pulse through from 160 ps after the
                                rise at slow_hot, 180 ps at typical_low and 200 ps elsewhere
+edge of ``stop``               30 ps (0 to 100 %) at the driver's pin, as in every bench; the
+                               times of this table are taken at VDD/2 at the pins; a much
+                               slower edge fails late in the window (below)
 shortest stop                  one period, so that ``stop`` is high at a rising edge of
                                ``clk_in`` and the header sleeps; the restart bench's shortest
                                case
@@ -256,6 +277,19 @@ shortest stop                  one period, so that ``stop`` is high at a rising 
 static                         one high phase of ``clk_in`` before it stops, and stays high at
                                power-up
 =============================  ================================================================
+
+The window needs a fast edge of ``stop``. On a slow edge the release NOR3 falls late, the park
+latch closes at the fall of ``clk_in`` with ``park`` only partly up, and ``park`` stays between
+the rails until the latch opens again, so ``p`` lets a slow extra pulse through to ``clk``.
+Driven through a 4 / 9.2 um inverter, ``stop`` rises in 157 to 165 ps (10 to 90 %) at the pin
+at slow_hot and in 141 to 151 ps at ss, 1.08 V and -40 °C. A stop whose 50 % point comes 99 ps
+or more after the rise of ``clk_in`` at slow_hot, or 96 ps at the cold corner, then leaves
+``clk`` above 0.2·VDD until 1.02 to 1.16 ns after ``stop`` (gating_settle). At 114 ps at
+slow_hot, and from 96 ps at the cold corner, ``clk`` also recrosses VDD/2 twice
+(gating_recross). From a 16 / 36.8 um inverter the edge takes 34 to 42 ps, and stops from 30 to
+119 ps after the rise then settle within 0.31 ns at slow_hot and 0.84 ns at the cold corner
+with no recrossing. The 30 ps edge of the benches settles within 0.83 ns over the window at the
+cold corner as well (hand probes of the gating bench at the present sizes, not kept).
 
 The park latch only opens while ``clk_in`` is high, so a ``stop`` raised after ``clk_in`` has
 stopped low never parks the chain, and a static ``clk_in`` with ``stop`` low puts the full
@@ -274,7 +308,9 @@ All transistors are sg13_lv devices at L = 0.13 um, in fingers of at most 5 um (
 ====================  ======================  ==================================================
 Device                Size                    Reason
 ====================  ======================  ==================================================
-park gate (NOR2)      5 / 23 per input        about 60 fF at ``clk_in`` with the latch
+park gate (NOR2)      5 / 23 per input        its pair and the park latch's clock devices
+                                              are 44.6 of the 96.8 um of gate on ``clk_in``
+                                              (Ports)
 park latch, release   12 / 27.6 each device   the setup time of ``stop``, and the park gate's
                                               load
 S1, S2                27.9 / 64.3,            a taper of three from node ``a``; four cost 2.7 ps

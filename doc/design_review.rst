@@ -291,3 +291,23 @@ RA-1 to RA-9, RA-12 and RA-13 were shown by the reading's runs, RA-10 rests on t
 figures and the netlist, and RA-11 on reading the checks. The reading did not run power-up,
 a frozen ``clk_in``, the steady and saving benches, the fast_hot and typical_high restarts or
 the crossings. Two stops raised again before the restart had finished gave no false pulse.
+
+Drive of the inputs
+-------------------
+
+A case with the inputs driven more weakly than in the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IN-1
+     - At slow_hot a 4 / 9.2 um inverter on ``stop`` fails gating_settle late in the window, and a 2 / 4.6 um one on ``clk_in`` skips edges.
+     - medium
+     - None. Port tables state the assumed drive.
+     - Hand probes, not kept.

@@ -84,6 +84,13 @@ projection metrics (the jogs, 7.071 and 2.121 um), counts the TopMetal2 pieces a
 (one, since the underpass is on TopMetal1), and forms d from the sides of the bounding box
 that no pin touches. The generator computes these with the deck's own KLayout calls.
 
+The model holds the values of one geometry and ignores w, s, d and nr_r. The spiral cell's
+model (8.03 nH) and L_F's (5.62 nH, "Clock driver", section "Sizes") are both named
+``inductor2``, so a netlist that holds both spirals simulates both with whichever model it
+includes. Such a netlist, for example a test tile with the driver beside the spiral cell or
+two drivers of different K, needs one of the models renamed. Each configuration of this
+project holds one spiral.
+
 .. list-table::
    :header-rows: 1
 
